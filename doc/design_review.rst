@@ -1,0 +1,74 @@
+Design review
+=============
+
+The table below holds the findings of the reviews of the plan. Each finding is a concrete case that breaks or erodes a row of the specification, and it is listed with its severity, the change made to the plan (or the reason for none) and the test or run that covers it. Rows R1 to R9 come from "Design review of the first plan", and rows S1 and S2 from the second review in "Cases from a second review of the plan". So far the library contains the guard ring and the differential pair, signed off on the test cells pair_n and pair_p with the offset testbench, and none of the front end is built. Of the covering tests only tests/test_pending.py exists. Every other row names the testbench or run that will cover it and the part that brings it, and nothing else is covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 32 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The start threshold lay 100 mV beyond the 1.5 pC linear range, while Cf spans 0.9 to 1.1 pF over the cap corners. At fast_cold a 1.5 pC step reaches 1.67 V and starts a reset, and at slow_hot a 1.5 pC point of the reset sweep gives no pulse. charge_gain and inl fail at fast_cold, reset_width_inl fails at slow_hot, and loop overshoot decides tt.
+     - Fails rows
+     - VBASE is placed at 2.6 V and VSTART at VBASE - 2.0 V, which keeps a 1.5 pC step with 5 % overshoot 250 mV clear at fast_cold. The reset sweep runs from 2.5 pC, above the charge that fires at every corner (1.1 pF times 2.0 V, 2.2 pC), up to 15 pC. The comparator function must sense 0.6 V and 2.55 V. Note that the ladder scales with VDD, so at 3.6 V the gap is 2.18 V and Cf 1.1 pF fires at 2.4 pC, still under 2.5 pC. The 3.0 V side is case S2.
+     - Pulse and linearity testbenches at 1.5 pC and the reset testbench from 2.5 pC, at tt, slow_hot and fast_cold, and the crossings study at 3.0 V. These come with the charge amplifier, the range booster and the crossings study (pending as frontend:spec:charge_gain, frontend:spec:inl, frontend:spec:reset_width_inl and todo:study:crossings).
+   * - R2
+     - The 10 nA tail of the Krummenacher transconductor puts about 5 nA of shot noise on IN. At 1 us CR-RC this term alone is 180 to 280 e-, and the noise budget had no current term. enc fails at tt and slow_hot, and a hand check without the term would disagree with the testbench by a factor of 1.4.
+     - Fails a row
+     - The tail is cut to about 1 nA, worth about 70 e-. Detector leakage is allowed up to 0.5 nA and the small-signal decay is near 200 us. The hand formula and noise.py include the current term (e^2/8) Si tau.
+     - Noise testbench at tt, slow_hot and fast_cold, and a unit test of noise.py against the hand formula with its current term. Both come with the charge amplifier cell (pending as frontend:spec:enc).
+   * - R3
+     - The budget took gm1 = 2.6 mS for a 600/1 um pmos at 120 uA. The kit gives 1.6 mS at tt and 1.4 mS at slow_hot, so the input pair alone contributes 215 to 250 e- and the GBW drops to 128 MHz.
+     - Erodes margin
+     - Budgets use the simulated transconductance. The search may raise the tail to 160 uA a side and shorten L to 0.5 um. The pair is placed in its own n-well tied to its sources, so body effect does not raise its threshold.
+     - The sizing run with its committed trials, and the noise testbench. These come with the sizing study and the charge amplifier cell (pending as todo:study:sizing and frontend:spec:enc).
+   * - R4
+     - An RC filter on VREF with a 1 kHz corner still lets its falling tail into the shaping band, about 70 to 110 e- for 20 to 45 pF. An rppd and cmim filter quiet enough would take 60 % of the block area.
+     - Fails a row
+     - VREF is filtered through an hv MOS pseudo-resistor of gigaohms into about 10 pF, with the corner near 1 Hz and a share below 10 e-. Note that a 1 Hz corner with 10 pF needs about 16 Gohm. At 3 Gohm the corner moves to about 5 Hz and the share to about 11 e-, which is still small in the ENC sum.
+     - Noise testbench and the contribution listing from .noise in the datasheet. These come with the charge amplifier cell and its VREF filter, and the listing with the datasheet (pending as frontend:spec:enc and todo:study:datasheet).
+   * - R5
+     - The second pole was budgeted as gm2/CL. With about 0.9 pF on the first-stage node and Cc at 2 pF it lies near 34 MHz, which gives about 46 degrees of phase margin and 20 % overshoot at the crossover then planned. That overshoot is enough to start a reset on a full-scale step.
+     - Erodes margin
+     - The search requires at least 60 degrees of phase margin at slow_hot and at most 5 % overshoot of a 1.5 pC step at fast_cold, and rise time is taken from simulation rather than the single-pole rule. Note that a two-pole loop at exactly 60 degrees overshoots about 9 %, so the overshoot limit needs about 65 degrees where it applies.
+     - The sizing constraints and the overshoot figure of the pulse testbench. These come with the sizing study and the charge amplifier cell (pending as todo:study:sizing and frontend:spec:rise_time).
+   * - R6
+     - A bias current that follows UT/R rises 1.31 times at ff, 85 C with bcs resistors and takes the supply to about 0.62 mA. No CI corner sees this, because slow_hot uses wcs resistors and fast_cold is cold.
+     - Fails a row at a crossing
+     - The budget is 520 uA at tt, and the search holds the supply current to 0.57 mA at ff, 85 C with bcs passives. The crossings study names that case, and ss, -40 C with wcs passives for rise time. Note that 520 uA times 1.31 is about 0.68 mA. The 0.57 mA bound allows a rise of under 10 % from tt, so the bias law must be chosen to meet it.
+     - The crossings study at fast_hot_high and fast_hot_low for supply current and at slow_cold for rise time. It comes with the bias block and the crossings study (pending as todo:cell:bias and todo:study:crossings). The 3.6 V case is the one to watch, because the ladder current rises with supply.
+   * - R7
+     - The wildcard pending rows frontend:* and primitives:* would turn a crashed testbench or a lost figure into SIGNOFF OPEN, so CI would stay green after a row already met is missed.
+     - Blocks the gate
+     - The lock has no wildcard row. Each open item is a named row, removed in the landing that first meets it.
+     - tests/test_pending.py, which fails when the pending list holds a wildcard row. This test exists now.
+   * - R8
+     - Halving the input pair at the same tail moves ENC by about 10 % and the 0.15 pC rise time by about 15 %, so no row fails. A shorted reset sink lowers the supply current, which a max-only supply row cannot catch.
+     - Fault escapes
+     - The halved pair gets two entries. Halved in the layout generator alone, it is caught by LVS on device sizes. Halved in both views, it is caught by the sizing-consistency check, which holds the drawn input pair to the committed sizing result. The ENC and rise-time shifts of both go in the datasheet. The shorted sink names charge_gain alone.
+     - The four [[fault]] entries, each added with its part (feedback array, input pair with the sizing result, first ringed cell, reset sink). None exists yet, and all four stand on the pending list under todo:fault.
+   * - R9
+     - The end threshold was read while OUT climbs at IRES/Cf, about 10 V/us. Each nanosecond of comparator delay then adds 10 mV, and the delay mismatch enters the spread.
+     - Erodes margin
+     - The threshold testbench moves OUT through both thresholds at 0.1 V/us or slower. After RST rises, the bench current is stepped to just under IRES.
+     - Threshold testbench, 40 Monte Carlo samples. It comes with the comparator cell (pending as frontend:spec:start_threshold_spread and frontend:spec:end_threshold_spread).
+   * - S1
+     - No testbench powers the block up. With VDD ramped from 0 V at ss, -40 C, the self-biased reference can stay in its zero-current state if the start-up branch is too weak. If it starts, VREF charges through gigaohms into 10 pF with a time constant of 0.16 s at the 1 Hz corner, so settling to 1 mV of 1.2 V takes over 1 s, and a cold subthreshold pseudo-resistor can be far slower. RST and the sink are released once the reference starts, while VREF is still near 0 V. Every planned testbench starts from an operating point with VREF charged, so every row can pass on a part that never starts.
+     - Fails every row on a part that does not start (not simulated)
+     - Nothing was simulated, because the bias block and the VREF filter are not built. The bias block gets three rules. A supply-ramp transient testbench at tt, slow_hot, fast_cold and slow_cold checks the bias current, VREF, the OUT baseline and RST. The pseudo-resistor is bypassed during start-up. RST is held low until VREF has settled.
+     - The supply-ramp testbench, which comes with the bias block (pending as todo:cell:bias).
+   * - S2
+     - At fast_hot_low (3.0 V, 85 C, Cf 0.9 pF) the ladder scales VBASE - VSTART from 2.0 V to 1.818 V. A 1.5 pC step is 1.667 V, or 1.750 V with 5 % overshoot, which leaves 68 mV rather than 250 mV. The Krummenacher transconductor takes up leakage only by lowering OUT, and at 5 nS (200 us at 1 pF) 0.4 nA of detector leakage lowers the baseline by 80 mV, more where the transconductor compresses. The overshoot peak then passes VSTART by 12 mV (32 mV at the allowed 0.5 nA), and the sink erases a charge inside the linear range. Without overshoot the step stays 72 mV clear (52 mV at 0.5 nA). The testbenches have no leakage source, so the crossings study would miss it. The figures of the case hold.
+     - Fails rows at a crossing (charge_gain and inl at fast_hot_low, not simulated)
+     - The charge amplifier and the crossings study get two rules. VSTART is placed near 0.5 V at 3.3 V, and a testbench case of a 1.5 pC pulse with 0.5 nA leakage at 3.0 V requires RST to stay low. With VSTART at 0.5 V the gap is 2.1 V at 3.3 V, and Cf 1.1 pF fires by 2.31 pC, under 2.5 pC. At 3.0 V the 1.5 pC case keeps 159 mV without leakage and 59 mV with 0.5 nA. At 3.6 V, however, the gap grows to 2.29 V and Cf 1.1 pF needs 2.52 pC, so the 2.5 pC point would not reset on a wcs part. A tap between about 0.52 and 0.56 V at 3.3 V meets both ends with about 20 mV or 1 % to spare. The tap must therefore be set by the crossings study, which needs a 2.5 pC case at 3.6 V with wcs passives as well.
+     - The leakage case in the reset testbench and the crossings study, which come with the range booster (pending as todo:study:crossings and frontend:spec:reset_width_inl).
+
+Held in the first review
+------------------------
+
+The first review found the stage headroom sufficient at tt, slow_hot and fast_cold. At 15 pC IN stays below 2.95 V with no junction forward biased, and charge conservation keeps the width linear across the saturation boundary. A second event arriving during a reset is handled, and power-up leaves no stuck state (the start-up of the reference and the charging of VREF are case S1). The doubled Cf shows as a gain of 0.5 mV/fC and the removed guard ring is caught by the ring rule. Full-scale slew is near 110 V/us at slow_hot, and neither the Miller zero nor the noise of the idle sink is a concern. The offset rows of the primitives have margin, with a 3-sigma offset near 6.6 mV for the nmos pair and 4.3 mV for the pmos pair at 10/2 um. The CI time budget was not shown to fail.

@@ -1,0 +1,61 @@
+import klayout.db as db
+
+from . import kit, route
+
+KINDS = ("p", "n")
+
+
+def minimum_width():
+    """Narrowest ring that holds a row of contacts inside its diffusion."""
+    return kit.dbu(kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c"))
+
+
+def sides(inner, width):
+    outer = inner.enlarged(width, width)
+    return [
+        db.Box(outer.left, inner.top, outer.right, outer.top),
+        db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        db.Box(outer.left, inner.bottom, inner.left, inner.top),
+        db.Box(inner.right, inner.bottom, outer.right, inner.top),
+    ]
+
+
+def draw(cell, kind, inner, width, net):
+    """Draws a closed tap ring around the box inner (database units) and labels it; returns the outer box."""
+    if kind not in KINDS:
+        raise ValueError(f"kind must be 'p' or 'n', not {kind!r}")
+    if width < minimum_width():
+        raise ValueError(f"width {width / 1000:g} um is under the kit minimum of {minimum_width() / 1000:g} um for a contacted tap")
+    if min(inner.width(), inner.height()) < width:
+        raise ValueError(f"box {inner} is too small: each side must be at least the ring width")
+    outer = inner.enlarged(width, width)
+    enclosure = kit.dbu(kit.rule("Cnt_c"))
+    space = kit.dbu(kit.rule("Cnt_b1"))
+    for number, side in enumerate(sides(inner, width)):
+        route.rect(cell, "Activ.drawing", side)
+        route.rect(cell, "Metal1.drawing", side)
+        area = side.enlarged(-enclosure, -enclosure)
+        # keep the side columns one contact space clear of the corner rows
+        if number >= 2:
+            area = area.enlarged(0, -space)
+        route.cut_array(cell, "Cont.drawing", area, kit.dbu(kit.rule("Cnt_a")), space)
+
+    if kind == "p":
+        margin = kit.dbu(kit.rule("pSD_c1"))
+        implant = db.Region(outer.enlarged(margin, margin)) - db.Region(inner.enlarged(-margin, -margin))
+        cell.shapes(kit.layer(cell.layout(), "pSD.drawing")).insert(implant)
+    else:
+        margin = kit.dbu(kit.rule("NW_e"))
+        route.rect(cell, "NWell.drawing", outer.enlarged(margin, margin))
+
+    label = sides(inner, width)[0]
+    route.pin(cell, "Metal1", db.Box(label.left, label.bottom, label.left + width, label.top), net)
+    return outer
+
+
+def guard_ring(layout, kind, box, width, net, name=None):
+    """A stand-alone ring cell around box = (left, bottom, right, top) in um; returns (cell, devices)."""
+    inner = db.Box(*(kit.dbu(value) for value in box))
+    cell = layout.create_cell(name or f"ring_{kind}")
+    draw(cell, kind, inner, kit.dbu(width), net)
+    return cell, []

@@ -1,0 +1,30 @@
+import pytest
+
+from layout import ring_problems
+from rapid_reset import guard_ring, kit
+
+LAYOUTS = []
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_ring_cell_is_closed_and_labelled(kind):
+    LAYOUTS.append(kit.new_layout())
+    cell, devices = guard_ring.guard_ring(LAYOUTS[-1], kind, (0, 0, 5, 3), 0.6, "TIE")
+    assert devices == []
+    assert ring_problems(cell, "TIE") == []
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_narrow_ring_names_width(kind):
+    with pytest.raises(ValueError, match="width"):
+        guard_ring.guard_ring(kit.new_layout(), kind, (0, 0, 5, 3), 0.25, "TIE")
+
+
+def test_small_box_names_box():
+    with pytest.raises(ValueError, match="box"):
+        guard_ring.guard_ring(kit.new_layout(), "p", (0, 0, 0.2, 3), 0.6, "TIE")
+
+
+def test_unknown_kind():
+    with pytest.raises(ValueError, match="kind"):
+        guard_ring.guard_ring(kit.new_layout(), "x", (0, 0, 5, 3), 0.6, "TIE")

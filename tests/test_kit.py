@@ -1,0 +1,68 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+from rapid_reset import kit
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def test_unknown_kit_is_named():
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.klayout_dir("nokit")
+
+
+def test_missing_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match="PDK_ROOT"):
+        kit.klayout_dir()
+
+
+def test_kit_missing_under_pdk_root(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="ihp-sg13g2 is missing"):
+        kit.klayout_dir()
+
+
+def test_missing_pcell_library(tmp_path):
+    (tmp_path / "ihp-sg13g2" / "libs.tech" / "klayout" / "python").mkdir(parents=True)
+    environment = dict(os.environ, PDK_ROOT=str(tmp_path), PYTHONPATH=ROOT)
+    run = subprocess.run([sys.executable, "-m", "rapid_reset", "build", "pair_n", "--out", str(tmp_path / "gds")],
+                         capture_output=True, text=True, env=environment, cwd=tmp_path)
+    assert run.returncode != 0
+    assert "PCell library SG13_dev is missing" in run.stderr
+    assert not (tmp_path / "gds" / "pair_n.gds").exists()
+
+
+def test_rules_and_layers():
+    assert kit.rule("Cnt_a") == pytest.approx(0.16)
+    assert kit.length("nmosHV_minL") == pytest.approx(0.45)
+    assert kit.layer_table()["Metal1.pin"] == (8, 2)
+    with pytest.raises(kit.KitError, match="Nope_a"):
+        kit.rule("Nope_a")
+    with pytest.raises(kit.KitError, match="Nope.drawing"):
+        kit.layer(kit.new_layout(), "Nope.drawing")
+
+
+def test_grid():
+    assert kit.dbu(0.16) == 160
+    assert kit.dbu(0.161) == 165
+    assert kit.dbu(2.5) == 2500
+
+
+def test_build_writes_gds(tmp_path):
+    environment = dict(os.environ, PYTHONPATH=ROOT)
+    run = subprocess.run([sys.executable, "-m", "rapid_reset", "build", "--out", str(tmp_path)],
+                         capture_output=True, text=True, env=environment, cwd=ROOT)
+    assert run.returncode == 0, run.stderr
+    assert (tmp_path / "pair_n.gds").stat().st_size > 0
+    assert (tmp_path / "pair_p.gds").stat().st_size > 0
+
+
+def test_build_unknown_cell(tmp_path):
+    environment = dict(os.environ, PYTHONPATH=ROOT)
+    run = subprocess.run([sys.executable, "-m", "rapid_reset", "build", "nocell", "--out", str(tmp_path)],
+                         capture_output=True, text=True, env=environment, cwd=ROOT)
+    assert run.returncode != 0 and "unknown cell nocell" in run.stderr

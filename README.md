@@ -1,0 +1,36 @@
+# rapid-reset
+
+rapid-reset is a Python library (`rapid_reset`) that draws IHP SG13G2 layout primitives for 3.3 V analog front ends with klayout.db and the kit's SG13_dev PCells. It is proven on one block, a charge-sensitive preamplifier on sg13_hv devices for a 5 pF silicon pad with a fast-reset range booster. This release holds the guard ring and the differential pair, signed off on the test cells `pair_n` and `pair_p`. The open items stand in `signoff/pending`.
+
+## On a fresh machine
+
+```
+make signoff   # build every layout from source and sign it off
+make test      # run the tests
+```
+
+Both install the package and its test extra with pip first.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the sign-off: DRC, LVS, extraction and the benches against the specification table. Only a run whose last line is SIGNOFF PASS is signed off. |
+| ngspice, Magic, Netgen, KLayout | run by `signoff` |
+| Python 3.11 with klayout and numpy | the generators |
+| the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | PCells, layer table, rule values, models |
+
+The statement of work names Optuna for the sizing search. PyPI serves it, and it will be added to the dependencies with the sizing run.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `rapid_reset/` | the generators (`python -m rapid_reset build [CELL ...]` writes `build/gds/CELL.gds`) |
+| `cells/` | hand-written schematics, one subcircuit per signed-off cell |
+| `benches/` | ngspice decks |
+| `signoff/` | configurations, the locked limits, and `pending` |
+| `tests/` | pytest, with `faults/` for deliberate test bugs |
+| `doc/` | the reference manual (`library.rst`) and the review table (`design_review.rst`) |
+
+CI runs `.ci/run`, which runs the tests, builds every layout, runs `signoff run signoff/primitives.toml` and prints `signoff/pending`.
