@@ -1,7 +1,7 @@
 PYTHON ?= python3
 INSTALLED := build/.installed
 
-.PHONY: gds test signoff clean
+.PHONY: gds schematics test signoff clean
 
 $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install -q -e ".[test]"
@@ -10,10 +10,13 @@ $(INSTALLED): pyproject.toml
 gds: $(INSTALLED)
 	$(PYTHON) -m rapid_reset build
 
+schematics: $(INSTALLED)
+	$(PYTHON) cells/write_pairs.py
+
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: gds schematics
 	signoff run signoff/primitives.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

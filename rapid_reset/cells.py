@@ -1,9 +1,30 @@
 from . import diff_pair
 
+# pairs across the accepted range: off-grid finger widths, wide and narrow fingers, longest L, most fingers
+PAIR_SIZES = [
+    ("n", 20.0, 0.45, 12),
+    ("n", 50.0, 1.0, 12),
+    ("p", 20.0, 0.4, 12),
+    ("p", 50.0, 2.0, 12),
+    ("n", 96.0, 1.0, 16),
+    ("p", 96.0, 1.0, 16),
+    ("n", 5.88, 0.45, 4),
+    ("p", 48.0, 10.0, 12),
+    ("n", 60.0, 0.45, 40),
+]
+
+
+def pair_name(kind, w, l, fingers):
+    """pair_n_w20_l0p45_f12 for an n pair of 20/0.45 um in 12 fingers a side."""
+    return f"pair_{kind}_w{w:g}_l{l:g}_f{fingers}".replace(".", "p")
+
+
 CELLS = {
     "pair_n": (diff_pair.diff_pair, dict(kind="n", w=10.0, l=2.0, fingers=4)),
     "pair_p": (diff_pair.diff_pair, dict(kind="p", w=10.0, l=2.0, fingers=4)),
 }
+for kind, w, l, fingers in PAIR_SIZES:
+    CELLS[pair_name(kind, w, l, fingers)] = (diff_pair.diff_pair, dict(kind=kind, w=w, l=l, fingers=fingers))
 
 
 def generate(layout, name):

@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 
 from . import guard_ring, kit, route
@@ -13,16 +15,32 @@ def _shapes(layout, cell, name):
     return sorted((shape.bbox() for shape in cell.shapes(index).each() if shape.is_box() or shape.is_polygon()), key=lambda box: box.left)
 
 
-def _unit(layout, model, finger_w, l, ng):
-    cell = kit.pcell(layout, PCELLS[model], w=kit.microns(kit.dbu(finger_w * ng)), l=kit.microns(kit.dbu(l)), ng=ng)
+def finger_width(w, fingers):
+    """Drawn width of one finger in database units, w/fingers on the nearest grid step."""
+    return kit.GRID * math.floor(w / fingers / (kit.GRID * kit.DBU) + 0.5)
+
+
+def _unit(layout, model, finger, length, ng):
+    cell = kit.pcell(layout, PCELLS[model], w=kit.microns(finger * ng), l=kit.microns(length), ng=ng)
     columns = [box for box in _shapes(layout, cell, "Metal1.drawing")]
     gates = _shapes(layout, cell, "GatPoly.drawing")
     if len(columns) != ng + 1 or len(gates) != ng:
         raise kit.KitError(f"{PCELLS[model]} PCell drew {len(columns)} contact columns and {len(gates)} gates for ng={ng}")
+    channels = db.Region(cell.shapes(kit.layer(layout, "GatPoly.drawing"))) & db.Region(cell.shapes(kit.layer(layout, "Activ.drawing")))
+    widths = sorted({channel.bbox().height() for channel in channels.each()})
+    if widths != [finger]:
+        raise kit.KitError(f"{PCELLS[model]} PCell drew fingers of {widths} nm for a finger width of {finger} nm")
     return cell, columns, gates
 
 
+def units(layout, kind, finger, length):
+    """The two-finger unit and the one-finger dummy, each finger drawn exactly finger wide (database units)."""
+    model = MODELS[kind]
+    return _unit(layout, model, finger, length, 2), _unit(layout, model, finger, length, 1)
+
+
 def check_sizes(kind, w, l, fingers):
+    """Refuses sizes the pair cannot draw; returns the drawn finger width in database units."""
     if kind not in MODELS:
         raise ValueError(f"kind must be 'n' or 'p', not {kind!r}")
     pcell = PCELLS[MODELS[kind]]
@@ -31,36 +49,42 @@ def check_sizes(kind, w, l, fingers):
     l_min, l_max = kit.length(f"{pcell}_minL"), kit.length(f"{pcell}_maxL")
     if not l_min <= l <= l_max:
         raise ValueError(f"l={l} um is outside the {pcell} range of {l_min:g} to {l_max:g} um")
-    w_min = kit.length(f"{pcell}_minW")
-    if w / fingers < w_min:
-        raise ValueError(f"w={w} um gives {w / fingers:g} um per finger, under the {pcell} minimum of {w_min:g} um")
-    stripes = 3 * route.via_size() / 1000 + 2 * STRIPE_SPACE
-    if w / fingers < stripes:
-        raise ValueError(f"w={w} um gives {w / fingers:g} um per finger, under the {stripes:g} um that holds the drain and tail stripes")
-    if 2 * w / fingers > kit.length(f"{pcell}_maxW"):
-        raise ValueError(f"w={w} um gives {w / fingers:g} um per finger, over half the {pcell} maximum width of one unit")
+    if not w > 0:
+        raise ValueError(f"w={w} um must be positive")
+
+    # the kit's width limits are per finger, as its PCell draws w/ng
+    finger = finger_width(w, fingers)
+    drawn = f"w={w} um gives {finger / 1000:g} um per finger"
+    w_min = kit.dbu(kit.length(f"{pcell}_minW"))
+    if finger < w_min:
+        raise ValueError(f"{drawn}, under the {pcell} minimum of {w_min / 1000:g} um")
+    stripes = 3 * route.via_size() + 2 * kit.dbu(STRIPE_SPACE)
+    if finger < stripes:
+        raise ValueError(f"{drawn}, under the {stripes / 1000:g} um that holds the drain and tail stripes")
+    w_max = kit.dbu(kit.length(f"{pcell}_maxW"))
+    if finger > w_max:
+        raise ValueError(f"{drawn}, over the {pcell} maximum of {w_max / 1000:g} um per finger")
+    return finger
 
 
 def diff_pair(layout, kind, w, l, fingers=4, dummies=True, name=None, ring_net=None):
     """Common-centroid pair of sg13_hv devices, w and l in um per side; returns (cell, devices)."""
-    check_sizes(kind, w, l, fingers)
+    finger = check_sizes(kind, w, l, fingers)
+    length = kit.dbu(l)
     model = MODELS[kind]
     bulk = ring_net or ("VSS" if kind == "n" else "W")
     cell = layout.create_cell(name or f"pair_{kind}")
-    finger_w = w / fingers
-    units = fingers // 2
-    pattern = "ABBA" * (units // 2)
+    pattern = "ABBA" * (fingers // 4)
 
-    unit, columns, gates = _unit(layout, model, finger_w, l, 2)
+    (unit, columns, gates), (dummy, dummy_columns, dummy_gates) = units(layout, kind, finger, length)
     shift = columns[-1].left - columns[0].left
-    height = kit.dbu(finger_w)
+    height = finger
     devices = []
     placed = []
 
     # row of units sharing source diffusion
     x = 0
     if dummies:
-        dummy, dummy_columns, dummy_gates = _unit(layout, model, finger_w, l, 1)
         cell.insert(db.CellInstArray(dummy.cell_index(), db.Trans(0, 0)))
         placed.append(("dummy", 0, dummy_columns, dummy_gates, 0))
         x = dummy_columns[-1].left - dummy_columns[0].left
@@ -148,8 +172,8 @@ def diff_pair(layout, kind, w, l, fingers=4, dummies=True, name=None, ring_net=N
     for side, _, _, _, _ in placed:
         counts[side] += 1
         if side == "dummy":
-            devices.append(Device(f"MD{counts[side]}", model, kit.dbu(finger_w) / 1000, kit.dbu(l) / 1000, 1, "S", "S", "S", bulk))
+            devices.append(Device(f"MD{counts[side]}", model, finger / 1000, length / 1000, 1, "S", "S", "S", bulk))
         else:
             number = "1" if side == "A" else "2"
-            devices.append(Device(f"M{number}{chr(96 + counts[side])}", model, 2 * kit.dbu(finger_w) / 1000, kit.dbu(l) / 1000, 2, f"D{number}", f"G{number}", "S", bulk))
+            devices.append(Device(f"M{number}{chr(96 + counts[side])}", model, 2 * finger / 1000, length / 1000, 2, f"D{number}", f"G{number}", "S", bulk))
     return cell, devices

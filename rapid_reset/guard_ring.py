@@ -10,6 +10,12 @@ def minimum_width():
     return kit.dbu(kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c"))
 
 
+def minimum_box():
+    """Shortest inner side: a contact in each side column, one contact space clear of the corner rows."""
+    column = kit.rule("Cnt_a") + 2 * (kit.rule("Cnt_c") + kit.rule("Cnt_b1"))
+    return max(kit.dbu(column), kit.dbu(kit.rule("Act_b")), kit.dbu(kit.rule("M1_b")))
+
+
 def sides(inner, width):
     outer = inner.enlarged(width, width)
     return [
@@ -26,8 +32,9 @@ def draw(cell, kind, inner, width, net):
         raise ValueError(f"kind must be 'p' or 'n', not {kind!r}")
     if width < minimum_width():
         raise ValueError(f"width {width / 1000:g} um is under the kit minimum of {minimum_width() / 1000:g} um for a contacted tap")
-    if min(inner.width(), inner.height()) < width:
-        raise ValueError(f"box {inner} is too small: each side must be at least the ring width")
+    if min(inner.width(), inner.height()) < minimum_box():
+        raise ValueError(f"box {inner.width() / 1000:g} x {inner.height() / 1000:g} um is too small: "
+                         f"each side must be at least {minimum_box() / 1000:g} um to hold the ring's contacts")
     outer = inner.enlarged(width, width)
     enclosure = kit.dbu(kit.rule("Cnt_c"))
     space = kit.dbu(kit.rule("Cnt_b1"))

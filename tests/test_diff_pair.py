@@ -1,3 +1,4 @@
+import importlib.util
 import re
 from pathlib import Path
 
@@ -40,7 +41,7 @@ def comparable(devices):
     return sorted((d.model, d.w, d.l, d.ng, d.d, d.g, d.s, d.b) for d in devices if not d.shorted)
 
 
-@pytest.mark.parametrize("name", ["pair_n", "pair_p"])
+@pytest.mark.parametrize("name", list(cells.CELLS))
 def test_devices_match_schematic(name):
     _, devices = build(name)
     assert comparable(devices) == comparable(schematic_devices(name))
@@ -87,6 +88,8 @@ def test_centroids_for_more_fingers(fingers):
 
 @pytest.mark.parametrize("sizes, word", [
     (dict(w=1.0, l=2.0, fingers=4), "w="),
+    (dict(w=0.0, l=2.0, fingers=4), "w="),
+    (dict(w=float("nan"), l=2.0, fingers=4), "w="),
     (dict(w=10.0, l=0.3, fingers=4), "l="),
     (dict(w=10.0, l=2.0, fingers=6), "fingers="),
     (dict(w=10.0, l=2.0, fingers=2), "fingers="),
@@ -101,3 +104,92 @@ def test_bad_sizes_name_the_parameter(kind, sizes, word):
 def test_unknown_kind():
     with pytest.raises(ValueError, match="kind"):
         diff_pair.diff_pair(kit.new_layout(), "x", w=10.0, l=2.0)
+
+
+
+def channel_widths(cell, recursive=False):
+    def region(name):
+        index = kit.layer(cell.layout(), name)
+        return db.Region(cell.begin_shapes_rec(index) if recursive else cell.shapes(index))
+    return [channel.bbox().height() for channel in (region("GatPoly.drawing") & region("Activ.drawing")).each()]
+
+
+@pytest.mark.parametrize("kind, l", [("n", 0.45), ("p", 0.4)])
+def test_every_finger_drawn_alike(kind, l):
+    drawn = {}
+    accepted = 0
+    for fingers in range(4, 41, 4):
+        walked = []
+        for tenths in range(1, 2001):
+            w = tenths / 10
+            try:
+                finger = diff_pair.check_sizes(kind, w, l, fingers)
+            except ValueError:
+                continue
+            walked.append(finger)
+            assert abs(finger * fingers / 1000 - w) <= fingers * kit.GRID / 2000 + 1e-9
+            if finger not in drawn:
+                # a fresh layout each time, as PCell variants pile up and slow the lookup
+                layout = kit.new_layout()
+                (unit, _, _), (dummy, _, _) = diff_pair.units(layout, kind, finger, kit.dbu(l))
+                drawn[finger] = channel_widths(unit) + channel_widths(dummy)
+            assert drawn[finger] == [finger] * 3, f"w={w} fingers={fingers}"
+
+        # the walk starts at the stripe minimum and stops at the kit maximum per finger
+        assert 1470 <= walked[0] <= 1470 + 100 // fingers + kit.GRID
+        assert walked[-1] <= 10000
+        accepted += len(walked)
+    assert accepted > 10000
+
+
+@pytest.mark.parametrize("name", [name for name in cells.CELLS if name not in ("pair_n", "pair_p")])
+def test_device_list_reports_drawn_width(name):
+    cell, devices = build(name)
+    sizes = cells.CELLS[name][1]
+    drawn = set(channel_widths(cell, recursive=True))
+    assert len(drawn) == 1
+    finger = drawn.pop() / 1000
+    for gate in ("G1", "G2"):
+        total = sum(device.w for device in devices if device.g == gate)
+        assert total == pytest.approx(sizes["fingers"] * finger)
+        assert abs(total - sizes["w"]) <= sizes["fingers"] * kit.GRID / 2000 + 1e-9
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_width_limits_are_per_finger(kind):
+    assert diff_pair.check_sizes(kind, 96.0, 1.0, 16) == 6000
+    assert diff_pair.check_sizes(kind, 40.0, 1.0, 4) == 10000
+    with pytest.raises(ValueError, match="w=40.04 .* maximum of 10 um per finger"):
+        diff_pair.check_sizes(kind, 40.04, 1.0, 4)
+    assert diff_pair.check_sizes(kind, 5.88, 1.0, 4) == 1470
+    with pytest.raises(ValueError, match="w=5.86 .* under the 1.47 um"):
+        diff_pair.check_sizes(kind, 5.86, 1.0, 4)
+
+
+def test_off_grid_width_is_snapped_to_nearest():
+    assert diff_pair.finger_width(20.0, 12) == 1665
+    assert diff_pair.finger_width(20.04, 12) == 1670
+    assert diff_pair.finger_width(50.0, 12) == 4165
+
+
+def test_pcell_drawing_another_width_is_refused(monkeypatch):
+    original = kit.pcell
+
+    def wider(layout, name, **params):
+        params["w"] = kit.microns(kit.dbu(float(params["w"].rstrip("u"))) + 2 * kit.GRID)
+        return original(layout, name, **params)
+
+    monkeypatch.setattr(kit, "pcell", wider)
+    with pytest.raises(kit.KitError, match="drew fingers of"):
+        diff_pair.units(kit.new_layout(), "n", 2000, 1000)
+
+
+@pytest.mark.parametrize("name", [name for name in cells.CELLS if name not in ("pair_n", "pair_p")])
+def test_generated_schematic_is_current(name):
+    spec = importlib.util.spec_from_file_location("write_pairs", ROOT / "cells" / "write_pairs.py")
+    writer = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(writer)
+    sizes = cells.CELLS[name][1]
+    written, text = writer.schematic(sizes["kind"], sizes["w"], sizes["l"], sizes["fingers"])
+    assert written == name
+    assert (ROOT / "cells" / f"{name}.spice").read_text() == text

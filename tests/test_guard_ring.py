@@ -28,3 +28,19 @@ def test_small_box_names_box():
 def test_unknown_kind():
     with pytest.raises(ValueError, match="kind"):
         guard_ring.guard_ring(kit.new_layout(), "x", (0, 0, 5, 3), 0.6, "TIE")
+
+
+@pytest.mark.parametrize("side", [0.3, 0.6, 0.65])
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_box_without_room_for_contacts_names_box(kind, side):
+    with pytest.raises(ValueError, match=r"box .* at least 0.7 um"):
+        guard_ring.guard_ring(kit.new_layout(), kind, (0, 0, side, side), 0.3, "TIE")
+
+
+@pytest.mark.parametrize("width", [0.3, 0.6])
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_smallest_box_draws_closed(kind, width):
+    assert guard_ring.minimum_box() == 700
+    LAYOUTS.append(kit.new_layout())
+    cell, _ = guard_ring.guard_ring(LAYOUTS[-1], kind, (0, 0, 0.7, 0.7), width, "TIE")
+    assert ring_problems(cell, "TIE") == []

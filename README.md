@@ -1,6 +1,6 @@
 # rapid-reset
 
-rapid-reset is a Python library (`rapid_reset`) that draws IHP SG13G2 layout primitives for 3.3 V analog front ends with klayout.db and the kit's SG13_dev PCells. It is proven on one block, a charge-sensitive preamplifier on sg13_hv devices for a 5 pF silicon pad with a fast-reset range booster. This release holds the guard ring and the differential pair, signed off on the test cells `pair_n` and `pair_p`. The open items stand in `signoff/pending`.
+rapid-reset is a Python library (`rapid_reset`) that draws IHP SG13G2 layout primitives for 3.3 V analog front ends with klayout.db and the kit's SG13_dev PCells. It is proven on one block, a charge-sensitive preamplifier on sg13_hv devices for a 5 pF silicon pad with a fast-reset range booster. This release holds the guard ring and the differential pair, checked by `signoff` on the test cells `pair_n` and `pair_p` and on nine pairs across the generator's accepted range. The open items stand in `signoff/pending`.
 
 ## On a fresh machine
 
@@ -27,7 +27,7 @@ The statement of work names Optuna for the sizing search. PyPI serves it, and it
 | folder | contents |
 |---|---|
 | `rapid_reset/` | the generators (`python -m rapid_reset build [CELL ...]` writes `build/gds/CELL.gds`) |
-| `cells/` | hand-written schematics, one subcircuit per signed-off cell |
+| `cells/` | schematics, one subcircuit per signed-off cell, hand-written or written by `cells/write_pairs.py` (which says so in their first line) |
 | `benches/` | ngspice decks |
 | `signoff/` | configurations, the locked limits, and `pending` |
 | `tests/` | pytest, with `faults/` for deliberate test bugs |
