@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from layout import centroid, ring_problems, side_gates
+from layout import centroid, gates, ring_problems, side_gates
 from rapid_reset import cells, diff_pair, kit
 from rapid_reset.devices import Device
 
@@ -106,12 +106,8 @@ def test_unknown_kind():
         diff_pair.diff_pair(kit.new_layout(), "x", w=10.0, l=2.0)
 
 
-
-def channel_widths(cell, recursive=False):
-    def region(name):
-        index = kit.layer(cell.layout(), name)
-        return db.Region(cell.begin_shapes_rec(index) if recursive else cell.shapes(index))
-    return [channel.bbox().height() for channel in (region("GatPoly.drawing") & region("Activ.drawing")).each()]
+def channel_widths(cell):
+    return [channel.bbox().height() for channel in gates(cell).each()]
 
 
 @pytest.mark.parametrize("kind, l", [("n", 0.45), ("p", 0.4)])
@@ -146,7 +142,7 @@ def test_every_finger_drawn_alike(kind, l):
 def test_device_list_reports_drawn_width(name):
     cell, devices = build(name)
     sizes = cells.CELLS[name][1]
-    drawn = set(channel_widths(cell, recursive=True))
+    drawn = set(channel_widths(cell))
     assert len(drawn) == 1
     finger = drawn.pop() / 1000
     for gate in ("G1", "G2"):
