@@ -1,7 +1,7 @@
 PYTHON ?= python3
 INSTALLED := build/.installed
 
-.PHONY: gds schematics test signoff clean
+.PHONY: gds schematics test ringcheck signoff clean
 
 $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install -q -e ".[test]"
@@ -13,10 +13,13 @@ gds: $(INSTALLED)
 schematics: $(INSTALLED)
 	$(PYTHON) cells/write_pairs.py
 
+ringcheck: gds
+	$(PYTHON) -m rapid_reset.ringcheck $(patsubst %,build/gds/%.gds,$(shell $(PYTHON) -m rapid_reset list --gates))
+
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds schematics
+signoff: ringcheck schematics
 	signoff run signoff/primitives.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

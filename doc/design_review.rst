@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds the findings of the reviews of the plan. Each finding is a concrete case that breaks or erodes a row of the specification, and it is listed with its severity, the change made to the plan (or the reason for none) and the test or run that covers it. Rows R1 to R9 come from "Design review of the first plan", and rows S1 and S2 from the second review in "Cases from a second review of the plan". So far the library contains the guard ring and the differential pair, signed off on the test cells pair_n and pair_p with the offset testbench, and none of the front end is built. Of the covering tests only tests/test_pending.py and the pair_ring_removed fault entry exist. Every other row names the testbench or run that will cover it and the part that brings it, and nothing else is covered yet.
+The table below holds the findings of the reviews of the plan. Each finding is a concrete case that breaks or erodes a row of the specification, and it is listed with its severity, the change made to the plan (or the reason for none) and the test or run that covers it. Rows R1 to R9 come from "Design review of the first plan", and rows S1 and S2 from the second review in "Cases from a second review of the plan". So far the library contains the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array, the rppd string and the guard-ring rule, signed off on their test cells with their testbenches, and none of the front end is built. Of the covering tests only tests/test_pending.py and the two pair_ring_removed fault entries exist. Every other row names the testbench or run that will cover it and the part that brings it, and nothing else is covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The table below holds the findings of the reviews of the plan. Each finding is a
      - Halving the input pair at the same tail moves ENC by about 10 % and the 0.15 pC rise time by about 15 %, so no row fails. A shorted reset sink lowers the supply current, which a max-only supply row cannot catch.
      - Fault escapes
      - The halved pair gets two entries. Halved in the layout generator alone, it is caught by LVS on device sizes. Halved in both views, it is caught by the sizing-consistency check, which holds the drawn input pair to the committed sizing result. The ENC and rise-time shifts of both go in the datasheet. The shorted sink names charge_gain alone.
-     - The four [[fault]] entries, each added with its part (feedback array, input pair with the sizing result, first ringed cell, reset sink). Of these only the ring entry of the differential pair exists (pair_ring_removed in signoff/primitives.toml, caught by LVS). The rest stand on the pending list under todo:fault.
+     - The four [[fault]] entries, each added with its part (feedback array, input pair with the sizing result, first ringed cell, reset sink). Of these only the ring entries of the differential pair exist, in signoff/primitives.toml: pair_ring_removed is caught by the ring rule (make ringcheck) and pair_ring_removed_lvs by LVS. Both were caught in the run signoff run signoff/primitives.toml of 2026-12-22. The front end's ring entry and the rest stand on the pending list under todo:fault.
    * - R9
      - The end threshold was read while OUT climbs at IRES/Cf, about 10 V/us. Each nanosecond of comparator delay then adds 10 mV, and the delay mismatch enters the spread.
      - Erodes margin
@@ -71,4 +71,4 @@ The table below holds the findings of the reviews of the plan. Each finding is a
 Held in the first review
 ------------------------
 
-The first review found the stage headroom sufficient at tt, slow_hot and fast_cold. At 15 pC IN stays below 2.95 V with no junction forward biased, and charge conservation keeps the width linear across the saturation boundary. A second event arriving during a reset is handled, and power-up leaves no stuck state (the start-up of the reference and the charging of VREF are case S1). The doubled Cf shows as a gain of 0.5 mV/fC and the removed guard ring is caught by the ring rule. The ring rule is not written yet, and in this release a pair drawn without its ring is caught by LVS. Full-scale slew is near 110 V/us at slow_hot, and neither the Miller zero nor the noise of the idle sink is a concern. The offset rows of the primitives have margin, with a 3-sigma offset near 6.6 mV for the nmos pair and 4.3 mV for the pmos pair at 10/2 um. The offset testbench of 2026-12-22 gave 7.27 mV and 3.92 mV (the reference manual, section Test cells). The CI time budget was not shown to fail.
+The first review found the stage headroom sufficient at tt, slow_hot and fast_cold. At 15 pC IN stays below 2.95 V with no junction forward biased, and charge conservation keeps the width linear across the saturation boundary. A second event arriving during a reset is handled, and power-up leaves no stuck state (the start-up of the reference and the charging of VREF are case S1). The doubled Cf shows as a gain of 0.5 mV/fC and the removed guard ring is caught by the ring rule. A pair drawn without its ring fails the ring rule, and LVS too, because the ring is its only bulk tie. Full-scale slew is near 110 V/us at slow_hot, and neither the Miller zero nor the noise of the idle sink is a concern. The offset rows of the primitives have margin, with a 3-sigma offset near 6.6 mV for the nmos pair and 4.3 mV for the pmos pair at 10/2 um. The offset testbench of 2026-12-22 gave 7.27 mV and 3.92 mV (the reference manual, section Test cells). The CI time budget was not shown to fail.

@@ -3,12 +3,14 @@ Layout library
 
 The package ``rapid_reset`` draws layout primitives for 3.3 V analog front ends on IHP SG13G2. Every generator takes its sizes in micrometres, draws with klayout.db into a cell of the given layout, and returns the cell together with the list of devices it drew. The devices come from the kit's SG13_dev PCells (nmosHV and pmosHV, which are sg13_hv_nmos and sg13_hv_pmos in the models), and the wiring, taps and implants are drawn by the generators on the 5 nm grid. Rule values such as contact size, enclosures and the device limits are read from the kit's technology files, so no rule value is written into the generators.
 
-This release contains the guard ring and the differential pair. The mirror, the cap_cmim unit array, the rppd string and the guard-ring rule are not built yet and are listed in ``signoff/pending``.
+This release contains the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array and the rppd string, and the project's own guard-ring rule. Each generator has a test cell that ``signoff/primitives.toml`` signs off with a testbench.
 
 Kit access
 ----------
 
 ``rapid_reset.kit`` finds the kit at ``$PDK_ROOT/ihp-sg13g2`` and loads SG13_dev from ``libs.tech/klayout/python``. A missing ``PDK_ROOT``, a missing kit folder, a missing PCell library or an unknown kit name stops with ``KitError`` and a message that names what is missing.
+
+The kit's loader writes each preprocessed PCell module to one fixed file name in the temp folder and deletes it after loading, so two processes that load the library at the same moment can delete each other's file. ``kit.library()`` therefore points the temp folder at a private folder while the kit loads and removes it afterwards. A unit test starts six loads at once.
 
 .. list-table::
    :header-rows: 1
@@ -126,6 +128,134 @@ The layout gives these properties, and each is tested on the drawn shapes in ``t
 - The devices drawn equal the devices of the schematic in kind, width, length and finger count.
 - Every finger of the units and the dummies has the same drawn width, for each (w, fingers) accepted on a 0.1 um grid up to 200 um with 4 to 40 fingers, for both kinds. The total width of a side is within half a grid step a finger of ``w``.
 
+Common-centroid mirror
+----------------------
+
+``mirror.mirror(layout, kind, ratios, w, l, dummies=True, name=None, ring_net=None)`` draws an sg13_hv current mirror from identical units of ``w`` and ``l``. ``ratios`` lists the unit count of each branch, such as ``[1, 4]`` or ``[1, 2, 2]``, and the first branch is the input, whose drains are tied to the common gate in the cell. A unit is one PCell of two fingers with its drain in the middle, as in the pair, and neighbouring units in a row share their source diffusion.
+
+The units fill a grid of rows and columns in a point-symmetric pattern. A unit at (row, column) has a unit of the same branch at its point image about the array centre, so every branch has its centroid at the centre in both axes. A branch with an odd count takes the centre cell, so at most one branch may be odd and both sides of the grid are then odd. The generator takes the grid with the fewest cells that has at least two rows and two columns (three each with a centre cell), the squarest in count and then in drawn outline. The pairs of cells nearest the centre are filled first, and each pair goes to a branch that has no unit next to it, or else to the branch furthest behind its count. Cells left over are spare units with their drain on the source net and their gate on the common gate. The 1:4 mirror is therefore a 3 x 3 grid with the input in the centre, the outputs in a cross and spares in the corners.
+
+Every unit is placed by translation alone, so all units have the same orientation. A one-finger dummy closes each row, and a full row of dummies lies above and below the grid, all with gate, drain and source on the source net. Each row carries a Metal2 stripe for the source and for each drain net present in that row, with a via pad on every contact column. A poly strap above each row is contacted to a Metal1 band, and the bands reach the input net through Via1 and Metal2. Metal3 trunks on the right join the stripes of all rows, one per net, all of the same length. The thick oxide, the pSD of the pmos mirror and a guard ring of twice the minimum width are drawn as in the pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Parameter
+     - Unit
+     - Meaning
+   * - ``kind``
+     - 
+     - ``"n"`` (sg13_hv_nmos) or ``"p"`` (sg13_hv_pmos)
+   * - ``ratios``
+     - 
+     - unit count of each branch, input first, at least two positive integers
+   * - ``w``
+     - um
+     - channel width of one unit, drawn as two fingers of ``w/2`` on the nearest 5 nm step
+   * - ``l``
+     - um
+     - channel length, within the PCell range
+   * - ``dummies``
+     - 
+     - draws the dummy rows and the row-end dummies, on by default
+   * - ``ring_net``
+     - 
+     - label of the ring, ``VSS`` or ``W`` by default
+
+A ratio list with two or more odd counts, such as ``[1, 3]``, cannot be placed point-symmetrically and raises ``ValueError`` naming ``ratios``. Doubling every count places it. A finger outside the kit's ``minW`` and ``maxW``, or too narrow for the stripes of the busiest row (1.47 um for three stripes), raises ``ValueError`` naming ``w=``, and a length outside the PCell range names ``l=``.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Layer
+     - Net
+   * - ``D1``
+     - Metal3
+     - input drain and common gate
+   * - ``D2``, ``D3``, ...
+     - Metal3
+     - output drains, in the order of ``ratios``
+   * - ``S``
+     - Metal3
+     - the common sources
+   * - ``VSS`` or ``W``
+     - Metal1
+     - the ring, the bulk of the nmos mirror and the n-well of the pmos mirror
+
+``tests/test_mirror.py`` finds the gate areas of each branch from the drawn shapes, by tracing each Metal3 label down through the vias and stripes to its drain columns and the channels beside them, and holds the centroid of each branch within one grid step of the centroid of all gates, for 1:4 in both kinds and for 1:2:2, 2:6, 6:2 and 3:4:6. It also checks that every PCell instance is a plain translation, that the ring is closed and labelled, and that the device list equals the schematic.
+
+Cap_cmim unit array
+-------------------
+
+``cap_array.cap_array(layout, side, groups, dummy_ring=True, bottom="BOT", dummy_net=None, name=None)`` draws square cap_cmim units of ``side`` by ``side`` um with the kit's cmim PCell. ``groups`` lists each top-plate net with its unit count, such as ``[("A", 4), ("B", 4)]``. The units fill a grid of as many cells as units, as square as the count allows, in point-symmetric pairs walked as a snake from the corner, so the group centroids coincide in both axes. At most one group may have an odd count, and it takes the centre cell. Four and four units give a checkerboard of two rows.
+
+Every unit has the same plate wiring. Its top plate is contacted by one TopVia2 onto the TopMetal2 track of its group, and its bottom plate by a Via4 stack onto a Metal4 track. One track of each group crosses every row over the plates, and the units of the groups differ only in which track their via lands on. The tracks end in TopMetal1 buses (top nets) and Metal5 buses (bottom nets) outside the array. With ``bottom`` set, every bottom plate is on that net, and with ``bottom=None`` each group gets its own bottom net ``NET_BOT``. A ring of dummy units surrounds the array (``dummy_ring``). Their bottom plates form one Metal5 band and each top plate is shorted to it by a TopMetal1 stub, so LVS drops them. The band is on ``dummy_net``, which defaults to the common bottom net, or to ``VSS`` when the bottom nets are separate.
+
+The side is snapped to the nearest 5 nm and the device list gives the drawn size. A side under the kit's ``cmim_minLW`` (1.14 um), a unit over ``cmim_maxC`` (8 pF, about 72.97 um a side) or a top plate too small to hold the track contacts of all groups (2.4, 6.18 and 9.96 um for one, two and three groups) raises ``ValueError`` naming ``side``. A malformed group list or more than one odd count names ``groups``. The generator reads the MIM back from the PCell and raises ``KitError`` if the kit drew another size.
+
+Note that each group's track crosses every row, so its wiring capacitance does not scale with its unit count. Groups of equal count see equal wiring, and the 4 + 4 test cell is exact. For 2 + 6 the wiring to the bottom plate moves the ratio by about -0.6 % with the dummies on the bottom net and by about -0.16 % with them on ``VSS``. These two figures were worked by hand from extracted netlists of probe cells outside CI, and no testbench ran them. An array of unequal groups that must hold 0.5 % needs wiring that scales with the count, which this release does not draw.
+
+``tests/test_cap_array.py`` traces the nets of the drawn shapes and holds the group centroids within one grid step for seven group lists, compares the wiring shapes and via counts of every unit, and compares the device list with the schematic.
+
+Rppd string
+-----------
+
+``res_string.res_string(layout, w, l, units, taps, dummies=True, name=None, bulk="VSS")`` draws ``units`` straight rppd units of ``w`` by ``l`` um (the kit's rppd PCell with ``b=0``) side by side in one row, joined in series by Metal1 links that alternate between the top and bottom ends. Node ``k`` lies between unit ``k`` and unit ``k + 1``, and every node in ``taps`` is brought out as a Metal2 pin ``Tk`` from a via at the middle of its link. The ends are the Metal2 pins ``A`` and ``B``. The units are 0.36 um apart, where the pSD and salicide block of neighbours merge into one region with no notch.
+
+Every head, the dummies included, carries the same Metal1 stub, 0.3 um long and as wide as the head metal, so every unit sees the same head and wiring resistance. A dummy unit closes each end of the row with both heads on ``bulk``. A ptap ring on ``bulk`` surrounds the string, and Magic extracts the third terminal of every rppd onto that net. Without the ring it extracts as an unconnected substrate node, and LVS fails.
+
+A ``w`` or ``l`` under the kit's ``rppd_minW`` or ``rppd_minL`` (0.5 um) or over its maximum raises ``ValueError`` naming ``w`` or ``l``. Fewer than two units name ``units``, and a tap that is not an integer, lies outside 1 to ``units - 1`` or is repeated names ``taps``.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Layer
+     - Net
+   * - ``A``, ``B``
+     - Metal2
+     - the ends of the string, at unit 1 and unit ``units``
+   * - ``Tk``
+     - Metal2
+     - the node between unit ``k`` and unit ``k + 1``
+   * - ``VSS`` (``bulk``)
+     - Metal1
+     - the ring, the rppd bulk terminals and the dummies
+
+``tests/test_res_string.py`` traces each pin through Metal2, the via and Metal1 to the unit heads, compares every head and stub, checks the unit orientation and the drawn body against the device list, and compares the device list with the schematic. LVS merges series resistors, so it cannot see a swapped unit inside a segment, and the trace test covers the tap positions.
+
+Guard-ring rule
+---------------
+
+``rapid_reset.ringcheck`` is the project's own layout rule for guard rings, written in KLayout Python. The kit's DRC deck does not ask for rings, and signoff does not check them. Every MOS gate of the listed kinds must lie inside a closed ptap ring (nmos) or a closed ntap ring inside the gate's own n-well (pmos), and the ring must carry a labelled net. The rule reads the flattened top cell of a GDS file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Taken from the layout as
+   * - gate
+     - each polygon of GatPoly and Activ, of kind hv where ThickGateOx covers it, pmos where pSD overlaps it
+   * - ptap ring
+     - an Activ polygon with a hole, wholly under pSD and clear of every n-well
+   * - ntap ring
+     - an Activ polygon with a hole, clear of pSD and wholly inside an n-well, which must be the n-well polygon that holds the gate
+   * - closed
+     - the diffusion hole holds the gate, and a Metal1 polygon with a hole around the diffusion hole is joined to the ring by contacts
+   * - labelled
+     - exactly one net name among the texts on ``Metal1.pin`` and ``Metal1.text`` that lie on that Metal1 polygon
+
+A gate passes when any one ring of its polarity passes, so a second, open ring around a good one does no harm. ``python -m rapid_reset.ringcheck GDS ...`` prints one line per gate with its kind, its place and the ring net, or the reason it failed, and a last line with the count. It exits non-zero when a gate has no ring, when a file is missing or cannot be read, when a cell holds no gate of the listed kinds, or when no file is given. ``--kinds`` takes a comma-separated list of ``sg13_hv_nmos``, ``sg13_hv_pmos``, ``sg13_lv_nmos`` and ``sg13_lv_pmos``, and the hv pair is the default. Gates of kinds not listed are not checked.
+
+``make ringcheck`` builds the layouts and runs the rule on every cell whose generator draws MOS gates (``python -m rapid_reset list --gates``). The cap_cmim array and the rppd string hold no gate and are not given to it, because the rule fails a cell with none. CI runs ``make ringcheck`` before sign-off.
+
+The rule does not check that contacts run all around the ring, how wide the ring is, or whether its net is the right one for the bulk. LVS covers the net through the device bulk terminals. The planted fault ``pair_ring_removed`` deletes the ring from the pair generator, and ``signoff run signoff/primitives.toml`` holds that ``make ringcheck`` fails on it (and, in ``pair_ring_removed_lvs``, that LVS does too, because the ring is the pair's only bulk tie).
+
 Test cells
 ----------
 
@@ -145,6 +275,22 @@ Test cells
      - ``diff_pair``, kind p, W 10 um, L 2 um, 4 fingers a side
      - 28.70 x 7.10
      - ``cells/pair_p.spice``
+   * - ``mirror_n``
+     - ``mirror``, kind n, 1:4, units of W 4 um, L 2 um
+     - 24.32 x 17.88
+     - ``cells/mirror_n.spice``
+   * - ``mirror_p``
+     - ``mirror``, kind p, 1:4, units of W 4 um, L 2 um
+     - 25.09 x 18.42
+     - ``cells/mirror_p.spice``
+   * - ``cap_array``
+     - ``cap_array``, 4 + 4 units of 12.855 um (A and B), common bottom plate BOT
+     - 111.21 x 61.10
+     - ``cells/cap_array.spice``
+   * - ``res_string``
+     - ``res_string``, 8 units of W 2 um, L 10 um, tap T4
+     - 25.90 x 14.72
+     - ``cells/res_string.spice``
 
 Nine more pair cells in ``signoff/primitives.toml`` cover the accepted range. They hold the off-grid finger widths that failed DRC at the seams between a dummy and its neighbouring unit before the finger width was snapped once, the widest and narrowest fingers, the longest L and the most fingers. Their schematics are written by ``cells/write_pairs.py`` from the size table in ``rapid_reset/cells.py``, and a unit test holds the committed files equal to its output. The writer takes the cell names and sizes from that table, rounds each finger to the grid with its own code, and shares no code with the layout generator.
 
@@ -227,3 +373,44 @@ The testbench ``benches/pairs.sp`` measures the input offset of each extracted p
      - 10 mV
 
 In the same run DRC and LVS passed on both cells.
+
+The mirrors are sized for bias currents near 10 uA a unit. In a schematic probe with 40 samples at tt (``signoff sim`` on the mirrors testbench, 2026-12-22, outside CI), a 4/2 um unit had a diode voltage of 0.92 V (nmos) and 1.24 V (pmos) and a ratio spread of 1.59 % and 0.56 % (one sigma). A 4/4 um unit halved the spread but raised the diode voltages to 1.06 V and 1.50 V, which costs headroom at 3.3 V. The cap unit of 12.855 um gives 249.93 fF in the kit's cap_cmim model at tt (an ngspice run of 2026-12-22). The rppd unit of 2/10 um is about 1.33 kohm. From the kit's mismatch model its spread is about 0.37 % (one sigma), and the mid-tap error has a spread of the unit's divided by the square root of 8, about 0.13 %, or 0.39 % at three sigma against the limit of 1 %. At 1 um width the same estimate gives about 0.6 %.
+
+The testbenches of the mirror, cap and string cells run on the extracted netlists:
+
+- ``benches/mirrors.sp`` forces 10 uA into the input of each 1:4 mirror and holds the output drain at the input drain's voltage with an ideal voltage follower. It prints the output current against four times the input as ``error_n_pct`` and ``error_p_pct``.
+- ``benches/caps.sp`` drives the common bottom plate with 1 V of AC and holds each top plate at AC ground through its own 0 V source. It prints the two capacitances from the currents at 1 MHz and their ratio error ``ratio_error_pct``. The figure counts the MIM units and the extracted wiring between each top net and the bottom net. Capacitance from the bottom plate to the substrate, and from a top net to the substrate or the other top net, does not reach the meters.
+- ``benches/resistors.sp`` drives end A from the supply and holds end B at 0 V, and prints the mid-tap voltage against half the end voltage as ``tap_error_pct``.
+
+The run ``signoff run signoff/primitives.toml`` of 2026-12-22 on all fifteen cells passed DRC, LVS, extraction, the specification rows and both faults in about 15 s. The worst figure of each row over tt, slow_hot and fast_cold, or over 40 samples at tt, was:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Row
+     - Worst
+     - Where
+     - Limit
+   * - ``mirror_n_ratio``
+     - 2.8e-10 %
+     - slow_hot
+     - -2 to 2 %
+   * - ``mirror_p_ratio``
+     - -1.3e-9 %
+     - fast_cold
+     - -2 to 2 %
+   * - ``cap_ratio``
+     - -8.7e-5 %
+     - fast_cold
+     - -0.5 to 0.5 %
+   * - ``tap_ratio``
+     - -2.6e-4 %
+     - slow_hot
+     - -0.5 to 0.5 %
+   * - ``tap_ratio_spread``
+     - 0.37 %
+     - tt, 3 sigma of 40 samples
+     - 1 %
+
+The ratio figures are this small because the units are identical and the default extraction gives wiring capacitance but no wire resistance. They show that the branches are connected as drawn, and they do not measure gradients or mismatch, which no locked row asks of the mirror or the array. With wire resistance extracted (``parasitics = "rc"``, a probe outside CI), the mirror errors were 0.14 to 0.19 % (nmos) and 0.09 to 0.12 % (pmos) over the three corners, from the source drop along the middle row. In a probe extraction of the same cap array on 2026-12-22 (``signoff extract``), there was 15.40 fF of wiring from A to BOT and 15.40 fF from B to BOT, and 26 fF between A and B, which the bench does not see but a circuit with A and B on different nodes does.

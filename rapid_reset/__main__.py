@@ -21,7 +21,12 @@ def main(argv=None):
     command = commands.add_parser("build", help="write build/gds/CELL.gds for the named cells, or all")
     command.add_argument("cells", nargs="*")
     command.add_argument("--out", default="build/gds", type=Path)
+    command = commands.add_parser("list", help="print the cell names")
+    command.add_argument("--gates", action="store_true", help="only the cells that hold MOS gates")
     arguments = parser.parse_args(argv)
+    if arguments.command == "list":
+        print(" ".join(cells.with_gates() if arguments.gates else cells.CELLS))
+        return 0
     try:
         build(arguments.cells or list(cells.CELLS), arguments.out)
     except (kit.KitError, KeyError, ValueError) as error:

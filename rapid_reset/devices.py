@@ -21,6 +21,36 @@ class Device:
         return self.d == self.g == self.s
 
 
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    model: str
+    w: float
+    l: float
+    top: str
+    bottom: str
+
+    @property
+    def shorted(self):
+        return self.top == self.bottom
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    model: str
+    w: float
+    l: float
+    plus: str
+    minus: str
+    bulk: str
+    b: int = 0
+
+    @property
+    def shorted(self):
+        return self.plus == self.minus
+
+
 def merged(devices):
     """Parallel devices summed, shorted dummies dropped, as LVS compares them."""
     totals = {}

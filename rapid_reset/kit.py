@@ -1,7 +1,9 @@
 import json
 import math
 import os
+import shutil
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from functools import cache
 from pathlib import Path
@@ -38,10 +40,17 @@ def library(kit=KIT):
     for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
+
+    # the kit writes and deletes preprocessed modules under one fixed name in the temp
+    # folder, so two processes loading it at once break each other; give it a folder per process
+    shared, tempfile.tempdir = tempfile.tempdir, tempfile.mkdtemp(prefix="rapid_reset-kit-")
     try:
         import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
     except ImportError as error:
         raise KitError(f"PCell library {LIBRARY} is missing: cannot import sg13g2_pycell_lib from {python} ({error})")
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = shared
     lib = db.Library.library_by_name(LIBRARY)
     if lib is None:
         raise KitError(f"PCell library {LIBRARY} is not registered after importing sg13g2_pycell_lib from {python}")

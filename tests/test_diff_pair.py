@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 LAYOUTS = []
+PAIRS = [name for name, (generator, _) in cells.CELLS.items() if generator is diff_pair.diff_pair]
 
 
 def build(name):
@@ -41,7 +42,7 @@ def comparable(devices):
     return sorted((d.model, d.w, d.l, d.ng, d.d, d.g, d.s, d.b) for d in devices if not d.shorted)
 
 
-@pytest.mark.parametrize("name", list(cells.CELLS))
+@pytest.mark.parametrize("name", PAIRS)
 def test_devices_match_schematic(name):
     _, devices = build(name)
     assert comparable(devices) == comparable(schematic_devices(name))
@@ -138,7 +139,7 @@ def test_every_finger_drawn_alike(kind, l):
     assert accepted > 10000
 
 
-@pytest.mark.parametrize("name", [name for name in cells.CELLS if name not in ("pair_n", "pair_p")])
+@pytest.mark.parametrize("name", [name for name in PAIRS if name not in ("pair_n", "pair_p")])
 def test_device_list_reports_drawn_width(name):
     cell, devices = build(name)
     sizes = cells.CELLS[name][1]
@@ -180,7 +181,7 @@ def test_pcell_drawing_another_width_is_refused(monkeypatch):
         diff_pair.units(kit.new_layout(), "n", 2000, 1000)
 
 
-@pytest.mark.parametrize("name", [name for name in cells.CELLS if name not in ("pair_n", "pair_p")])
+@pytest.mark.parametrize("name", [name for name in PAIRS if name not in ("pair_n", "pair_p")])
 def test_generated_schematic_is_current(name):
     spec = importlib.util.spec_from_file_location("write_pairs", ROOT / "cells" / "write_pairs.py")
     writer = importlib.util.module_from_spec(spec)

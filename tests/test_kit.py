@@ -66,3 +66,11 @@ def test_build_unknown_cell(tmp_path):
     run = subprocess.run([sys.executable, "-m", "rapid_reset", "build", "nocell", "--out", str(tmp_path)],
                          capture_output=True, text=True, env=environment, cwd=ROOT)
     assert run.returncode != 0 and "unknown cell nocell" in run.stderr
+
+
+def test_library_loads_in_parallel_processes():
+    # the kit's loader shares one temp file name between processes
+    load = "from rapid_reset import kit; kit.new_layout()"
+    runs = [subprocess.Popen([sys.executable, "-c", load], cwd=ROOT, stderr=subprocess.PIPE, text=True) for _ in range(6)]
+    errors = [run.communicate()[1] for run in runs]
+    assert [run.returncode for run in runs] == [0] * 6, "\n".join(errors)

@@ -1,0 +1,327 @@
+import math
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from layout import centroid, gates, labels, region, ring_problems
+from rapid_reset import cells, kit, mirror
+from rapid_reset.devices import Device
+
+ROOT = Path(__file__).resolve().parent.parent
+
+TEST_CELLS = {
+    "mirror_n": dict(kind="n", ratios=[1, 4], w=4.0, l=2.0),
+    "mirror_p": dict(kind="p", ratios=[1, 4], w=4.0, l=2.0),
+}
+
+LAYOUTS = []
+
+
+def draw(kind="n", ratios=(1, 4), w=4.0, l=2.0, **options):
+    # the cell dies with its layout, so keep the layout for the session
+    LAYOUTS.append(kit.new_layout())
+    return mirror.mirror(LAYOUTS[-1], kind, list(ratios), w, l, **options)
+
+
+def build(name):
+    LAYOUTS.append(kit.new_layout())
+    if name in cells.CELLS:
+        return cells.generate(LAYOUTS[-1], name)
+    return mirror.mirror(LAYOUTS[-1], name=name, **TEST_CELLS[name])
+
+
+def schematic_devices(name):
+    text = (ROOT / "cells" / f"{name}.spice").read_text()
+    body = re.search(rf"^\.subckt {name} (.*?)^\.ends", text, re.M | re.S | re.I)
+    assert body, f"no subcircuit {name}"
+    devices = []
+    for line in body.group(1).splitlines()[1:]:
+        if not line.strip() or line.startswith("*"):
+            continue
+        words = line.split()
+        params = dict(word.split("=") for word in words[6:])
+        assert "m" not in params, f"{words[0]} carries m="
+        size = {key: float(value.rstrip("u")) for key, value in params.items() if key in ("w", "l")}
+        devices.append(Device(words[0], words[5], size["w"], size["l"], int(params.get("ng", 1)), *words[1:5]))
+    return devices
+
+
+def comparable(devices):
+    return sorted((d.model, d.w, d.l, d.ng, d.d, d.g, d.s, d.b) for d in devices if not d.shorted)
+
+
+def drain_channels(cell, net):
+    """Channels beside the diffusion contacts that reach, through Via1, Metal2 and Via2, the Metal3 trunk labelled net."""
+    position = labels(cell, "Metal3")[net]
+    trunk = db.Region([polygon for polygon in region(cell, "Metal3.drawing").each() if polygon.inside(position)])
+    assert not trunk.is_empty(), f"no Metal3 under label {net}"
+    stripes = region(cell, "Metal2.drawing").interacting(region(cell, "Via2.drawing") & trunk)
+    columns = region(cell, "Metal1.drawing").interacting(region(cell, "Via1.drawing") & stripes)
+    diffusion = region(cell, "Activ.drawing") - region(cell, "GatPoly.drawing")
+    drains = diffusion.interacting(region(cell, "Cont.drawing") & columns)
+    return gates(cell).interacting(drains.sized(1))
+
+
+def turned(cell):
+    """Instances placed other than by a plain translation."""
+    return [inst for inst in cell.each_inst() if inst.cplx_trans.is_mirror() or inst.cplx_trans.angle != 0 or inst.cplx_trans.mag != 1]
+
+
+# centroids from the drawn shapes
+
+@pytest.mark.parametrize("kind, ratios, w", [
+    ("n", [1, 4], 4.0),
+    ("p", [1, 4], 4.0),
+    ("n", [1, 2, 2], 4.0),
+    ("p", [2, 6], 4.0),
+    ("n", [6, 2], 4.0),
+    ("n", [3, 4, 6], 6.0),
+])
+def test_group_centroids_coincide(kind, ratios, w):
+    cell, _ = draw(kind, ratios, w=w)
+    (middle_x, middle_y), _ = centroid(gates(cell))
+    unit_area = None
+    for group, count in enumerate(ratios, 1):
+        (x, y), area = centroid(drain_channels(cell, f"D{group}"))
+        assert abs(x - middle_x) <= kit.GRID and abs(y - middle_y) <= kit.GRID, f"D{group}"
+        unit_area = unit_area or area / count
+        assert area == pytest.approx(unit_area * count), f"D{group}"
+
+
+def test_lopsided_plan_moves_the_centroid(monkeypatch):
+    monkeypatch.setattr(mirror, "placement", lambda counts, aspect: [[1, 2, 2], [2, 2, 0]])
+    cell, _ = draw("n", [1, 4])
+    (input_x, input_y), _ = centroid(drain_channels(cell, "D1"))
+    (output_x, output_y), _ = centroid(drain_channels(cell, "D2"))
+    assert abs(input_x - output_x) > kit.GRID and abs(input_y - output_y) > kit.GRID
+
+
+def test_channel_trace_tells_groups_apart():
+    cell, _ = draw("n", [1, 4])
+    input_channels = drain_channels(cell, "D1")
+    output_channels = drain_channels(cell, "D2")
+    assert input_channels.count() == 2
+    assert output_channels.count() == 8
+    assert (input_channels & output_channels).is_empty()
+
+
+def test_unlabelled_trunk_fails_the_trace():
+    cell, _ = draw("n", [1, 4])
+    with pytest.raises(KeyError):
+        drain_channels(cell, "D3")
+
+
+# placement
+
+@pytest.mark.parametrize("ratios", [[1, 4], [4, 1], [1, 2, 2], [2, 6], [6, 2], [2, 2], [4, 4], [3, 4, 6], [1, 8, 8], [1, 16], [2, 2, 2, 2]])
+@pytest.mark.parametrize("aspect", [0.5, 1.6])
+def test_placement_is_point_symmetric(ratios, aspect):
+    plan = mirror.placement(ratios, aspect)
+    rows, columns = len(plan), len(plan[0])
+    for row in range(rows):
+        for column in range(columns):
+            assert plan[row][column] == plan[rows - 1 - row][columns - 1 - column]
+    drawn = [group for line in plan for group in line]
+    for group, count in enumerate(ratios, 1):
+        assert drawn.count(group) == count
+    assert drawn.count(0) == rows * columns - sum(ratios)
+
+
+@pytest.mark.parametrize("ratios, aspect, shape", [
+    ([1, 4], 1.6, (3, 3)),
+    ([1, 2, 2], 1.6, (3, 3)),
+    ([2, 2], 1.6, (2, 2)),
+    ([2, 6], 1.6, (4, 2)),
+    ([2, 6], 0.6, (2, 4)),
+    ([6, 2], 0.6, (2, 4)),
+    ([1, 16], 1.6, (7, 3)),
+    ([1, 16], 0.6, (3, 7)),
+    ([4, 8], 1.0, (3, 4)),
+    ([8, 4], 1.0, (3, 4)),
+])
+def test_smallest_squarest_grid(ratios, aspect, shape):
+    assert mirror.choose_grid(ratios, aspect) == shape
+
+
+def test_groups_are_spread():
+    # neither group of a 4:4 mirror has two units side by side
+    plan = mirror.placement([4, 4], 1.6)
+    for row, line in enumerate(plan):
+        for column, group in enumerate(line):
+            if column + 1 < len(line):
+                assert group != line[column + 1]
+            if row + 1 < len(plan):
+                assert group != plan[row + 1][column]
+
+
+def test_input_takes_the_centre():
+    plan = mirror.placement([1, 4], 1.6)
+    assert plan[1][1] == 1
+    plan = mirror.placement([4, 1], 1.6)
+    assert plan[1][1] == 2
+
+
+def test_spares_in_layout_and_device_list():
+    cell, devices = draw("n", [1, 4])
+    spares = [device for device in devices if device.d == device.s == "S" and device.g == "D1"]
+    assert len(spares) == 4
+    channels = gates(cell).count()
+    assert channels == sum(device.ng for device in devices)
+
+
+# orientation
+
+@pytest.mark.parametrize("kind, ratios", [("n", [1, 4]), ("p", [1, 2, 2]), ("n", [2, 6])])
+def test_every_unit_is_translated_only(kind, ratios):
+    cell, _ = draw(kind, ratios)
+    assert cell.child_instances() > 0
+    assert turned(cell) == []
+    for inst in cell.each_inst():
+        assert inst.cell.is_proxy(), f"{inst.cell.name} was not drawn by the kit's PCell"
+
+
+def test_mirrored_unit_is_found():
+    cell, _ = draw("n", [1, 4])
+    first = next(iter(cell.each_inst()))
+    cell.insert(db.CellInstArray(first.cell_index, db.Trans(0, True, 0, 100000)))
+    assert len(turned(cell)) == 1
+
+
+# refusals
+
+@pytest.mark.parametrize("kind", ["x", "N", ""])
+def test_unknown_kind(kind):
+    with pytest.raises(ValueError, match="kind"):
+        draw(kind)
+
+
+@pytest.mark.parametrize("ratios", [[4], [], (4,), "1:4", [1, 0], [1, -4], [1, 4.0], [True, 4], [1, "4"], None])
+def test_bad_ratio_list_names_ratios(ratios):
+    with pytest.raises(ValueError, match="ratios"):
+        mirror.mirror(kit.new_layout(), "n", ratios, 4.0, 2.0)
+
+
+@pytest.mark.parametrize("ratios", [[1, 3], [3, 1], [1, 2, 3], [3, 3], [1, 1]])
+def test_two_odd_counts_are_refused(ratios):
+    with pytest.raises(ValueError, match=r"ratios=.*double every count"):
+        mirror.mirror(kit.new_layout(), "n", ratios, 4.0, 2.0)
+
+
+@pytest.mark.parametrize("kind, l", [("n", 0.44), ("n", 10.01), ("p", 0.39), ("p", 10.01), ("n", float("nan"))])
+def test_length_outside_the_kit_names_l(kind, l):
+    with pytest.raises(ValueError, match=r"l=.* outside"):
+        draw(kind, l=l)
+
+
+@pytest.mark.parametrize("kind, l", [("n", 0.45), ("n", 10.0), ("p", 0.4), ("p", 10.0)])
+def test_length_at_the_kit_limits_is_drawn(kind, l):
+    cell, devices = draw(kind, l=l)
+    assert {device.l for device in devices} == {l}
+
+
+@pytest.mark.parametrize("w, words", [
+    (0.59, "under the .* minimum of 0.3 um"),
+    (20.02, "over the .* maximum of 10 um per finger"),
+    (0.0, "positive"),
+    (-4.0, "positive"),
+    (float("nan"), "positive"),
+    (float("inf"), "positive"),
+])
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_width_outside_the_kit_names_w(kind, w, words):
+    with pytest.raises(ValueError, match=f"w={w} um.*{words}"):
+        draw(kind, w=w)
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_width_at_the_kit_minimum_passes_the_kit_check(kind):
+    assert mirror.check_sizes(kind, 0.6, 2.0) == 300
+    with pytest.raises(ValueError, match="w=0.6 um.*Metal2 stripes"):
+        draw(kind, w=0.6)
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_width_at_the_kit_maximum_is_drawn(kind):
+    cell, devices = draw(kind, w=20.0)
+    assert {channel.bbox().height() for channel in gates(cell).each()} == {10000}
+
+
+@pytest.mark.parametrize("ratios, narrow, wide, stripes", [
+    ([1, 4], 2.93, 2.94, 3),
+    ([1, 2, 2], 2.93, 2.94, 3),
+    ([1, 2], 1.75, 1.76, 2),
+])
+def test_width_must_hold_the_busiest_row(ratios, narrow, wide, stripes):
+    with pytest.raises(ValueError, match=f"w={narrow} um.*the {stripes} Metal2 stripes"):
+        draw("n", ratios, w=narrow)
+    _, devices = draw("n", ratios, w=wide)
+    assert {device.w for device in devices if device.ng == 2} == {wide}
+
+
+@pytest.mark.parametrize("plan", [[[1, 2], [0, 0]], [[0, 0], [1, 2]]])
+def test_busiest_row_found_first_or_last(monkeypatch, plan):
+    monkeypatch.setattr(mirror, "placement", lambda counts, aspect: plan)
+    with pytest.raises(ValueError, match="the 3 Metal2 stripes"):
+        draw("n", [2, 2], w=2.9)
+
+
+# schematic, pins and ring
+
+@pytest.mark.parametrize("name", list(TEST_CELLS))
+def test_devices_match_schematic(name):
+    _, devices = build(name)
+    assert comparable(devices) == comparable(schematic_devices(name))
+    assert len(devices) == len(schematic_devices(name))
+
+
+def test_schematic_with_a_unit_missing_differs():
+    _, devices = build("mirror_n")
+    unit = next(index for index, device in enumerate(devices) if device.d == "D2")
+    assert comparable(devices[:unit] + devices[unit + 1:]) != comparable(schematic_devices("mirror_n"))
+
+
+@pytest.mark.parametrize("name", list(TEST_CELLS))
+def test_registered_sizes_match_schematic(name):
+    if name in cells.CELLS:
+        assert cells.CELLS[name][1] == TEST_CELLS[name]
+    text = (ROOT / "cells" / f"{name}.spice").read_text()
+    assert re.search(rf"^\.subckt {name} D1 D2 S (VSS|W)$", text, re.M)
+
+
+@pytest.mark.parametrize("ratios, nets", [([1, 4], {"D1", "D2", "S"}), ([1, 2, 2], {"D1", "D2", "D3", "S"})])
+def test_pins_on_metal3(ratios, nets):
+    cell, _ = draw("n", ratios)
+    assert set(labels(cell, "Metal3")) == nets
+
+
+@pytest.mark.parametrize("kind, ring_net, net", [("n", None, "VSS"), ("p", None, "W"), ("n", "SUB", "SUB"), ("p", "VDD", "VDD")])
+def test_ring_closed_and_labelled(kind, ring_net, net):
+    cell, devices = draw(kind, ring_net=ring_net)
+    assert ring_problems(cell, net) == []
+    assert {device.b for device in devices} == {net}
+
+
+def test_ring_with_gap_is_found():
+    cell, _ = draw("n")
+    layout = cell.layout()
+    ring = max(cell.shapes(kit.layer(layout, "Activ.drawing")).each(), key=lambda shape: shape.bbox().width())
+    box = ring.bbox()
+    gap = db.Region(db.Box(box.center().x, box.bottom - 10, box.center().x + kit.GRID, box.top + 10))
+    for name in ("Activ.drawing", "Metal1.drawing"):
+        index = kit.layer(layout, name)
+        remaining = db.Region(cell.shapes(index)) - gap
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(remaining)
+    assert ring_problems(cell, "VSS")
+
+
+def test_without_dummies_only_units_are_drawn():
+    cell, devices = draw("n", [1, 4], dummies=False)
+    assert all(not device.shorted for device in devices)
+    assert len(devices) == 9
+    assert ring_problems(cell, "VSS") == []
+    (x, y), _ = centroid(drain_channels(cell, "D2"))
+    (middle_x, middle_y), _ = centroid(gates(cell))
+    assert math.hypot(x - middle_x, y - middle_y) <= kit.GRID

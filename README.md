@@ -1,6 +1,6 @@
 # rapid-reset
 
-rapid-reset is a Python library (`rapid_reset`) that draws IHP SG13G2 layout primitives for 3.3 V analog front ends with klayout.db and the kit's SG13_dev PCells. It is proven on one block, a charge-sensitive preamplifier on sg13_hv devices for a 5 pF silicon pad with a fast-reset range booster. This release holds the guard ring and the differential pair, checked by `signoff` on the test cells `pair_n` and `pair_p` and on nine pairs across the generator's accepted range. The open items stand in `signoff/pending`.
+rapid-reset is a Python library (`rapid_reset`) that draws IHP SG13G2 layout primitives for 3.3 V analog front ends with klayout.db and the kit's SG13_dev PCells. It is proven on one block, a charge-sensitive preamplifier on sg13_hv devices for a 5 pF silicon pad with a fast-reset range booster. This release holds the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array and the rppd string, checked by `signoff` on their test cells and on nine pairs across the pair generator's accepted range, and the project's own guard-ring rule (`make ringcheck`). The open items stand in `signoff/pending`.
 
 ## On a fresh machine
 
@@ -33,4 +33,4 @@ The statement of work names Optuna for the sizing search. PyPI serves it, and it
 | `tests/` | pytest, with `faults/` for deliberate test bugs |
 | `doc/` | the reference manual (`library.rst`) and the review table (`design_review.rst`) |
 
-CI runs `.ci/run`, which runs the tests, builds every layout, runs `signoff run signoff/primitives.toml` and prints `signoff/pending`.
+CI runs `.ci/run`, which runs the tests, builds every layout and schematic, runs the guard-ring rule and `signoff run signoff/primitives.toml`, prints `signoff/pending`, and fails when the ring rule or signoff fails.
