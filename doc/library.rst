@@ -379,7 +379,9 @@ The mirrors are sized for bias currents near 10 uA a unit. In a schematic probe 
 The testbenches of the mirror, cap and string cells run on the extracted netlists:
 
 - ``benches/mirrors.sp`` forces 10 uA into the input of each 1:4 mirror and holds the output drain at the input drain's voltage with an ideal voltage follower. It prints the output current against four times the input as ``error_n_pct`` and ``error_p_pct``.
+  In a probe with one output unit taken out of the schematic, the nmos figure read -25 %, as a 1:3 mirror should.
 - ``benches/caps.sp`` drives the common bottom plate with 1 V of AC and holds each top plate at AC ground through its own 0 V source. It prints the two capacitances from the currents at 1 MHz and their ratio error ``ratio_error_pct``. The figure counts the MIM units and the extracted wiring between each top net and the bottom net. Capacitance from the bottom plate to the substrate, and from a top net to the substrate or the other top net, does not reach the meters.
+  At tt the bench read 1015.14 fF for group A in the sign-off run below, which is four units of 249.93 fF and the 15.40 fF of extracted wiring from A to BOT, within 0.02 fF.
 - ``benches/resistors.sp`` drives end A from the supply and holds end B at 0 V, and prints the mid-tap voltage against half the end voltage as ``tap_error_pct``.
 
 The run ``signoff run signoff/primitives.toml`` of 2026-12-22 on all fifteen cells passed DRC, LVS, extraction, the specification rows and both faults in about 15 s. The worst figure of each row over tt, slow_hot and fast_cold, or over 40 samples at tt, was:

@@ -27,9 +27,7 @@ def draw(kind="n", ratios=(1, 4), w=4.0, l=2.0, **options):
 
 def build(name):
     LAYOUTS.append(kit.new_layout())
-    if name in cells.CELLS:
-        return cells.generate(LAYOUTS[-1], name)
-    return mirror.mirror(LAYOUTS[-1], name=name, **TEST_CELLS[name])
+    return cells.generate(LAYOUTS[-1], name)
 
 
 def schematic_devices(name):
@@ -284,8 +282,7 @@ def test_schematic_with_a_unit_missing_differs():
 
 @pytest.mark.parametrize("name", list(TEST_CELLS))
 def test_registered_sizes_match_schematic(name):
-    if name in cells.CELLS:
-        assert cells.CELLS[name][1] == TEST_CELLS[name]
+    assert cells.CELLS[name][1] == TEST_CELLS[name]
     text = (ROOT / "cells" / f"{name}.spice").read_text()
     assert re.search(rf"^\.subckt {name} D1 D2 S (VSS|W)$", text, re.M)
 
