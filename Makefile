@@ -13,13 +13,15 @@ gds: $(INSTALLED)
 schematics: $(INSTALLED)
 	$(PYTHON) cells/write_pairs.py
 
-ringcheck: gds
+# checks the layouts in build/gds as they stand; make gds first
+ringcheck: $(INSTALLED)
 	$(PYTHON) -m rapid_reset.ringcheck $(patsubst %,build/gds/%.gds,$(shell $(PYTHON) -m rapid_reset list --gates))
 
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-signoff: ringcheck schematics
+signoff: gds schematics
+	$(MAKE) ringcheck
 	signoff run signoff/primitives.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

@@ -196,7 +196,7 @@ Every unit has the same plate wiring. Its top plate is contacted by one TopVia2 
 
 The side is snapped to the nearest 5 nm and the device list gives the drawn size. A side under the kit's ``cmim_minLW`` (1.14 um), a unit over ``cmim_maxC`` (8 pF, about 72.97 um a side) or a top plate too small to hold the track contacts of all groups (2.4, 6.18 and 9.96 um for one, two and three groups) raises ``ValueError`` naming ``side``. A malformed group list or more than one odd count names ``groups``. The generator reads the MIM back from the PCell and raises ``KitError`` if the kit drew another size.
 
-Note that each group's track crosses every row, so its wiring capacitance does not scale with its unit count. Groups of equal count see equal wiring, and the 4 + 4 test cell is exact. For 2 + 6 the wiring to the bottom plate moves the ratio by about -0.6 % with the dummies on the bottom net and by about -0.16 % with them on ``VSS``. These two figures were worked by hand from extracted netlists of probe cells outside CI, and no testbench ran them. An array of unequal groups that must hold 0.5 % needs wiring that scales with the count, which this release does not draw.
+Note that each group's track crosses every row, so its wiring capacitance does not scale with its unit count. Groups of equal count see equal wiring, and the 4 + 4 test cell is exact. For 2 + 6 the wiring to the bottom plate moves the ratio by about -0.6 % with the dummies on the bottom net and by about -0.16 % with them on ``VSS``. These two figures were calculated from the capacitances in extracted netlists of probe cells outside CI, and no testbench ran them. An array of unequal groups that must hold 0.5 % needs wiring that scales with the count, which this release does not draw.
 
 ``tests/test_cap_array.py`` traces the nets of the drawn shapes and holds the group centroids within one grid step for seven group lists, compares the wiring shapes and via counts of every unit, and compares the device list with the schematic.
 
@@ -252,7 +252,7 @@ Guard-ring rule
 
 A gate passes when any one ring of its polarity passes, so a second, open ring around a good one does no harm. ``python -m rapid_reset.ringcheck GDS ...`` prints one line per gate with its kind, its place and the ring net, or the reason it failed, and a last line with the count. It exits non-zero when a gate has no ring, when a file is missing or cannot be read, when a cell holds no gate of the listed kinds, or when no file is given. ``--kinds`` takes a comma-separated list of ``sg13_hv_nmos``, ``sg13_hv_pmos``, ``sg13_lv_nmos`` and ``sg13_lv_pmos``, and the hv pair is the default. Gates of kinds not listed are not checked.
 
-``make ringcheck`` builds the layouts and runs the rule on every cell whose generator draws MOS gates (``python -m rapid_reset list --gates``). The cap_cmim array and the rppd string hold no gate and are not given to it, because the rule fails a cell with none. CI runs ``make ringcheck`` before sign-off.
+``make ringcheck`` runs the rule on the layouts that ``make gds`` wrote to ``build/gds``, for every cell whose generator draws MOS gates (``python -m rapid_reset list --gates``). A layout that is not built fails as a missing file. The cap_cmim array and the rppd string hold no gate and are not given to it, because the rule fails a cell with none. CI runs ``make ringcheck`` before sign-off.
 
 The rule does not check that contacts run all around the ring, how wide the ring is, or whether its net is the right one for the bulk. LVS covers the net through the device bulk terminals. The planted fault ``pair_ring_removed`` deletes the ring from the pair generator, and ``signoff run signoff/primitives.toml`` holds that ``make ringcheck`` fails on it (and, in ``pair_ring_removed_lvs``, that LVS does too, because the ring is the pair's only bulk tie).
 

@@ -39,18 +39,21 @@ def units(layout, kind, finger, length):
     return _unit(layout, model, finger, length, 2), _unit(layout, model, finger, length, 1)
 
 
-def check_sizes(kind, w, l, fingers):
-    """Refuses sizes the pair cannot draw; returns the drawn finger width in database units."""
+def check_kind_and_length(kind, l):
+    """Refuses an unknown kind or a length outside the PCell range; returns the PCell name."""
     if kind not in MODELS:
         raise ValueError(f"kind must be 'n' or 'p', not {kind!r}")
     pcell = PCELLS[MODELS[kind]]
-    if not isinstance(fingers, int) or fingers < 4 or fingers % 4:
-        raise ValueError(f"fingers={fingers}: ABBA needs a multiple of 4 fingers per side")
     l_min, l_max = kit.length(f"{pcell}_minL"), kit.length(f"{pcell}_maxL")
     if not l_min <= l <= l_max:
         raise ValueError(f"l={l} um is outside the {pcell} range of {l_min:g} to {l_max:g} um")
-    if not w > 0:
-        raise ValueError(f"w={w} um must be positive")
+    return pcell
+
+
+def check_finger(pcell, w, fingers):
+    """Refuses a width whose finger the kit cannot draw; returns the drawn finger width in database units."""
+    if not w > 0 or math.isinf(w):
+        raise ValueError(f"w={w} um must be a positive width")
 
     # the kit's width limits are per finger, as its PCell draws w/ng
     finger = finger_width(w, fingers)
@@ -58,13 +61,35 @@ def check_sizes(kind, w, l, fingers):
     w_min = kit.dbu(kit.length(f"{pcell}_minW"))
     if finger < w_min:
         raise ValueError(f"{drawn}, under the {pcell} minimum of {w_min / 1000:g} um")
-    stripes = 3 * route.via_size() + 2 * kit.dbu(STRIPE_SPACE)
-    if finger < stripes:
-        raise ValueError(f"{drawn}, under the {stripes / 1000:g} um that holds the drain and tail stripes")
     w_max = kit.dbu(kit.length(f"{pcell}_maxW"))
     if finger > w_max:
         raise ValueError(f"{drawn}, over the {pcell} maximum of {w_max / 1000:g} um per finger")
     return finger
+
+
+def check_sizes(kind, w, l, fingers):
+    """Refuses sizes the pair cannot draw; returns the drawn finger width in database units."""
+    pcell = check_kind_and_length(kind, l)
+    if not isinstance(fingers, int) or fingers < 4 or fingers % 4:
+        raise ValueError(f"fingers={fingers}: ABBA needs a multiple of 4 fingers per side")
+    finger = check_finger(pcell, w, fingers)
+    stripes = 3 * route.via_size() + 2 * kit.dbu(STRIPE_SPACE)
+    if finger < stripes:
+        raise ValueError(f"w={w} um gives {finger / 1000:g} um per finger, under the {stripes / 1000:g} um that holds the drain and tail stripes")
+    return finger
+
+
+def enclose(cell, kind):
+    """One thick-oxide box over the cell's devices and pSD for pmos; returns the inner box of their guard ring."""
+    core = cell.bbox()
+    for inst in cell.each_inst():
+        core += inst.bbox()
+    oxide = core.enlarged(kit.dbu(kit.rule("TGO_c")), kit.dbu(kit.rule("TGO_c")))
+    route.rect(cell, "ThickGateOx.drawing", oxide)
+    if kind == "p":
+        route.rect(cell, "pSD.drawing", core.enlarged(kit.dbu(kit.rule("pSD_c")), kit.dbu(kit.rule("pSD_c"))))
+    inner = oxide.enlarged(kit.dbu(RING_CLEARANCE), kit.dbu(RING_CLEARANCE))
+    return db.Box(*(value // kit.GRID * kit.GRID for value in (inner.left, inner.bottom, inner.right, inner.top)))
 
 
 def diff_pair(layout, kind, w, l, fingers=4, dummies=True, name=None, ring_net=None):
@@ -156,15 +181,7 @@ def diff_pair(layout, kind, w, l, fingers=4, dummies=True, name=None, ring_net=N
         route.pin(cell, "Metal1", db.Box(gate_left, y1, gate_right, y2), net)
 
     # one thick-oxide, implant and well region over the whole row
-    core = cell.bbox()
-    for inst in cell.each_inst():
-        core += inst.bbox()
-    oxide = core.enlarged(kit.dbu(kit.rule("TGO_c")), kit.dbu(kit.rule("TGO_c")))
-    route.rect(cell, "ThickGateOx.drawing", oxide)
-    if kind == "p":
-        route.rect(cell, "pSD.drawing", core.enlarged(kit.dbu(kit.rule("pSD_c")), kit.dbu(kit.rule("pSD_c"))))
-    inner = oxide.enlarged(kit.dbu(RING_CLEARANCE), kit.dbu(RING_CLEARANCE))
-    inner = db.Box(*(value // kit.GRID * kit.GRID for value in (inner.left, inner.bottom, inner.right, inner.top)))
+    inner = enclose(cell, kind)
     guard_ring.draw(cell, "p" if kind == "n" else "n", inner, guard_ring.minimum_width() * 2, bulk)
 
     # device list

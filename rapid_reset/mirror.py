@@ -5,11 +5,8 @@ from typing import NamedTuple
 import klayout.db as db
 
 from . import diff_pair, guard_ring, kit, route
-from .devices import MODELS, PCELLS, Device
-
-STRIPE_SPACE = 0.3
-STRIPE_MAX = 1.0
-RING_CLEARANCE = 0.5
+from .devices import MODELS, Device
+from .diff_pair import STRIPE_MAX, STRIPE_SPACE
 
 
 def check_ratios(ratios):
@@ -29,25 +26,7 @@ def check_ratios(ratios):
 
 def check_sizes(kind, w, l):
     """Refuses a kind or unit size the kit cannot draw; returns the finger width in database units."""
-    if kind not in MODELS:
-        raise ValueError(f"kind must be 'n' or 'p', not {kind!r}")
-    pcell = PCELLS[MODELS[kind]]
-    l_min, l_max = kit.length(f"{pcell}_minL"), kit.length(f"{pcell}_maxL")
-    if not l_min <= l <= l_max:
-        raise ValueError(f"l={l} um is outside the {pcell} range of {l_min:g} to {l_max:g} um")
-    if not w > 0 or math.isinf(w):
-        raise ValueError(f"w={w} um must be a positive width")
-
-    # the kit's width limits are per finger, and a unit has two
-    finger = diff_pair.finger_width(w, 2)
-    drawn = f"w={w} um gives {finger / 1000:g} um per finger"
-    w_min = kit.dbu(kit.length(f"{pcell}_minW"))
-    if finger < w_min:
-        raise ValueError(f"{drawn}, under the {pcell} minimum of {w_min / 1000:g} um")
-    w_max = kit.dbu(kit.length(f"{pcell}_maxW"))
-    if finger > w_max:
-        raise ValueError(f"{drawn}, over the {pcell} maximum of {w_max / 1000:g} um per finger")
-    return finger
+    return diff_pair.check_finger(diff_pair.check_kind_and_length(kind, l), w, 2)
 
 
 def stripe_room(count):
@@ -293,14 +272,6 @@ def mirror(layout, kind, ratios, w, l, dummies=True, name=None, ring_net=None):
         route.pin(cell, "Metal3", db.Box(x1, bottom, x2, top), net)
 
     # one thick-oxide and implant region, then the ring
-    core = cell.bbox()
-    for inst in cell.each_inst():
-        core += inst.bbox()
-    oxide = core.enlarged(kit.dbu(kit.rule("TGO_c")), kit.dbu(kit.rule("TGO_c")))
-    route.rect(cell, "ThickGateOx.drawing", oxide)
-    if kind == "p":
-        route.rect(cell, "pSD.drawing", core.enlarged(kit.dbu(kit.rule("pSD_c")), kit.dbu(kit.rule("pSD_c"))))
-    inner = oxide.enlarged(kit.dbu(RING_CLEARANCE), kit.dbu(RING_CLEARANCE))
-    inner = db.Box(*(value // kit.GRID * kit.GRID for value in (inner.left, inner.bottom, inner.right, inner.top)))
+    inner = diff_pair.enclose(cell, kind)
     guard_ring.draw(cell, "p" if kind == "n" else "n", inner, guard_ring.minimum_width() * 2, bulk)
     return cell, devices

@@ -1,15 +1,14 @@
 import math
 import re
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from layout import centroid
+from layout import centroid, region
+from schematic import subcircuit, um
 from rapid_reset import cap_array, cells, kit
 from rapid_reset.devices import Capacitor
 
-ROOT = Path(__file__).resolve().parent.parent
 SIDE = 12.855
 
 LAYOUTS = []
@@ -28,10 +27,6 @@ def draw(side=SIDE, groups=(("A", 4), ("B", 4)), **options):
     return cap_array.cap_array(LAYOUTS[-1], side, [tuple(group) for group in groups], **options)
 
 
-def flat(cell, name):
-    return db.Region(cell.begin_shapes_rec(kit.layer(cell.layout(), name))).merged()
-
-
 def units(cell):
     """Every MIM plate with the nets its top and bottom plates are wired to, traced through the drawn shapes."""
     layout = cell.layout()
@@ -47,7 +42,7 @@ def units(cell):
     extractor.extract_netlist()
 
     found = []
-    for polygon in flat(cell, "MIM.drawing").each():
+    for polygon in region(cell, "MIM.drawing").each():
         box = polygon.bbox()
         inside = db.Point(box.left + 1, box.bottom + 1)
         top = extractor.probe_net(layers["MIM.drawing"], inside)
@@ -58,18 +53,8 @@ def units(cell):
 
 
 def schematic_devices(name):
-    text = (ROOT / "cells" / f"{name}.spice").read_text()
-    body = re.search(rf"^\.subckt {name} (.*?)^\.ends", text, re.M | re.S | re.I)
-    assert body, f"no subcircuit {name}"
-    devices = []
-    for line in body.group(1).splitlines()[1:]:
-        if not line.strip() or line.startswith("*"):
-            continue
-        words = line.split()
-        params = dict(word.split("=") for word in words[4:])
-        assert "m" not in params, f"{words[0]} carries m="
-        devices.append(Capacitor(words[0][1:], words[3], float(params["w"].rstrip("u")), float(params["l"].rstrip("u")), words[1], words[2]))
-    return devices
+    _, instances = subcircuit(name)
+    return [Capacitor(words[0][1:], words[3], um(params["w"]), um(params["l"]), words[1], words[2]) for words, params in instances]
 
 
 def comparable(devices):
@@ -167,7 +152,7 @@ def test_placement_is_point_symmetric_checkerboard():
 def signatures(cell):
     """For each group unit, the wiring drawn over its Metal5 plate, moved to the unit's origin."""
     enclosure = kit.dbu(kit.rule("Mim_c"))
-    regions = {name: flat(cell, name) for name in ("TopMetal1.drawing", "TopMetal2.drawing", "Metal5.drawing",
+    regions = {name: region(cell, name) for name in ("TopMetal1.drawing", "TopMetal2.drawing", "Metal5.drawing",
                                                    "Metal4.drawing", "TopVia2.drawing", "Via4.drawing", "TopVia1.drawing")}
     found = {}
     for box, top, bottom in units(cell):
@@ -210,7 +195,7 @@ def test_unit_with_a_stub_is_found():
 
 def test_every_top_plate_has_one_contact():
     cell, _ = draw()
-    contacts = flat(cell, "TopVia2.drawing")
+    contacts = region(cell, "TopVia2.drawing")
     for box, top, bottom in units(cell):
         if top != bottom:
             assert (contacts & db.Region(box)).count() == 1

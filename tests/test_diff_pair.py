@@ -1,13 +1,12 @@
 import importlib.util
-import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from layout import centroid, gates, ring_problems, side_gates
+from schematic import mos_comparable, mos_devices
 from rapid_reset import cells, diff_pair, kit
-from rapid_reset.devices import Device
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -22,30 +21,10 @@ def build(name):
     return cells.generate(LAYOUTS[-1], name)
 
 
-def schematic_devices(name):
-    text = (ROOT / "cells" / f"{name}.spice").read_text()
-    body = re.search(rf"^\.subckt {name} (.*?)^\.ends", text, re.M | re.S | re.I)
-    assert body, f"no subcircuit {name}"
-    devices = []
-    for line in body.group(1).splitlines()[1:]:
-        if not line.strip() or line.startswith("*"):
-            continue
-        words = line.split()
-        params = dict(word.split("=") for word in words[6:])
-        assert "m" not in params, f"{words[0]} carries m="
-        size = {key: float(value.rstrip("u")) for key, value in params.items() if key in ("w", "l")}
-        devices.append(Device(words[0], words[5], size["w"], size["l"], int(params.get("ng", 1)), *words[1:5]))
-    return devices
-
-
-def comparable(devices):
-    return sorted((d.model, d.w, d.l, d.ng, d.d, d.g, d.s, d.b) for d in devices if not d.shorted)
-
-
 @pytest.mark.parametrize("name", PAIRS)
 def test_devices_match_schematic(name):
     _, devices = build(name)
-    assert comparable(devices) == comparable(schematic_devices(name))
+    assert mos_comparable(devices) == mos_comparable(mos_devices(name))
 
 
 @pytest.mark.parametrize("name, net", [("pair_n", "VSS"), ("pair_p", "W")])

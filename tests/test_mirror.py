@@ -6,8 +6,8 @@ import klayout.db as db
 import pytest
 
 from layout import centroid, gates, labels, region, ring_problems
+from schematic import mos_comparable, mos_devices
 from rapid_reset import cells, kit, mirror
-from rapid_reset.devices import Device
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -28,26 +28,6 @@ def draw(kind="n", ratios=(1, 4), w=4.0, l=2.0, **options):
 def build(name):
     LAYOUTS.append(kit.new_layout())
     return cells.generate(LAYOUTS[-1], name)
-
-
-def schematic_devices(name):
-    text = (ROOT / "cells" / f"{name}.spice").read_text()
-    body = re.search(rf"^\.subckt {name} (.*?)^\.ends", text, re.M | re.S | re.I)
-    assert body, f"no subcircuit {name}"
-    devices = []
-    for line in body.group(1).splitlines()[1:]:
-        if not line.strip() or line.startswith("*"):
-            continue
-        words = line.split()
-        params = dict(word.split("=") for word in words[6:])
-        assert "m" not in params, f"{words[0]} carries m="
-        size = {key: float(value.rstrip("u")) for key, value in params.items() if key in ("w", "l")}
-        devices.append(Device(words[0], words[5], size["w"], size["l"], int(params.get("ng", 1)), *words[1:5]))
-    return devices
-
-
-def comparable(devices):
-    return sorted((d.model, d.w, d.l, d.ng, d.d, d.g, d.s, d.b) for d in devices if not d.shorted)
 
 
 def drain_channels(cell, net):
@@ -270,14 +250,14 @@ def test_busiest_row_found_first_or_last(monkeypatch, plan):
 @pytest.mark.parametrize("name", list(TEST_CELLS))
 def test_devices_match_schematic(name):
     _, devices = build(name)
-    assert comparable(devices) == comparable(schematic_devices(name))
-    assert len(devices) == len(schematic_devices(name))
+    assert mos_comparable(devices) == mos_comparable(mos_devices(name))
+    assert len(devices) == len(mos_devices(name))
 
 
 def test_schematic_with_a_unit_missing_differs():
     _, devices = build("mirror_n")
     unit = next(index for index, device in enumerate(devices) if device.d == "D2")
-    assert comparable(devices[:unit] + devices[unit + 1:]) != comparable(schematic_devices("mirror_n"))
+    assert mos_comparable(devices[:unit] + devices[unit + 1:]) != mos_comparable(mos_devices("mirror_n"))
 
 
 @pytest.mark.parametrize("name", list(TEST_CELLS))

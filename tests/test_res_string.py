@@ -1,14 +1,11 @@
-import re
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
 from layout import labels, region, ring_problems
+from schematic import subcircuit, um
 from rapid_reset import cells, kit, res_string
 from rapid_reset.devices import Resistor
 
-ROOT = Path(__file__).resolve().parent.parent
 HEAD_LAYERS = ("GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing", "Metal2.drawing")
 LAYOUTS = []
 
@@ -73,21 +70,11 @@ def connected_bodies(cell, net):
 
 
 def schematic_devices(name):
-    text = (ROOT / "cells" / f"{name}.spice").read_text()
-    body = re.search(rf"^\.subckt {name} (.*?)^\.ends", text, re.M | re.S | re.I)
-    assert body, f"no subcircuit {name}"
-    lines = body.group(1).splitlines()
-    ports = lines[0].split()
+    ports, instances = subcircuit(name)
     devices = []
-    for line in lines[1:]:
-        if not line.strip() or line.startswith("*"):
-            continue
-        words = line.split()
-        params = dict(word.split("=") for word in words[5:])
-        assert "m" not in params, f"{words[0]} carries m="
+    for words, params in instances:
         assert words[4] == "rppd", f"{words[0]} is a {words[4]}"
-        size = {key: float(params[key].rstrip("u")) for key in ("w", "l")}
-        devices.append(Resistor(words[0], words[4], size["w"], size["l"], *words[1:4], b=int(params["b"])))
+        devices.append(Resistor(words[0], words[4], um(params["w"]), um(params["l"]), *words[1:4], b=int(params["b"])))
     return ports, devices
 
 

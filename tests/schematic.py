@@ -1,0 +1,37 @@
+import re
+from pathlib import Path
+
+from rapid_reset.devices import Device
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def subcircuit(name):
+    """Ports of the cell's subcircuit in cells/NAME.spice, and each instance as (nodes and model, parameters)."""
+    text = (ROOT / "cells" / f"{name}.spice").read_text()
+    body = re.search(rf"^\.subckt {name} (.*?)^\.ends", text, re.M | re.S | re.I)
+    assert body, f"no subcircuit {name}"
+    lines = body.group(1).splitlines()
+    instances = []
+    for line in lines[1:]:
+        if not line.strip() or line.startswith("*"):
+            continue
+        words = line.split()
+        params = dict(word.split("=") for word in words if "=" in word)
+        assert "m" not in params, f"{words[0]} carries m="
+        instances.append(([word for word in words if "=" not in word], params))
+    return lines[0].split(), instances
+
+
+def um(value):
+    return float(value.rstrip("u"))
+
+
+def mos_devices(name):
+    _, instances = subcircuit(name)
+    return [Device(words[0], words[5], um(params["w"]), um(params["l"]), int(params.get("ng", 1)), *words[1:5])
+            for words, params in instances]
+
+
+def mos_comparable(devices):
+    return sorted((d.model, d.w, d.l, d.ng, d.d, d.g, d.s, d.b) for d in devices if not d.shorted)
