@@ -23,6 +23,7 @@ test: $(INSTALLED)
 signoff: gds schematics
 	$(MAKE) ringcheck
 	signoff run signoff/primitives.toml
+	signoff run signoff/frontend.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

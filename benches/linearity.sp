@@ -1,0 +1,28 @@
+linearity: OUT step at 300 ns for six charges from 0.1 to 1.5 pC, fitted by rapid_reset.linearity
+
+.param qin=0.1p
+.param tstart=50n
+
+VDD vdd 0 {vdd}
+VREF vref 0 {vdd*1.2/3.3}
+VBASE vbase 0 {vdd*2.6/3.3}
+IBIAS ibias 0 10u
+CDET in 0 {cdet}
+CLOAD out 0 {cload}
+IQ 0 in pulse(0 {qin/1n} {tstart} 0.1n 0.1n 0.9n 1)
+XDUT vdd 0 in out vref vbase ibias csa
+.nodeset v(in)={vdd*1.2/3.3} v(out)={vdd*2.6/3.3}
+
+.control
+shell rm -f linearity.txt
+foreach charge 0.1e-12 0.38e-12 0.66e-12 0.94e-12 1.22e-12 1.5e-12
+  alterparam qin = $charge
+  reset
+  tran 0.1n 360n 0 0.1n
+  meas tran base find v(out) at=45n
+  meas tran settled find v(out) at=351n
+  let step = base - settled
+  echo "$charge $&step" >> linearity.txt
+end
+.endc
+.end

@@ -1,0 +1,202 @@
+Datasheet
+=========
+
+The front end is a charge-sensitive preamplifier for a 5 pF silicon pad with the fast-reset range booster of "Design and Experimental Validation of an Integrated Multi-Channel Charge Amplifier for Solid-State Detectors with Innovative Spectroscopic Range Booster" (Section III). This edition contains the charge amplifier at transistor level, judged by ``signoff/frontend.toml`` on its schematic. The comparator, the reset sink, the bias block and every layout of the front end are not built yet, and they stand in ``signoff/pending``. Every figure below is a schematic figure at 3.3 V with 5 pF at IN and 5 pF at OUT, because no extracted netlist exists yet.
+
+Charge amplifier
+----------------
+
+The amplifier (cell ``csa``, ``cells/csa.spice``) has two stages on sg13_hv devices. The first stage is a pmos differential pair in its own n-well, which is tied to the common source so body effect does not raise its threshold. IN drives the gate on the diode side of the nmos mirror load and VREF the other gate, so the path from IN to OUT inverts and a positive charge on IN makes OUT fall by Q/Cf. The second stage is an nmos common-source driver with a pmos current-source load. It is compensated by a 2 pF cap_cmim Miller capacitor in series with an rppd nulling resistor, and it drives the 5 pF load directly. The feedback capacitor Cf is four 250 fF cap_cmim units (12.855 um square) with their top plates on IN.
+
+The DC path is a Krummenacher transconductor. A pmos pair with a 1.1 nA tail compares OUT with VBASE. The drain on the VBASE side sources into IN, and an nmos mirror with its diode on the OUT side sinks from IN, so OUT rests at VBASE and IN at VREF. After a small charge the output returns with the time constant Cf/gm, about 70 us at a transconductance of 14 nS. A large step switches the pair fully, and the output then returns at the tail current over Cf, about 1.1 mV/us. The pair's wells are on VDD. A well on the common source follows OUT and couples a full-scale step into IN through the drain junction, In an ngspice probe of 2026-12-22 with the wells on the common source, the gain at 1.5 pC was 2 % below the gain at 0.15 pC. A 250 fF capacitor on the mirror's gate and one on the tail's gate low-pass the noise of the mirror diode, of the pair's OUT-side device and of the tail's reference, with poles near 9 kHz and 19 kHz (gm over 2 pi C of the diode at each node).
+
+The reference diode sinks 10 uA through the IBIAS pin. The tail of the input pair (32 units) and the second-stage load (11 units) are its mirrors, and two weak-inversion mirror steps divide it to about 108 nA and then to the Krummenacher tail. The bias block is not built, so the testbenches sink an ideal 10 uA from IBIAS and drive VREF and VBASE with ideal sources at 1.2/3.3 and 2.6/3.3 of VDD, the ratios of the planned rppd ladder.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground
+   * - IN
+     - input
+     - detector pad, rests at VREF
+   * - OUT
+     - output
+     - rests at VBASE and falls by Q/Cf
+   * - VREF
+     - input
+     - 1.2 V, the non-inverting input of the first stage
+   * - VBASE
+     - input
+     - 2.6 V, the baseline that the Krummenacher transconductor holds OUT to
+   * - IBIAS
+     - input
+     - sinks the 10 uA reference current
+
+.. list-table:: Devices
+   :header-rows: 1
+   :widths: 18 18 24 14 26
+
+   * - Instance
+     - Device
+     - W/L (fingers)
+     - Current
+     - Function
+   * - XM1, XM2
+     - sg13_hv_pmos
+     - 600/0.5 um (60)
+     - 160 uA each
+     - input pair, gm 2.4 mS at tt
+   * - XM3, XM4
+     - sg13_hv_nmos
+     - 40/6 um (4)
+     - 160 uA each
+     - mirror load
+   * - XM5
+     - sg13_hv_nmos
+     - 100/0.5 um (10)
+     - 110 uA
+     - second stage
+   * - XM6, XMT, XMB
+     - sg13_hv_pmos
+     - 110, 320 and 10 um, L 2 um
+     - 110, 320, 10 uA
+     - second-stage load, tail, reference diode
+   * - XCC1 to XCC8, XRZ
+     - cap_cmim, rppd
+     - 8 x 250 fF, 2/14 um
+     -
+     - Miller capacitor, nulling resistor
+   * - XCF1 to XCF4
+     - cap_cmim
+     - 4 x 250 fF
+     -
+     - feedback capacitor Cf
+   * - XMK1 to XMK5
+     - both
+     - see the schematic
+     - 108 nA, 1.1 nA
+     - Krummenacher tail
+   * - XMKA to XMKD, XCK, XCP
+     - both, cap_cmim
+     - 10/1 um pair, 4/10 um mirror
+     - 0.55 nA each
+     - Krummenacher pair, mirror and filter capacitors
+
+Figures
+~~~~~~~
+
+The run ``signoff run signoff/frontend.toml`` of 2026-12-22 gave the figures below. tt is 27 C, slow_hot is ss at 85 C with wcs passives and fast_cold is ff at -40 C with bcs passives. The gain follows Cf over the cap corners (0.9 and 1.1 pF).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+     - Limit
+   * - supply current (mA)
+     - 0.4405
+     - 0.4404
+     - 0.4406
+     - 0.6 for the whole front end
+   * - OUT baseline (V)
+     - 2.6009
+     - 2.6011
+     - 2.6008
+     -
+   * - rise time at 0.15 and 1.5 pC (ns)
+     - 9.8, 13.8
+     - 11.5, 15.6
+     - 8.2, 12.1
+     - 20
+   * - charge gain at 0.15 and 1.5 pC (mV/fC)
+     - 0.9985, 0.9995
+     - 0.9082, 0.9089
+     - 1.1087, 1.1098
+     - 0.85 to 1.15
+   * - overshoot at 0.15 and 1.5 pC (%)
+     - 2.6, 0.44
+     - 2.4, 0.39
+     - 2.9, 0.55
+     -
+   * - INL, 0.1 to 1.5 pC in six steps (%)
+     - 0.0016
+     - 0.0026
+     - 0.0005
+     - 0.5
+   * - ENC at 1 us CR-RC (e- rms)
+     - 225
+     - 255
+     - 198
+     - 300
+   * - ENC at 6 us CR-RC (e- rms)
+     - 364
+     - 361
+     - 365
+     - 150 (stretch, missed)
+
+Noise contributions
+~~~~~~~~~~~~~~~~~~~
+
+The noise testbench writes the integrated share of every noise source at the 1 us shaper's output, and ``python3 -m rapid_reset.contributions LISTING FIGURES`` groups them by instance and scales them to electrons. The table comes from the run folders of the run above. The groups add in quadrature to within 0.6 % of the bench's ENC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Group (instances)
+     - tt
+     - slow_hot
+     - fast_cold
+   * - input pair (XM1, XM2)
+     - 166
+     - 197
+     - 135
+   * - mirror load (XM3, XM4)
+     - 69
+     - 82
+     - 55
+   * - second stage (XM5, XM6, XCC, XRZ)
+     - 20
+     - 22
+     - 17
+   * - Krummenacher (XMK, XCK, XCP)
+     - 123
+     - 121
+     - 127
+   * - reference diode and tail (XMB, XMT)
+     - 58
+     - 71
+     - 48
+   * - feedback capacitor series resistance
+     - 0.1
+     - 0.1
+     - 0.1
+
+The Krummenacher share is mostly shot noise on IN. Its output pmos and the mirror's output device each carry 0.55 nA, and 2q times 1.1 nA gives 112 e- at 1 us from (e^2/8) Si tau. The halves of the tail's own noise and of the OUT-side device's noise that reach IN through the pair add the rest. The plan's figure of about 70 e- counted one branch only. The reference diode's noise reaches the output through the tail: the tail mirror multiplies it 32 times, and the common source node couples it into IN through the input pair's gate capacitance because VREF, not IN, is held by a source. An RC filter on the tail's gate was tried with ideal elements in an ngspice probe of 2026-12-22. At 200 kOhm and 2 pF its resistor's own noise raised the ENC at tt to 240 e-, so it was left out.
+
+Methods and checks
+~~~~~~~~~~~~~~~~~~
+
+The pulse testbench injects the charge as a 1 ns current pulse into IN at 50 ns, takes the step from OUT at 45 ns and at 351 ns, and takes the rise time between the first falling crossings of 10 % and 90 % of that step. The linearity testbench repeats the pulse for six charges and its post script ``rapid_reset.linearity`` fits the line. The noise testbench runs ``.noise`` from 1 Hz to 1 GHz at the outputs of two ideal CR-RC shapers (tshape and 6 us, noiseless resistors and unity buffers) and divides the rms by the shaper's peak for one electron, scaled from a 0.1 pC pulse in ``.tran``.
+
+``rapid_reset.noise`` is the second ENC method. It weights the unshaped OUT spectrum of the same run by the CR-RC response and divides by the charge gain of the same run, and it fails the run when the two methods differ by more than 5 %. In the run above they differed by -0.10 to -0.18 % at 1 us and by -1.7 to -2.4 % at 6 us. The bench's figure is the larger because the Krummenacher decay lowers the shaped peak a little, which the ideal step of the second method does not have. Against the hand formula the module agrees within 0.01 % on an ideal amplifier in its unit tests, each noise source alone and together.
+
+The bandwidth testbench is a second simulation of gain and rise time, run by hand with ``signoff sim signoff/frontend.toml bandwidth --schematic``. It has no row, so ``signoff run`` does not run it. Its ``.ac`` response to a unit charge gave 1.0007, 0.9099 and 1.1116 mV/fC and a -3 dB bandwidth of 36.5, 30.8 and 43.8 MHz at tt, slow_hot and fast_cold on 2026-12-22. The single-pole estimate 0.35/f3dB gives 9.6, 11.4 and 8.0 ns, within 2 % of the pulse testbench at 0.15 pC, and the response peaks by 0.26 to 0.46 dB. A hand check of the gain is 1/Cf with the kit's 249.93 fF unit at tt, 1.0003 mV/fC. The pulse figure is 0.2 % lower, which is the Krummenacher decay over the 300 ns to the sample. The supply current adds up to the tail, the second stage and the reference (320, 110 and 10 uA).
+
+Known limits
+~~~~~~~~~~~~
+
+- The sizes are a first hand design. The Optuna search over the input device, the tail, Cc and the second-stage current has not run (pending as todo:study:sizing).
+- The 6 us ENC misses its stretch row by a factor of 2.4, because the Krummenacher shot noise grows with the shaping time. A smaller tail would lower it and the detector leakage the amplifier can take.
+- The small-signal decay is near 70 us, against about 200 us in the plan, because the tail is 1.1 nA and its pair runs in weak inversion.
+- VREF, VBASE and IBIAS are ideal in every testbench, so the noise of the planned ladder, the VREF filter and the bias reference is not in the figures.
+- The figures are schematic figures. The rows of the specification stay pending until the amplifier is laid out and its extracted netlist meets them.

@@ -1,0 +1,48 @@
+from collections import Counter
+
+from schematic import subcircuit, um
+
+KIT_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd"}
+
+
+def instances():
+    return {words[0]: (words[1:-1], words[-1], params) for words, params in subcircuit("csa")[1]}
+
+
+def test_ports():
+    ports, _ = subcircuit("csa")
+    assert ports == ["VDD", "VSS", "IN", "OUT", "VREF", "VBASE", "IBIAS"]
+
+
+def test_only_kit_devices():
+    models = Counter(model for _, model, _ in instances().values())
+    assert set(models) <= KIT_MODELS, models
+    assert all(name.startswith("X") for name in instances())
+
+
+def test_feedback_is_four_unit_capacitors_with_top_plates_on_in():
+    feedback = [(nodes, params) for nodes, model, params in instances().values() if model == "cap_cmim" and set(nodes) == {"IN", "OUT"}]
+    assert len(feedback) == 4
+    assert all(nodes == ["IN", "OUT"] for nodes, _ in feedback)
+    assert all(um(params["w"]) == um(params["l"]) == 12.855 for _, params in feedback)
+
+
+def test_miller_capacitor_is_eight_units_on_the_first_stage_output():
+    miller = [nodes for nodes, model, _ in instances().values() if model == "cap_cmim" and nodes[0] == "N2"]
+    assert miller == [["N2", "Z"]] * 8
+
+
+def test_input_pair_is_matched_in_its_own_well():
+    devices = instances()
+    (d1, g1, s1, b1), model1, params1 = devices["XM1"]
+    (d2, g2, s2, b2), model2, params2 = devices["XM2"]
+    assert (g1, g2) == ("IN", "VREF")
+    assert model1 == model2 == "sg13_hv_pmos"
+    assert params1 == params2
+    assert s1 == s2 == b1 == b2 == "TAIL"
+
+
+def test_krummenacher_pair_wells_are_on_vdd():
+    devices = instances()
+    assert devices["XMKA"][0] == ["KA", "OUT", "KT", "VDD"]
+    assert devices["XMKB"][0] == ["IN", "VBASE", "KT", "VDD"]

@@ -1,11 +1,11 @@
 # rapid-reset
 
-rapid-reset is a Python library (`rapid_reset`) that draws IHP SG13G2 layout primitives for 3.3 V analog front ends with klayout.db and the kit's SG13_dev PCells. It is proven on one block, a charge-sensitive preamplifier on sg13_hv devices for a 5 pF silicon pad with a fast-reset range booster. This release holds the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array and the rppd string, checked by `signoff` on their test cells and on nine pairs across the pair generator's accepted range, and the project's own guard-ring rule (`make ringcheck`). The open items stand in `signoff/pending`.
+rapid-reset is a Python library (`rapid_reset`) that draws IHP SG13G2 layout primitives for 3.3 V analog front ends with klayout.db and the kit's SG13_dev PCells. It is proven on one block, a charge-sensitive preamplifier on sg13_hv devices for a 5 pF silicon pad with a fast-reset range booster. This release holds the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array and the rppd string, checked by `signoff` on their test cells and on nine pairs across the pair generator's accepted range, and the project's own guard-ring rule (`make ringcheck`). The front end's charge amplifier exists as a schematic with its testbenches, and `signoff/frontend.toml` judges it on that schematic until it is laid out. The open items stand in `signoff/pending`.
 
 ## On a fresh machine
 
 ```
-make signoff   # build every layout from source and sign it off
+make signoff   # build every layout from source and sign off the primitives and the front end
 make test      # run the tests
 ```
 
@@ -28,9 +28,9 @@ The statement of work names Optuna for the sizing search. PyPI serves it, and it
 |---|---|
 | `rapid_reset/` | the generators (`python -m rapid_reset build [CELL ...]` writes `build/gds/CELL.gds`) |
 | `cells/` | schematics, one subcircuit per signed-off cell, hand-written or written by `cells/write_pairs.py` (which says so in their first line) |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks; their post scripts are `rapid_reset.noise` (the second ENC method) and `rapid_reset.linearity` (the INL fit) |
 | `signoff/` | configurations, the locked limits, and `pending` |
 | `tests/` | pytest, with `faults/` for deliberate test bugs |
-| `doc/` | the reference manual (`library.rst`) and the review table (`design_review.rst`) |
+| `doc/` | the reference manual (`library.rst`), the datasheet (`datasheet.rst`) and the review table (`design_review.rst`) |
 
-CI runs `.ci/run`, which runs the tests, builds every layout and schematic, runs the guard-ring rule and `signoff run signoff/primitives.toml`, prints `signoff/pending`, and fails when the ring rule or signoff fails.
+CI runs `.ci/run`, which runs the tests, builds every layout and schematic, runs the guard-ring rule, `signoff run signoff/primitives.toml` and `signoff run signoff/frontend.toml`, prints `signoff/pending`, and fails when the ring rule or either signoff run fails. The front end ends in SIGNOFF OPEN while its pending rows stand, and that is not a sign-off.
