@@ -1,6 +1,9 @@
-linearity: OUT step at 300 ns for six charges from 0.1 to 1.5 pC, fitted by rapid_reset.linearity
+linearity: OUT step at 300 ns for charges from 0.1 to 1.5 pC, fitted by rapid_reset.linearity
 
+* six charges in CI, sixteen in the full form (--at points=16)
+.param points=6
 .param qin=0.1p
+.csparam count={points}
 .param tstart=50n
 
 VDD vdd 0 {vdd}
@@ -15,14 +18,17 @@ XDUT vdd 0 in out vref vbase ibias csa
 
 .control
 shell rm -f linearity.txt
-foreach charge 0.1e-12 0.38e-12 0.66e-12 0.94e-12 1.22e-12 1.5e-12
-  alterparam qin = $charge
+let index = 0
+while index < count
+  let charge = 0.1e-12 + index * 1.4e-12 / (count - 1)
+  alterparam qin = $&charge
   reset
   tran 0.1n 360n 0 0.1n
   meas tran base find v(out) at=45n
   meas tran settled find v(out) at=351n
   let step = base - settled
-  echo "$charge $&step" >> linearity.txt
+  echo "$&charge $&step" >> linearity.txt
+  let index = index + 1
 end
 .endc
 .end

@@ -25,7 +25,7 @@ XCC5 N2 Z cap_cmim w=12.855u l=12.855u
 XCC6 N2 Z cap_cmim w=12.855u l=12.855u
 XCC7 N2 Z cap_cmim w=12.855u l=12.855u
 XCC8 N2 Z cap_cmim w=12.855u l=12.855u
-XRZ Z OUT VSS rppd w=2u l=14u b=0
+XRZ Z OUT VSS rppd w=2u l=18u b=0
 
 * feedback capacitor, top plates on IN
 XCF1 IN OUT cap_cmim w=12.855u l=12.855u
@@ -43,9 +43,11 @@ XCP VDD KP cap_cmim w=12.855u l=12.855u
 
 * krummenacher pair and mirror
 * the pair's well is on VDD: a well on KT follows OUT and couples the step into IN through the drain junction
+* XMKE opens once IN rises past VBASE less a threshold in a reset, where XMKB would conduct backwards from IN
 * the capacitor on KA keeps the mirror's noise out of the shaping band
 XMKA KA OUT KT VDD sg13_hv_pmos w=10u l=1u ng=1
-XMKB IN VBASE KT VDD sg13_hv_pmos w=10u l=1u ng=1
+XMKB KB VBASE KT VDD sg13_hv_pmos w=10u l=1u ng=1
+XMKE KB VBASE IN VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMKC KA KA VSS VSS sg13_hv_nmos w=4u l=10u ng=1
 XMKD IN KA VSS VSS sg13_hv_nmos w=4u l=10u ng=1
 XCK KA VSS cap_cmim w=12.855u l=12.855u

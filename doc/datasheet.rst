@@ -8,7 +8,7 @@ Charge amplifier
 
 The amplifier (cell ``csa``, ``cells/csa.spice``) has two stages on sg13_hv devices. The first stage is a pmos differential pair in its own n-well, which is tied to the common source so body effect does not raise its threshold. IN drives the gate on the diode side of the nmos mirror load and VREF the other gate, so the path from IN to OUT inverts and a positive charge on IN makes OUT fall by Q/Cf. The second stage is an nmos common-source driver with a pmos current-source load. It is compensated by a 2 pF cap_cmim Miller capacitor in series with an rppd nulling resistor, and it drives the 5 pF load directly. The feedback capacitor Cf is four 250 fF cap_cmim units (12.855 um square) with their top plates on IN.
 
-The DC path is a Krummenacher transconductor. A pmos pair with a 1.1 nA tail compares OUT with VBASE. The drain on the VBASE side sources into IN, and an nmos mirror with its diode on the OUT side sinks from IN, so OUT rests at VBASE and IN at VREF. After a small charge the output returns with the time constant Cf/gm, about 70 us at a transconductance of 14 nS. A large step switches the pair fully, and the output then returns at the tail current over Cf, about 1.1 mV/us. The pair's wells are on VDD. A well on the common source follows OUT and couples a full-scale step into IN through the drain junction, In an ngspice probe of 2026-12-22 with the wells on the common source, the gain at 1.5 pC was 2 % below the gain at 0.15 pC. A 250 fF capacitor on the mirror's gate and one on the tail's gate low-pass the noise of the mirror diode, of the pair's OUT-side device and of the tail's reference, with poles near 9 kHz and 19 kHz (gm over 2 pi C of the diode at each node).
+The DC path is a Krummenacher transconductor. A pmos pair with a 1.1 nA tail compares OUT with VBASE. The drain on the VBASE side sources into IN, and an nmos mirror with its diode on the OUT side sinks from IN, so OUT rests at VBASE and IN at VREF. After a small charge the output returns with the time constant Cf/gm, about 70 us at a transconductance of 14 nS. A large step switches the pair fully, and the output then returns at the tail current over Cf, about 1.1 mV/us. The pair's wells are on VDD. A well on the common source follows OUT and couples a full-scale step into IN through the drain junction. In an ngspice probe of 2026-12-22 with the wells on the common source, the gain at 1.5 pC was 2 % below the gain at 0.15 pC. The VBASE-side drain reaches IN through a small nmos (XMKE) with its gate on VBASE. It is in triode at rest, and it opens when IN rises past VBASE less a threshold, as it does in a reset, so no p+ diffusion sits on IN. A 250 fF capacitor on the mirror's gate and one on the tail's gate low-pass the noise of the mirror diode, of the pair's OUT-side device and of the tail's reference, with poles near 9 kHz and 19 kHz (gm over 2 pi C of the diode at each node).
 
 The reference diode sinks 10 uA through the IBIAS pin. The tail of the input pair (32 units) and the second-stage load (11 units) are its mirrors, and two weak-inversion mirror steps divide it to about 108 nA and then to the Krummenacher tail. The bias block is not built, so the testbenches sink an ideal 10 uA from IBIAS and drive VREF and VBASE with ideal sources at 1.2/3.3 and 2.6/3.3 of VDD, the ratios of the planned rppd ladder.
 
@@ -69,7 +69,7 @@ The reference diode sinks 10 uA through the IBIAS pin. The tail of the input pai
      - second-stage load, tail, reference diode
    * - XCC1 to XCC8, XRZ
      - cap_cmim, rppd
-     - 8 x 250 fF, 2/14 um
+     - 8 x 250 fF, 2/18 um
      -
      - Miller capacitor, nulling resistor
    * - XCF1 to XCF4
@@ -87,6 +87,11 @@ The reference diode sinks 10 uA through the IBIAS pin. The tail of the input pai
      - 10/1 um pair, 4/10 um mirror
      - 0.55 nA each
      - Krummenacher pair, mirror and filter capacitors
+   * - XMKE
+     - sg13_hv_nmos
+     - 0.3/0.45 um
+     - 0.55 nA
+     - blocks the VBASE-side drain when IN rises in a reset
 
 Figures
 ~~~~~~~
@@ -113,28 +118,28 @@ The run ``signoff run signoff/frontend.toml`` of 2026-12-22 gave the figures bel
      - 2.6008
      -
    * - rise time at 0.15 and 1.5 pC (ns)
-     - 9.8, 13.8
-     - 11.5, 15.6
-     - 8.2, 12.1
+     - 10.1, 14.3
+     - 11.9, 16.4
+     - 8.4, 12.4
      - 20
    * - charge gain at 0.15 and 1.5 pC (mV/fC)
-     - 0.9985, 0.9995
+     - 0.9985, 0.9994
      - 0.9082, 0.9089
      - 1.1087, 1.1098
      - 0.85 to 1.15
    * - overshoot at 0.15 and 1.5 pC (%)
-     - 2.6, 0.44
-     - 2.4, 0.39
-     - 2.9, 0.55
+     - 0.35, 0.16
+     - 0.25, 0.14
+     - 0.52, 0.20
      -
    * - INL, 0.1 to 1.5 pC in six steps (%)
-     - 0.0016
-     - 0.0026
-     - 0.0005
+     - 0.0014
+     - 0.0023
+     - 0.0002
      - 0.5
    * - ENC at 1 us CR-RC (e- rms)
      - 225
-     - 255
+     - 254
      - 198
      - 300
    * - ENC at 6 us CR-RC (e- rms)
@@ -146,7 +151,7 @@ The run ``signoff run signoff/frontend.toml`` of 2026-12-22 gave the figures bel
 Noise contributions
 ~~~~~~~~~~~~~~~~~~~
 
-The noise testbench writes the integrated share of every noise source at the 1 us shaper's output, and ``python3 -m rapid_reset.contributions LISTING FIGURES`` groups them by instance and scales them to electrons. The table comes from the run folders of the run above. The groups add in quadrature to within 0.6 % of the bench's ENC.
+The noise testbench writes the integrated share of every noise source at the 1 us shaper's output, and ``python3 -m rapid_reset.contributions LISTING FIGURES`` groups them by instance and scales them to electrons. The table comes from the run folders of the run above. The groups add in quadrature to within 0.6 % of the bench's ENC. The blocking device XMKE is counted with the Krummenacher.
 
 .. list-table::
    :header-rows: 1
@@ -165,9 +170,9 @@ The noise testbench writes the integrated share of every noise source at the 1 u
      - 82
      - 55
    * - second stage (XM5, XM6, XCC, XRZ)
-     - 20
-     - 22
-     - 17
+     - 19
+     - 21
+     - 16
    * - Krummenacher (XMK, XCK, XCP)
      - 123
      - 121
@@ -186,11 +191,20 @@ The Krummenacher share is mostly shot noise on IN. Its output pmos and the mirro
 Methods and checks
 ~~~~~~~~~~~~~~~~~~
 
-The pulse testbench injects the charge as a 1 ns current pulse into IN at 50 ns, takes the step from OUT at 45 ns and at 351 ns, and takes the rise time between the first falling crossings of 10 % and 90 % of that step. The linearity testbench repeats the pulse for six charges and its post script ``rapid_reset.linearity`` fits the line. The noise testbench runs ``.noise`` from 1 Hz to 1 GHz at the outputs of two ideal CR-RC shapers (tshape and 6 us, noiseless resistors and unity buffers) and divides the rms by the shaper's peak for one electron, scaled from a 0.1 pC pulse in ``.tran``.
+The pulse testbench injects the charge as a 1 ns current pulse into IN at 50 ns, takes the step from OUT at 45 ns and at 351 ns, and takes the rise time between the first falling crossings of 10 % and 90 % of that step. The linearity testbench repeats the pulse for six charges and its post script ``rapid_reset.linearity`` fits the line. Its full form takes sixteen charges (``signoff sim signoff/frontend.toml linearity --schematic --at points=16``), and on 2026-12-22 it gave 0.0022, 0.0035 and 0.0004 % at tt, slow_hot and fast_cold. The noise testbench runs ``.noise`` from 1 Hz to 1 GHz at the outputs of two ideal CR-RC shapers (tshape and 6 us, noiseless resistors and unity buffers) and divides the rms by the shaper's peak for one electron, scaled from a 0.1 pC pulse in ``.tran``.
 
-``rapid_reset.noise`` is the second ENC method. It weights the unshaped OUT spectrum of the same run by the CR-RC response and divides by the charge gain of the same run, and it fails the run when the two methods differ by more than 5 %. In the run above they differed by -0.10 to -0.18 % at 1 us and by -1.7 to -2.4 % at 6 us. The bench's figure is the larger because the Krummenacher decay lowers the shaped peak a little, which the ideal step of the second method does not have. Against the hand formula the module agrees within 0.01 % on an ideal amplifier in its unit tests, each noise source alone and together.
+``rapid_reset.noise`` is the second ENC method. It weights the unshaped OUT spectrum of the same run by the CR-RC response and divides by the charge gain of the same run, and it fails the run when the two methods differ by more than 5 %. In the run above they differed by -0.11 to -0.18 % at 1 us and by -1.7 to -2.4 % at 6 us. The bench's figure is the larger because the Krummenacher decay lowers the shaped peak a little, which the ideal step of the second method does not have. Against the hand formula the module agrees within 0.01 % on an ideal amplifier in its unit tests, each noise source alone and together.
 
-The bandwidth testbench is a second simulation of gain and rise time, run by hand with ``signoff sim signoff/frontend.toml bandwidth --schematic``. It has no row, so ``signoff run`` does not run it. Its ``.ac`` response to a unit charge gave 1.0007, 0.9099 and 1.1116 mV/fC and a -3 dB bandwidth of 36.5, 30.8 and 43.8 MHz at tt, slow_hot and fast_cold on 2026-12-22. The single-pole estimate 0.35/f3dB gives 9.6, 11.4 and 8.0 ns, within 2 % of the pulse testbench at 0.15 pC, and the response peaks by 0.26 to 0.46 dB. A hand check of the gain is 1/Cf with the kit's 249.93 fF unit at tt, 1.0003 mV/fC. The pulse figure is 0.2 % lower, which is the Krummenacher decay over the 300 ns to the sample. The supply current adds up to the tail, the second stage and the reference (320, 110 and 10 uA).
+The bandwidth testbench is a second simulation of gain and rise time, run by hand with ``signoff sim signoff/frontend.toml bandwidth --schematic``. It has no row, so ``signoff run`` does not run it. Its ``.ac`` response to a unit charge gave 1.0007, 0.9098 and 1.1116 mV/fC and a -3 dB bandwidth of 37.4, 31.5 and 45.1 MHz at tt, slow_hot and fast_cold on 2026-12-22. The single-pole estimate 0.35/f3dB gives 9.4, 11.1 and 7.8 ns, 7 to 8 % under the pulse testbench at 0.15 pC, and the response peaks by 0.26 to 0.46 dB. The nulling zero leaves a small doublet whose slow tail the single-pole estimate leaves out. A hand check of the gain is 1/Cf with the kit's 249.93 fF unit at tt, 1.0003 mV/fC. The pulse figure is 0.2 % lower, which is the Krummenacher decay over the 300 ns to the sample. The supply current adds up to the tail, the second stage and the reference (320, 110 and 10 uA).
+
+Large signals and resets
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A charge beyond the linear range drives OUT to its floor, and the rest of the charge stays on IN while the reset sink runs. With the input pair off, the capacitance on IN is about 6.3 pF, so 15 pC lifts IN to about 3.3 V at every corner, above the supply at 3.0 V and higher than the plan's 2.85 V. The only diffusion on IN is n+ in the substrate (XMKD's drain and XMKE's source), so no junction on IN is forward biased. Before XMKE was added, the VBASE-side pmos conducted backwards from IN in this state and about 0.7 pC left IN outside the sink. Probes of 2026-12-22 with an ideal Schmitt switch on OUT and an ideal 10 uA sink then gave a reset-width INL of 3.2 % over twelve charges from 2.5 to 15 pC at ff, 3.0 V, 85 C. With XMKE the same probes gave 0.03 % there (0.02 % with 0.5 nA leakage), 0.05 % at ff, 3.0 V, 27 C, 0.05 % at slow_hot and 0.02 % at fast_cold. The reset testbench with the real comparator and sink comes with the range booster.
+
+During a reset the Krummenacher tail node follows OUT down and recovers only at the tail current, so the DC feedback is off for 12 to 19 us after the reset ends. OUT then drifts above the baseline by up to 16 mV (after 15 pC) and 27 mV (after 2.5 pC) at tt and up to 50 mV at ff, 3.0 V, 85 C, and the drift decays with the 70 us time constant (same probes, 300 us after the pulse). A second event in that time sees a residual charge of up to about 50 fC.
+
+The Krummenacher can sink at most its tail current, so the mean signal current must stay under about 1 nA less the detector leakage. Probes of 2026-12-22 on the amplifier before XMKE and the longer nulling resistor found every second 1.5 pC event turned into a reset at 500 Hz with 0.5 nA leakage at ff, 3.0 V, 85 C, and every third one at 1 kHz with no leakage at tt. The specification sets no rate.
 
 Known limits
 ~~~~~~~~~~~~
@@ -199,4 +213,7 @@ Known limits
 - The 6 us ENC misses its stretch row by a factor of 2.4, because the Krummenacher shot noise grows with the shaping time. A smaller tail would lower it and the detector leakage the amplifier can take.
 - The small-signal decay is near 70 us, against about 200 us in the plan, because the tail is 1.1 nA and its pair runs in weak inversion.
 - VREF, VBASE and IBIAS are ideal in every testbench, so the noise of the planned ladder, the VREF filter and the bias reference is not in the figures.
+- The supply current scales with IBIAS. With a reference that follows UT/R, IBIAS rises by 1.31 times at ff, 3.6 V, 85 C with bcs resistors, and the amplifier alone then draws 578 uA (a probe of 2026-12-22 with IBIAS at 13.1 uA, before XMKE and the longer nulling resistor), which leaves too little of the 0.6 mA for the rest of the front end. The bias law must hold IBIAS within about 13 % there, or the mirror ratios must come down.
+- At 3.0 V the ladder places VSTART 1.818 V under VBASE. A 1.5 pC step with 0.5 nA leakage at ff, 85 C, bcs then ends 86 mV above VSTART, against the plan's 250 mV at 3.3 V (a probe of 2026-12-22 before XMKE and the longer nulling resistor).
+- The small-signal overshoot is largest at ff, 85 C with bcs passives, about 3.3 % at 0.15 pC on the schematic and 4.4 % with 0.3 pF added on the first-stage node and 0.5 pF on IN (probes of 2026-12-22). The sizing search is to hold it.
 - The figures are schematic figures. The rows of the specification stay pending until the amplifier is laid out and its extracted netlist meets them.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds the findings of the reviews of the plan. Each finding is a concrete case that breaks or erodes a row of the specification, and it is listed with its severity, the change made to the plan (or the reason for none) and the test or run that covers it. Rows R1 to R9 come from "Design review of the first plan", and rows S1 and S2 from the second review in "Cases from a second review of the plan". So far the library contains the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array, the rppd string and the guard-ring rule, signed off on their test cells with their testbenches, and none of the front end is built. Of the covering tests only tests/test_pending.py and the two pair_ring_removed fault entries exist. Every other row names the testbench or run that will cover it and the part that brings it, and nothing else is covered yet.
+The table below holds the findings of the reviews of the plan. Each finding is a concrete case that breaks or erodes a row of the specification, and it is listed with its severity, the change made to the plan (or the reason for none) and the test or run that covers it. Rows R1 to R9 come from "Design review of the first plan", and rows S1 and S2 from the second review in "Cases from a second review of the plan". So far the library contains the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array, the rppd string and the guard-ring rule, signed off on their test cells with their testbenches. Of the front end only the charge amplifier is built, as a schematic judged with its testbenches. Rows A1 and up come from the review of the amplifier as designed, described in the section below the table. The covering tests that exist are tests/test_pending.py, the two pair_ring_removed fault entries, the feedback_cap_doubled entry on the schematic, and the runs named under R2 and R5. Every other row names the testbench or run that will cover it and the part that brings it, and nothing else is covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The table below holds the findings of the reviews of the plan. Each finding is a
      - The 10 nA tail of the Krummenacher transconductor puts about 5 nA of shot noise on IN. At 1 us CR-RC this term alone is 180 to 280 e-, and the noise budget had no current term. enc fails at tt and slow_hot, and a hand check without the term would disagree with the testbench by a factor of 1.4.
      - Fails a row
      - The tail is cut to about 1 nA, worth about 70 e-. Detector leakage is allowed up to 0.5 nA and the small-signal decay is near 200 us. The hand formula and noise.py include the current term (e^2/8) Si tau.
-     - Noise testbench at tt, slow_hot and fast_cold, and a unit test of noise.py against the hand formula with its current term. Both come with the charge amplifier cell (pending as frontend:spec:enc).
+     - Noise testbench at tt, slow_hot and fast_cold, and a unit test of noise.py against the hand formula with its current term. Both exist. In the run signoff run signoff/frontend.toml of 2026-12-22 the ENC on the schematic was 225, 255 and 198 e- at tt, slow_hot and fast_cold, and noise.py on the same runs' spectra differed by -0.14, -0.10 and -0.18 %. The unit test tests/test_noise.py agrees with the hand formula within 0.01 % for each source alone and together. The Krummenacher share is 123 e- at tt rather than 70 e-, because the mirror's output device adds its own shot noise to that of the output branch (the datasheet, section Noise contributions). The extracted figure comes with the amplifier layout (pending as frontend:spec:enc).
    * - R3
      - The budget took gm1 = 2.6 mS for a 600/1 um pmos at 120 uA. The kit gives 1.6 mS at tt and 1.4 mS at slow_hot, so the input pair alone contributes 215 to 250 e- and the GBW drops to 128 MHz.
      - Erodes margin
@@ -36,7 +36,7 @@ The table below holds the findings of the reviews of the plan. Each finding is a
      - The second pole was budgeted as gm2/CL. With about 0.9 pF on the first-stage node and Cc at 2 pF it lies near 34 MHz, which gives about 46 degrees of phase margin and 20 % overshoot at the crossover then planned. That overshoot is enough to start a reset on a full-scale step.
      - Erodes margin
      - The search requires at least 60 degrees of phase margin at slow_hot and at most 5 % overshoot of a 1.5 pC step at fast_cold, and rise time is taken from simulation rather than the single-pole rule. Note that a two-pole loop at exactly 60 degrees overshoots about 9 %, so the overshoot limit needs about 65 degrees where it applies.
-     - The sizing constraints and the overshoot figure of the pulse testbench. These come with the sizing study and the charge amplifier cell (pending as todo:study:sizing and frontend:spec:rise_time).
+     - The sizing constraints and the overshoot figure of the pulse testbench. The pulse testbench prints overshoot_pct, and in the run signoff run signoff/frontend.toml of 2026-12-22 a 1.5 pC step overshot by 0.44, 0.39 and 0.55 % at tt, slow_hot and fast_cold and a 0.15 pC step by 2.6, 2.4 and 2.9 %, on the schematic. The bandwidth testbench showed 0.26 to 0.46 dB of peaking on the same day. Phase margin is not measured yet, and the sizing constraints come with the sizing study (pending as todo:study:sizing).
    * - R6
      - A bias current that follows UT/R rises 1.31 times at ff, 85 C with bcs resistors and takes the supply to about 0.62 mA. No CI corner sees this, because slow_hot uses wcs resistors and fast_cold is cold.
      - Fails a row at a crossing
@@ -51,7 +51,7 @@ The table below holds the findings of the reviews of the plan. Each finding is a
      - Halving the input pair at the same tail moves ENC by about 10 % and the 0.15 pC rise time by about 15 %, so no row fails. A shorted reset sink lowers the supply current, which a max-only supply row cannot catch.
      - Fault escapes
      - The halved pair gets two entries. Halved in the layout generator alone, it is caught by LVS on device sizes. Halved in both views, it is caught by the sizing-consistency check, which holds the drawn input pair to the committed sizing result. The ENC and rise-time shifts of both go in the datasheet. The shorted sink names charge_gain alone.
-     - The four [[fault]] entries, each added with its part (feedback array, input pair with the sizing result, first ringed cell, reset sink). Of these only the ring entries of the differential pair exist, in signoff/primitives.toml: pair_ring_removed is caught by the ring rule (make ringcheck) and pair_ring_removed_lvs by LVS. Both were caught in the run signoff run signoff/primitives.toml of 2026-12-22. The front end's ring entry and the rest stand on the pending list under todo:fault.
+     - The four [[fault]] entries, each added with its part (feedback array, input pair with the sizing result, first ringed cell, reset sink). Of these the ring entries of the differential pair exist, in signoff/primitives.toml: pair_ring_removed is caught by the ring rule (make ringcheck) and pair_ring_removed_lvs by LVS. Both were caught in the run signoff run signoff/primitives.toml of 2026-12-22. The schematic half of the doubled feedback capacitor exists in signoff/frontend.toml as feedback_cap_doubled, and the run signoff run signoff/frontend.toml of 2026-12-22 caught it on charge_gain at 0.45 to 0.56 mV/fC. Its layout half, the front end's ring entry and the rest stand on the pending list under todo:fault.
    * - R9
      - The end threshold was read while OUT climbs at IRES/Cf, about 10 V/us. Each nanosecond of comparator delay then adds 10 mV, and the delay mismatch enters the spread.
      - Erodes margin
@@ -67,8 +67,50 @@ The table below holds the findings of the reviews of the plan. Each finding is a
      - Fails rows at a crossing (charge_gain and inl at fast_hot_low, not simulated)
      - The charge amplifier and the crossings study get two rules. VSTART is placed near 0.5 V at 3.3 V, and a testbench case of a 1.5 pC pulse with 0.5 nA leakage at 3.0 V requires RST to stay low. With VSTART at 0.5 V the gap is 2.1 V at 3.3 V, and Cf 1.1 pF fires by 2.31 pC, under 2.5 pC. At 3.0 V the 1.5 pC case keeps 159 mV without leakage and 59 mV with 0.5 nA. At 3.6 V, however, the gap grows to 2.29 V and Cf 1.1 pF needs 2.52 pC, so the 2.5 pC point would not reset on a wcs part. A tap between about 0.52 and 0.56 V at 3.3 V meets both ends with about 20 mV or 1 % to spare. The tap must therefore be set by the crossings study, which needs a 2.5 pC case at 3.6 V with wcs passives as well.
      - The leakage case in the reset testbench and the crossings study, which come with the range booster (pending as todo:study:crossings and frontend:spec:reset_width_inl).
+   * - A1
+     - In a reset IN rises to about 3.3 V, above its tail node and above a 3.0 V supply. The Krummenacher's VBASE-side pmos, with its drain on IN, then conducts backwards into the tail and through the OUT-side device into the mirror gate, which rises from 0.24 to 0.89 V, so the mirror sinks microamperes from IN. About 0.7 pC leaves IN outside the sink, and at ff, 3.0 V, 85 C with an ideal comparator and sink the width INL from 2.5 to 15 pC was 3.2 % (3.4 % with 0.5 nA leakage). At 3.3 and 3.6 V it stayed under 0.11 %.
+     - Fails a row at a crossing
+     - An nmos (XMKE, 0.3/0.45 um, gate on VBASE) now sits between that drain and IN. It is in triode at rest and opens in a reset. The same probe then gave 0.03 % at ff, 3.0 V, 85 C and 0.02 to 0.05 % at tt, slow_hot, fast_cold and ff, 3.0 V, 27 C, with the ENC unchanged. Its gate capacitance couples VBASE into IN, and the VBASE to OUT transfer at 160 kHz rose from 0.0075 to 0.0076 on the schematic.
+     - tests/test_csa.py, which fails when a pmos diffusion sits on IN. It exists, and it failed with XMKB's drain put back on IN. The reset testbench at the three corners and the crossings study come with the range booster (pending as frontend:spec:reset_width_inl and todo:study:crossings).
+   * - A2
+     - The amplifier's currents mirror IBIAS 32 and 11 times. With a reference that follows UT/R, IBIAS rises 1.31 times at ff, 3.6 V, 85 C with bcs resistors, and the amplifier alone then draws 578 uA, which leaves 22 uA of the 0.6 mA for about 80 uA of comparators, sink and ladder.
+     - Fails a row at a crossing (projected, the bias block is not built)
+     - No change to the amplifier. The bias law must hold IBIAS within about 13 % of its tt value at that crossing, or the mirror ratios must come down. The supply row counts as met only with the real bias block in the testbenches.
+     - The crossings study at fast_hot_high with the bias block (pending as todo:cell:bias and todo:study:crossings).
+   * - A3
+     - The Krummenacher puts the shot noise of its two output devices on IN, 2q times 1.1 nA, which gives 114 e- at 1 us by hand and 123 e- from .noise at tt against the plan's 70 e-. The ENC is 268 e- at slow_hot with 0.5 pF added on IN and 0.3 pF on the first-stage node, 32 e- under the limit. At 6 us any tail of 0.5 nA or more gives at least 186 e- by hand against the stretch row's 150.
+     - Erodes margin (enc); the stretch row is out of reach with this feedback
+     - The budget in the datasheet carries the simulated share. The stretch row stays printed as unmet with its figure (361 to 365 e-).
+     - Noise testbench at the three corners, and the contribution listing (the datasheet, section Noise contributions). Both exist. The stretch row stands as todo:stretch:enc_long_shaping.
+   * - A4
+     - The phase margin is over 100 degrees, but above the notch the loop gain comes back to -3.5 to -4 dB at 50 to 80 MHz with the phase near -235 degrees, and the sensitivity peaks at 3.2 to 3.6 dB. The worst small-signal overshoot is at ff, 85 C with bcs passives, 6.0 % at 0.15 pC on the schematic and 7.4 % with the added capacitance, while the plan's check (1.5 pC at fast_cold) shows 0.6 %.
+     - Erodes margin
+     - The nulling resistor was lengthened from 2/14 to 2/18 um. The 0.15 pC overshoot at ff, 85 C, bcs fell to 3.3 % (4.4 % with the added capacitance), and the worst rise time rose from 15.6 to 16.4 ns (slow_hot, 1.5 pC). The sizing search is to hold the 0.15 pC overshoot at the fast and hot crossings as well.
+     - The pulse testbench at the three corners exists and prints overshoot_pct. The fast and hot cases come with the crossings study and the sizing constraints (pending as todo:study:crossings and todo:study:sizing).
+   * - A5
+     - At 3.0 V the ladder places VSTART 1.818 V under VBASE. A 1.5 pC step with 0.5 nA leakage at ff, 85 C, bcs ends 86 mV above VSTART. With VSTART moved to 0.5 V as case S2 allows, a 2.5 pC charge at ss, 85 C, wcs, 3.6 V brings OUT only to 0.560 V and fires no reset, and 2.6 pC does.
+     - Erodes margin; the second case is at a point inside the specification's ranges that the crossing list does not hold
+     - No change to the amplifier. The comparator must keep VSTART near 0.6 V at 3.3 V, or the reset sweep must start at 2.7 pC, or ss at 3.6 V with wcs passives joins the crossings study.
+     - The reset testbench and the crossings study, which come with the range booster (pending as frontend:spec:reset_width_inl and todo:study:crossings).
+   * - A6
+     - In a reset the Krummenacher tail node follows OUT down and recovers at the tail current, so the DC feedback is off for 12 to 19 us after the reset ends, and OUT drifts above the baseline. Before A1 was fixed the drift was 92 mV after 15 pC at ff, 3.0 V, 85 C, from the pumped mirror gate.
+     - Note (no single-event row is affected)
+     - With XMKE the drift after 15 pC is 16 mV at tt and 48 mV at ff, 3.0 V, 85 C, decaying with the 70 us time constant. The datasheet states the residual for a second event.
+     - The datasheet, section Large signals and resets. The reset testbench comes with the range booster.
+   * - A7
+     - The Krummenacher sinks at most its tail current. With 0.5 nA leakage at ff, 3.0 V, 85 C, a 1.5 pC event at 500 Hz turns every second event into a reset, and at tt with no leakage 1.5 pC at 1 kHz resets every third event.
+     - Note (the specification sets no rate)
+     - None. The datasheet states the rate limit.
+     - The datasheet, section Large signals and resets.
 
 Held in the first review
 ------------------------
 
 The first review found the stage headroom sufficient at tt, slow_hot and fast_cold. At 15 pC IN stays below 2.95 V with no junction forward biased, and charge conservation keeps the width linear across the saturation boundary. A second event arriving during a reset is handled, and power-up leaves no stuck state (the start-up of the reference and the charging of VREF are case S1). The doubled Cf shows as a gain of 0.5 mV/fC and the removed guard ring is caught by the ring rule. A pair drawn without its ring fails the ring rule, and LVS too, because the ring is its only bulk tie. Full-scale slew is near 110 V/us at slow_hot, and neither the Miller zero nor the noise of the idle sink is a concern. The offset rows of the primitives have margin, with a 3-sigma offset near 6.6 mV for the nmos pair and 4.3 mV for the pmos pair at 10/2 um. The offset testbench of 2026-12-22 gave 7.27 mV and 3.92 mV (the reference manual, section Test cells). The CI time budget was not shown to fail.
+
+Review of the amplifier as designed
+-----------------------------------
+
+Rows A1 to A7 come from a review of the charge amplifier as first designed, against the statement of work and the plan with the changes listed in the datasheet (the Krummenacher's wells on VDD, its filter capacitors and its 1.1 nA tail, the 10 uA bias interface, the compensation and the sizes). The review worked with hand calculation and ngspice probes on copies of the schematic on 2026-12-22, with an ideal 10 uA bias, an ideal Schmitt switch on OUT and an ideal 10 uA sink, and it modelled extraction as 0.3 pF added on the first-stage node and 0.5 pF on IN. No layout was extracted. A1 and A4 led to changes in the schematic, and the other rows are recorded for the parts they concern.
+
+The review found these to hold: the operating point at the three corners and ten crossings, with the Krummenacher tail between 1.05 and 1.16 nA and its source still in saturation at ss, -40 C; 0.5 nA of leakage at every corner, which moves the baseline by -27 to -47 mV and keeps the INL under 0.004 %; a 60-run mismatch sample, with the tail's 3-sigma low end at 0.75 to 0.80 nA and a baseline offset sigma of 2.9 mV; rise time and gain with the added capacitance; and power-up with VDD ramps of 10 us and 1 ms, after which the amplifier and the 1 nA chain start every time and OUT settles to VBASE in 3.9 to 4.9 ms.

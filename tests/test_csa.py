@@ -45,4 +45,10 @@ def test_input_pair_is_matched_in_its_own_well():
 def test_krummenacher_pair_wells_are_on_vdd():
     devices = instances()
     assert devices["XMKA"][0] == ["KA", "OUT", "KT", "VDD"]
-    assert devices["XMKB"][0] == ["IN", "VBASE", "KT", "VDD"]
+    assert devices["XMKB"][0] == ["KB", "VBASE", "KT", "VDD"]
+
+
+def test_no_pmos_diffusion_on_in():
+    # IN rises above a 3.0 V supply in a reset, where a p+ drain on IN would conduct
+    on_in = [name for name, (nodes, model, _) in instances().items() if model == "sg13_hv_pmos" and "IN" in (nodes[0], nodes[2])]
+    assert on_in == []
