@@ -4,8 +4,27 @@
 
 * reference diode and mirrors, 10 um fingers of 10/2 um each carrying 10 uA
 XMB IBIAS IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1
-XMT TAIL IBIAS VDD VDD sg13_hv_pmos w=320u l=2u ng=32
+XMT TAIL PT VDD VDD sg13_hv_pmos w=320u l=2u ng=32
 XM6 OUT IBIAS VDD VDD sg13_hv_pmos w=110u l=2u ng=11
+
+* tail gate filter, eight pmos in triode and 2 pF to VDD
+* the tail mirror multiplies the noise at IBIAS 32 times and the pair's gate capacitance couples it into IN
+XMR1 PR1 VSS IBIAS VDD sg13_hv_pmos w=0.3u l=10u ng=1
+XMR2 PR2 VSS PR1 VDD sg13_hv_pmos w=0.3u l=10u ng=1
+XMR3 PR3 VSS PR2 VDD sg13_hv_pmos w=0.3u l=10u ng=1
+XMR4 PR4 VSS PR3 VDD sg13_hv_pmos w=0.3u l=10u ng=1
+XMR5 PR5 VSS PR4 VDD sg13_hv_pmos w=0.3u l=10u ng=1
+XMR6 PR6 VSS PR5 VDD sg13_hv_pmos w=0.3u l=10u ng=1
+XMR7 PR7 VSS PR6 VDD sg13_hv_pmos w=0.3u l=10u ng=1
+XMR8 PT VSS PR7 VDD sg13_hv_pmos w=0.3u l=10u ng=1
+XCT1 PT VDD cap_cmim w=12.855u l=12.855u
+XCT2 PT VDD cap_cmim w=12.855u l=12.855u
+XCT3 PT VDD cap_cmim w=12.855u l=12.855u
+XCT4 PT VDD cap_cmim w=12.855u l=12.855u
+XCT5 PT VDD cap_cmim w=12.855u l=12.855u
+XCT6 PT VDD cap_cmim w=12.855u l=12.855u
+XCT7 PT VDD cap_cmim w=12.855u l=12.855u
+XCT8 PT VDD cap_cmim w=12.855u l=12.855u
 
 * input pair in its own n-well on TAIL, IN on the diode side
 XM1 N1 IN TAIL TAIL sg13_hv_pmos w=600u l=0.5u ng=60
@@ -25,7 +44,7 @@ XCC5 N2 Z cap_cmim w=12.855u l=12.855u
 XCC6 N2 Z cap_cmim w=12.855u l=12.855u
 XCC7 N2 Z cap_cmim w=12.855u l=12.855u
 XCC8 N2 Z cap_cmim w=12.855u l=12.855u
-XRZ Z OUT VSS rppd w=2u l=18u b=0
+XRZ Z OUT VSS rppd w=2u l=16u b=0
 
 * feedback capacitor, top plates on IN
 XCF1 IN OUT cap_cmim w=12.855u l=12.855u
@@ -39,7 +58,7 @@ XMK2 KN KN VSS VSS sg13_hv_nmos w=40u l=1u ng=4
 XMK3 KP KN VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 XMK4 KP KP VDD VDD sg13_hv_pmos w=2u l=2u ng=1
 XMK5 KT KP VDD VDD sg13_hv_pmos w=2u l=2u ng=1
-XCP VDD KP cap_cmim w=12.855u l=12.855u
+XCP KP VDD cap_cmim w=12.855u l=12.855u
 
 * krummenacher pair and mirror
 * the pair's well is on VDD: a well on KT follows OUT and couples the step into IN through the drain junction

@@ -21,7 +21,7 @@ The table below holds the findings of the reviews of the plan. Each finding is a
      - The 10 nA tail of the Krummenacher transconductor puts about 5 nA of shot noise on IN. At 1 us CR-RC this term alone is 180 to 280 e-, and the noise budget had no current term. enc fails at tt and slow_hot, and a hand check without the term would disagree with the testbench by a factor of 1.4.
      - Fails a row
      - The tail is cut to about 1 nA, worth about 70 e-. Detector leakage is allowed up to 0.5 nA and the small-signal decay is near 200 us. The hand formula and noise.py include the current term (e^2/8) Si tau.
-     - Noise testbench at tt, slow_hot and fast_cold, and a unit test of noise.py against the hand formula with its current term. Both exist. In the run signoff run signoff/frontend.toml of 2026-12-22 the ENC on the schematic was 225, 255 and 198 e- at tt, slow_hot and fast_cold, and noise.py on the same runs' spectra differed by -0.14, -0.10 and -0.18 %. The unit test tests/test_noise.py agrees with the hand formula within 0.01 % for each source alone and together. The Krummenacher share is 123 e- at tt rather than 70 e-, because the mirror's output device adds its own shot noise to that of the output branch (the datasheet, section Noise contributions). The extracted figure comes with the amplifier layout (pending as frontend:spec:enc).
+     - Noise testbench at tt, slow_hot and fast_cold, and a unit test of noise.py against the hand formula with its current term. Both exist. In the run signoff run signoff/frontend.toml of 2026-12-22 (16:50 UTC, the amplifier as it stands) the ENC on the schematic was 222, 248 and 198 e- at tt, slow_hot and fast_cold, and noise.py on the same runs' spectra differed by -0.15, -0.11 and -0.18 %. The unit test tests/test_noise.py agrees with the hand formula within 0.01 % for each source alone and together. The Krummenacher share is 123 e- at tt rather than 70 e-, because the mirror's output device adds its own shot noise to that of the output branch (the datasheet, section Noise contributions). The extracted figure comes with the amplifier layout (pending as frontend:spec:enc).
    * - R3
      - The budget took gm1 = 2.6 mS for a 600/1 um pmos at 120 uA. The kit gives 1.6 mS at tt and 1.4 mS at slow_hot, so the input pair alone contributes 215 to 250 e- and the GBW drops to 128 MHz.
      - Erodes margin
@@ -36,7 +36,7 @@ The table below holds the findings of the reviews of the plan. Each finding is a
      - The second pole was budgeted as gm2/CL. With about 0.9 pF on the first-stage node and Cc at 2 pF it lies near 34 MHz, which gives about 46 degrees of phase margin and 20 % overshoot at the crossover then planned. That overshoot is enough to start a reset on a full-scale step.
      - Erodes margin
      - The search requires at least 60 degrees of phase margin at slow_hot and at most 5 % overshoot of a 1.5 pC step at fast_cold, and rise time is taken from simulation rather than the single-pole rule. Note that a two-pole loop at exactly 60 degrees overshoots about 9 %, so the overshoot limit needs about 65 degrees where it applies.
-     - The sizing constraints and the overshoot figure of the pulse testbench. The pulse testbench prints overshoot_pct, and in the run signoff run signoff/frontend.toml of 2026-12-22 a 1.5 pC step overshot by 0.44, 0.39 and 0.55 % at tt, slow_hot and fast_cold and a 0.15 pC step by 2.6, 2.4 and 2.9 %, on the schematic. The bandwidth testbench showed 0.26 to 0.46 dB of peaking on the same day. Phase margin is not measured yet, and the sizing constraints come with the sizing study (pending as todo:study:sizing).
+     - The sizing constraints and the overshoot figure of the pulse testbench. The pulse testbench prints overshoot_pct, and in the run signoff run signoff/frontend.toml of 2026-12-22 (16:50 UTC, the amplifier as it stands) a 1.5 pC step overshot by 0.12, 0.10 and 0.15 % at tt, slow_hot and fast_cold and a 0.15 pC step by 0.93, 0.77 and 1.14 %, on the schematic. The larger overshoot at the fast and hot crossings is row A4. The bandwidth testbench showed 0.26 to 0.46 dB of peaking on the same day. Phase margin is not measured yet, and the sizing constraints come with the sizing study (pending as todo:study:sizing).
    * - R6
      - A bias current that follows UT/R rises 1.31 times at ff, 85 C with bcs resistors and takes the supply to about 0.62 mA. No CI corner sees this, because slow_hot uses wcs resistors and fast_cold is cold.
      - Fails a row at a crossing
@@ -70,7 +70,7 @@ The table below holds the findings of the reviews of the plan. Each finding is a
    * - A1
      - In a reset IN rises to about 3.3 V, above its tail node and above a 3.0 V supply. The Krummenacher's VBASE-side pmos, with its drain on IN, then conducts backwards into the tail and through the OUT-side device into the mirror gate, which rises from 0.24 to 0.89 V, so the mirror sinks microamperes from IN. About 0.7 pC leaves IN outside the sink, and at ff, 3.0 V, 85 C with an ideal comparator and sink the width INL from 2.5 to 15 pC was 3.2 % (3.4 % with 0.5 nA leakage). At 3.3 and 3.6 V it stayed under 0.11 %.
      - Fails a row at a crossing
-     - An nmos (XMKE, 0.3/0.45 um, gate on VBASE) now sits between that drain and IN. It is in triode at rest and opens in a reset. The same probe then gave 0.03 % at ff, 3.0 V, 85 C and 0.02 to 0.05 % at tt, slow_hot, fast_cold and ff, 3.0 V, 27 C, with the ENC unchanged. Its gate capacitance couples VBASE into IN, and the VBASE to OUT transfer at 160 kHz rose from 0.0075 to 0.0076 on the schematic.
+     - An nmos (XMKE, 0.3/0.45 um, gate on VBASE) now sits between that drain and IN. It is in triode at rest and opens in a reset. The same probe then gave 0.03 % at ff, 3.0 V, 85 C and 0.02 to 0.05 % at tt, slow_hot, fast_cold and ff, 3.0 V, 27 C, with the ENC unchanged, and 0.01 to 0.05 % on the amplifier as it stands (with the tail gate filter of B1). Its gate capacitance couples VBASE into IN, and the VBASE to OUT transfer at 160 kHz rose from 0.0075 to 0.0076 on the schematic.
      - tests/test_csa.py, which fails when a pmos diffusion sits on IN. It exists, and it failed with XMKB's drain put back on IN. The reset testbench at the three corners and the crossings study come with the range booster (pending as frontend:spec:reset_width_inl and todo:study:crossings).
    * - A2
      - The amplifier's currents mirror IBIAS 32 and 11 times. With a reference that follows UT/R, IBIAS rises 1.31 times at ff, 3.6 V, 85 C with bcs resistors, and the amplifier alone then draws 578 uA, which leaves 22 uA of the 0.6 mA for about 80 uA of comparators, sink and ladder.
@@ -80,12 +80,12 @@ The table below holds the findings of the reviews of the plan. Each finding is a
    * - A3
      - The Krummenacher puts the shot noise of its two output devices on IN, 2q times 1.1 nA, which gives 114 e- at 1 us by hand and 123 e- from .noise at tt against the plan's 70 e-. The ENC is 268 e- at slow_hot with 0.5 pF added on IN and 0.3 pF on the first-stage node, 32 e- under the limit. At 6 us any tail of 0.5 nA or more gives at least 186 e- by hand against the stretch row's 150.
      - Erodes margin (enc); the stretch row is out of reach with this feedback
-     - The budget in the datasheet carries the simulated share. The stretch row stays printed as unmet with its figure (361 to 365 e-).
+     - The budget in the datasheet carries the simulated share. The stretch row stays printed as unmet with its figure (369 to 373 e- with the tail gate filter of B1).
      - Noise testbench at the three corners, and the contribution listing (the datasheet, section Noise contributions). Both exist. The stretch row stands as todo:stretch:enc_long_shaping.
    * - A4
      - The phase margin is over 100 degrees, but above the notch the loop gain comes back to -3.5 to -4 dB at 50 to 80 MHz with the phase near -235 degrees, and the sensitivity peaks at 3.2 to 3.6 dB. The worst small-signal overshoot is at ff, 85 C with bcs passives, 6.0 % at 0.15 pC on the schematic and 7.4 % with the added capacitance, while the plan's check (1.5 pC at fast_cold) shows 0.6 %.
      - Erodes margin
-     - The nulling resistor was lengthened from 2/14 to 2/18 um. The 0.15 pC overshoot at ff, 85 C, bcs fell to 3.3 % (4.4 % with the added capacitance), and the worst rise time rose from 15.6 to 16.4 ns (slow_hot, 1.5 pC). The sizing search is to hold the 0.15 pC overshoot at the fast and hot crossings as well.
+     - The nulling resistor was lengthened from 2/14 to 2/18 um, which cut the 0.15 pC overshoot at ff, 85 C, bcs to 3.3 % (4.4 % with the added capacitance). The tail gate filter of B1 then slowed the loop by about 0.5 ns, and the resistor went back to 2/16 um. The amplifier as it stands overshoots 4.0 % there (5.2 % with the added capacitance), and its worst rise time is 16.5 ns (slow_hot, 1.5 pC). The sizing search is to hold the 0.15 pC overshoot at the fast and hot crossings as well.
      - The pulse testbench at the three corners exists and prints overshoot_pct. The fast and hot cases come with the crossings study and the sizing constraints (pending as todo:study:crossings and todo:study:sizing).
    * - A5
      - At 3.0 V the ladder places VSTART 1.818 V under VBASE. A 1.5 pC step with 0.5 nA leakage at ff, 85 C, bcs ends 86 mV above VSTART. With VSTART moved to 0.5 V as case S2 allows, a 2.5 pC charge at ss, 85 C, wcs, 3.6 V brings OUT only to 0.560 V and fires no reset, and 2.6 pC does.
@@ -102,6 +102,46 @@ The table below holds the findings of the reviews of the plan. Each finding is a
      - Note (the specification sets no rate)
      - None. The datasheet states the rate limit.
      - The datasheet, section Large signals and resets.
+   * - B1
+     - The bias block will drive IBIAS from a mirror. With a plain 10/2 um nmos mirror in place of the ideal sink, the ENC at slow_hot rose from 254 to 289 e- on the schematic and to 302 e- with 0.3 pF added on the first-stage node and 0.5 pF on IN, and 304 e- at ff, 3.0 V, 85 C. The noise enters through the 1:32 tail mirror and the input pair's gate capacitance. 1 pA/rtHz of white current at IBIAS adds 69 e- at slow_hot, and the reference diode alone gave 71 e- there.
+     - Fails a row once the bias block is connected
+     - The tail mirror takes its gate through eight pmos of 0.3/10 um in triode and 2 pF to VDD. With the same 10/2 um mirror the ENC at slow_hot is 248 e- on the schematic, and the reference diode's share fell from 71 e- to the filter's own 43 e-.
+     - tests/test_csa.py, which fails when the tail gate is not filtered. The noise testbench with the real bias block comes with that block (pending as todo:cell:bias).
+   * - B2
+     - The ladder widens VBASE - VSTART with VDD. At 3.6 V with wcs capacitors (Cf 1.1 pF) a 2.5 pC charge does not start a reset with VSTART at 0.5 V (scaled to 0.545 V), and 2.6 pC does, at ss, 85 C and at ff, 27 C. With VSTART at 0.6 V, 2.4 pC fires. Together with A5 this bounds VSTART to 15.7 to 21.4 % of VDD, 0.52 to 0.71 V at 3.3 V, and case S2's 0.5 V lies outside.
+     - Fails a row at a point inside the specification's ranges if VSTART moves to 0.5 V; erodes margin at 0.6 V
+     - No change to the amplifier. The comparator must keep VSTART inside that window, or take VBASE - VSTART as a fixed drop rather than a ratio, and the crossings study needs a high-supply case with wcs capacitors.
+     - The reset testbench and the crossings study, which come with the range booster (pending as frontend:spec:reset_width_inl and todo:study:crossings).
+   * - B3
+     - After a 15 pC reset with 0.5 nA leakage and the added capacitance, OUT overshoots the baseline by up to 110 mV at ff, 3.6 V, 85 C, 84 mV at fast_cold and 78 mV at slow_hot, and undershoots by 57 mV at tt with no leakage, with an ideal comparator and sink. The size depends on how the sink switches off.
+     - Note
+     - None in the amplifier. The datasheet gives these figures, and the reset sink's switch-off is to be designed with them in view.
+     - The reset testbench with the real sink, which comes with the range booster (pending as todo:cell:sink).
+   * - B4
+     - At 15 pC IN peaks at 3.19 V at ff, 3.0 V, 85 C, 3.30 V at ss, 27 C, bcs and 3.26 V at tt, because the input capacitance falls once the input pair turns off. A pmos or a transmission gate on IN would then conduct into its well.
+     - Note
+     - The amplifier has no p+ diffusion on IN (A1). The reset sink must not place one there either.
+     - tests/test_csa.py for the amplifier; the sink's own test comes with the sink (pending as todo:cell:sink).
+   * - C1
+     - The tail gate filter holds PT against VDD with 2 pF, while about 100 fF couples it elsewhere (the filter pmos gates to VSS and XMT's gate-drain capacitance to TAIL). With 1 V of AC on VDD and VREF and VBASE held, OUT moves 0.0186 V at 160 kHz at tt against 0.0047 V with the tail gate on IBIAS. With 1 uV/rtHz of white noise on VDD the ENC at tt is 245 e- against 229 e-, and a 1 mV ripple near 160 kHz reads as about 116 e- against 29 e-.
+     - Erodes margin (the specification has no supply rejection row)
+     - None. A filter on the tail gate trades supply rejection in the shaping band for rejection of the bias noise (B1), and 4 pF in place of 2 pF only brought 0.0186 to 0.0141 V/V on the schematic. The datasheet states the supply rejection, and it is to be checked again after extraction.
+     - The datasheet, section Large signals and resets. A supply-noise testbench comes with the bias block and the whole front end (pending as todo:cell:bias and todo:cell:frontend).
+   * - C2
+     - At power-up the tail reaches 160 uA 26 to 49 us after a 1 us supply ramp, against 0.4 us with the gate on IBIAS. Until then OUT sits at 0.68 to 0.86 V for 7 to 16 us, 79 mV above VSTART at fast_cold. No reset fired in any run, and with 10 us to 1 ms ramps OUT never fell below VSTART once VDD was up.
+     - Erodes margin
+     - None in the amplifier. Case S1 already holds RST low until VREF has settled, which takes far longer than the tail.
+     - The supply-ramp testbench of the bias block (pending as todo:cell:bias).
+   * - C3
+     - The eight filter pmos add their own thermal noise, 40 e- at tt, 39 e- at slow_hot, 43 e- at fast_cold and 59 e- at ff, 3.6 V, 85 C, and they raise the 6 us ENC from 362 to 370 e- with an ideal IBIAS. With a 10/2 um nmos mirror on IBIAS and the added capacitance the ENC is 234 e- at tt, 262 e- at slow_hot and 256 e- at ff, 3.6 V, 85 C.
+     - Note
+     - The datasheet lists the filter in its noise table. More capacitance on PT would lower its share, at the cost of area and of C1 and C2.
+     - Noise testbench and the contribution listing, which exist.
+   * - C4
+     - The mirror primitive ties every unit gate to its input branch, so XMB, XMT and XM6 can no longer be one common-centroid mirror with XMT's gate on PT. Drawn apart, the 320 uA tail loses gradient matching to the reference, and each 1 % of tail error is 3.2 uA of supply current.
+     - Note (no layout yet)
+     - The amplifier layout must give the mirror a gate net per group, or place XMT as its own common-centroid array beside the reference.
+     - The amplifier layout and its LVS (pending as todo:cell:csa).
 
 Held in the first review
 ------------------------
@@ -113,4 +153,8 @@ Review of the amplifier as designed
 
 Rows A1 to A7 come from a review of the charge amplifier as first designed, against the statement of work and the plan with the changes listed in the datasheet (the Krummenacher's wells on VDD, its filter capacitors and its 1.1 nA tail, the 10 uA bias interface, the compensation and the sizes). The review worked with hand calculation and ngspice probes on copies of the schematic on 2026-12-22, with an ideal 10 uA bias, an ideal Schmitt switch on OUT and an ideal 10 uA sink, and it modelled extraction as 0.3 pF added on the first-stage node and 0.5 pF on IN. No layout was extracted. A1 and A4 led to changes in the schematic, and the other rows are recorded for the parts they concern.
 
+Rows B1 to B4 come from a second review of the same kind, on the amplifier with XMKE and the 2/18 um nulling resistor, on 2026-12-22. B1 led to the tail gate filter. It found these to hold as well: the operating point at twelve cases with and without 0.5 nA leakage (XMKE at least 0.31 V above threshold at ss, 3.0 V, -40 C), a phase margin of at least 106 degrees and a gain margin of at least 14 dB with the added capacitance, a rise time of at most 16.8 ns with it (ss, 3.0 V, 85 C), a reset-width INL of 0.03 to 0.10 % at tt, fast_cold, ss with bcs passives and slow_cold with and without leakage, start-up from a 10 us supply ramp at six corners, and the charge moved into IN by the Krummenacher's tail node in a 1.5 pC step (1.5 fC).
+
 The review found these to hold: the operating point at the three corners and ten crossings, with the Krummenacher tail between 1.05 and 1.16 nA and its source still in saturation at ss, -40 C; 0.5 nA of leakage at every corner, which moves the baseline by -27 to -47 mV and keeps the INL under 0.004 %; a 60-run mismatch sample, with the tail's 3-sigma low end at 0.75 to 0.80 nA and a baseline offset sigma of 2.9 mV; rise time and gain with the added capacitance; and power-up with VDD ramps of 10 us and 1 ms, after which the amplifier and the 1 nA chain start every time and OUT settles to VBASE in 3.9 to 4.9 ms.
+
+Rows C1 to C4 come from a third review of the same kind, on the amplifier with the tail gate filter and the 2/16 um nulling resistor, on 2026-12-22. It changed nothing in the schematic. It found these to hold: PT sits on IBIAS at every corner with a filter corner of 5 to 10 kHz, and the tail is 320 to 321 uA; a 15 pC reset kicks PT by 51 to 68 mV and leaves at most 1.1 % of tail error, gone within 50 us; the reset-width INL with the added capacitance is 0.07 to 0.17 %; a brown-out to 0.3 VDD for 20 us leaves the tail back within about 1 us; OUT settles to the baseline 3.8 to 4.4 ms after the supply ramp, as before the filter; the gain margin is at least 12.9 dB and the 1.5 pC rise time at most 16.9 ns with the added capacitance; and the 0.15 pC overshoot at ff, 3.0 V, 85 C is 5.2 % with it, against 7.4 % in the first design.

@@ -14,7 +14,7 @@ GROUPS = {
     "load": ("xm3", "xm4"),
     "second_stage": ("xm5", "xm6", "xcc", "xrz"),
     "krummenacher": ("xmk", "xck", "xcp"),
-    "bias": ("xmb", "xmt"),
+    "bias": ("xmb", "xmt", "xmr", "xct"),
     "feedback": ("xcf",),
 }
 

@@ -52,3 +52,17 @@ def test_no_pmos_diffusion_on_in():
     # IN rises above a 3.0 V supply in a reset, where a p+ drain on IN would conduct
     on_in = [name for name, (nodes, model, _) in instances().items() if model == "sg13_hv_pmos" and "IN" in (nodes[0], nodes[2])]
     assert on_in == []
+
+
+def test_tail_gate_is_filtered_from_ibias():
+    devices = instances()
+    gate = devices["XMT"][0][1]
+    assert gate != "IBIAS"
+    to_vdd = [params for nodes, model, params in devices.values() if model == "cap_cmim" and set(nodes) == {gate, "VDD"}]
+    assert sum(um(params["w"]) * um(params["l"]) for params in to_vdd) >= 8 * 12.855**2
+
+    # the series pmos reach IBIAS only through each other
+    chain = {name: nodes for name, (nodes, model, _) in devices.items() if name.startswith("XMR")}
+    ends = Counter(node for nodes in chain.values() for node in (nodes[0], nodes[2]))
+    assert ends["IBIAS"] == ends[gate] == 1
+    assert all(nodes[1] == "VSS" and nodes[3] == "VDD" for nodes in chain.values())
