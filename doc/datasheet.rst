@@ -200,7 +200,7 @@ The pulse testbench injects the charge as a 1 ns current pulse into IN at 50 ns,
 
 ``rapid_reset.noise`` is the second ENC method. It weights the unshaped OUT spectrum of the same run by the CR-RC response and divides by the charge gain of the same run, and it fails the run when the two methods differ by more than 5 %. In the run above they differed by -0.11 to -0.18 % at 1 us and by -1.7 to -2.4 % at 6 us. The bench's figure is the larger because the Krummenacher decay lowers the shaped peak a little, which the ideal step of the second method does not have. Against the hand formula the module agrees within 0.01 % on an ideal amplifier in its unit tests, each noise source alone and together.
 
-The bandwidth testbench is a second simulation of gain and rise time, run by hand with ``signoff sim signoff/frontend.toml bandwidth --schematic``. It has no row, so ``signoff run`` does not run it. Its ``.ac`` response to a unit charge gave 1.0007, 0.9098 and 1.1116 mV/fC and a -3 dB bandwidth of 36.3, 30.6 and 43.7 MHz at tt, slow_hot and fast_cold on 2026-12-22. The single-pole estimate 0.35/f3dB gives 9.6, 11.5 and 8.0 ns, 4 to 6 % under the pulse testbench at 0.15 pC, and the response peaks by 0.26 to 0.46 dB. The nulling zero leaves a small doublet whose slow tail the single-pole estimate leaves out. A hand check of the gain is 1/Cf with the kit's 249.93 fF unit at tt, 1.0003 mV/fC. The pulse figure is 0.2 % lower, which is the Krummenacher decay over the 300 ns to the sample. The supply current adds up to the tail, the second stage and the reference (320, 110 and 10 uA).
+The bandwidth testbench is a second simulation of gain and rise time, run with ``signoff sim signoff/frontend.toml bandwidth --schematic``. It has no row, so ``signoff run`` does not run it. Its ``.ac`` response to a unit charge gave 1.0007, 0.9098 and 1.1116 mV/fC and a -3 dB bandwidth of 36.3, 30.6 and 43.7 MHz at tt, slow_hot and fast_cold on 2026-12-22. The single-pole estimate 0.35/f3dB gives 9.6, 11.5 and 8.0 ns, 4 to 6 % under the pulse testbench at 0.15 pC, and the response peaks by 0.26 to 0.46 dB. The nulling zero leaves a small doublet whose slow tail the single-pole estimate leaves out. The gain calculated as 1/Cf with the kit's 249.93 fF unit at tt is 1.0003 mV/fC. The pulse figure is 0.2 % lower, which is the Krummenacher decay over the 300 ns to the sample. The supply current adds up to the tail, the second stage and the reference (320, 110 and 10 uA).
 
 Large signals and resets
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -78,7 +78,7 @@ The table below holds the findings of the reviews of the plan. Each finding is a
      - No change to the amplifier. The bias law must hold IBIAS within about 13 % of its tt value at that crossing, or the mirror ratios must come down. The supply row counts as met only with the real bias block in the testbenches.
      - The crossings study at fast_hot_high with the bias block (pending as todo:cell:bias and todo:study:crossings).
    * - A3
-     - The Krummenacher puts the shot noise of its two output devices on IN, 2q times 1.1 nA, which gives 114 e- at 1 us by hand and 123 e- from .noise at tt against the plan's 70 e-. The ENC is 268 e- at slow_hot with 0.5 pF added on IN and 0.3 pF on the first-stage node, 32 e- under the limit. At 6 us any tail of 0.5 nA or more gives at least 186 e- by hand against the stretch row's 150.
+     - The Krummenacher puts the shot noise of its two output devices on IN, 2q times 1.1 nA, which gives 114 e- at 1 us from (e^2/8) Si tau and 123 e- from .noise at tt against the plan's 70 e-. The ENC is 268 e- at slow_hot with 0.5 pF added on IN and 0.3 pF on the first-stage node, 32 e- under the limit. At 6 us any tail of 0.5 nA or more gives at least 186 e- from the same formula against the stretch row's 150.
      - Erodes margin (enc); the stretch row is out of reach with this feedback
      - The budget in the datasheet carries the simulated share. The stretch row stays printed as unmet with its figure (369 to 373 e- with the tail gate filter of B1).
      - Noise testbench at the three corners, and the contribution listing (the datasheet, section Noise contributions). Both exist. The stretch row stands as todo:stretch:enc_long_shaping.

@@ -1,12 +1,13 @@
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from .noise import in_run
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?", re.ASCII)
 FIGURE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -133,11 +134,7 @@ def main(argv=None):
         print(f"linearity: {arguments.name!r} is not a figure name (letters, digits and _)", file=sys.stderr)
         return 2
 
-    # signoff starts post scripts in the project root, while the deck writes into its run folder
-    path = arguments.file
-    run_folder = os.environ.get("SIGNOFF_DIR")
-    if run_folder and not path.is_absolute():
-        path = Path(run_folder) / path
+    path = in_run(arguments.file)
 
     try:
         x, y = read_points(path)

@@ -65,3 +65,27 @@ def side_gates(cell, net):
     cuts = region(cell, "Cont.drawing", recursive=False) & bus
     poly = region(cell, "GatPoly.drawing").interacting(cuts)
     return poly & region(cell, "Activ.drawing")
+
+
+def cut_ring_gap(cell):
+    """Cuts one grid step out of the widest Activ shape and its Metal1 strap, across its full height."""
+    layout = cell.layout()
+    ring = max(cell.shapes(kit.layer(layout, "Activ.drawing")).each(), key=lambda shape: shape.bbox().width())
+    box = ring.bbox()
+    gap = db.Region(db.Box(box.center().x, box.bottom - 10, box.center().x + kit.GRID, box.top + 10))
+    for name in ("Activ.drawing", "Metal1.drawing"):
+        index = kit.layer(layout, name)
+        remaining = db.Region(cell.shapes(index)) - gap
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(remaining)
+
+
+def widen_pcells(monkeypatch):
+    """Makes kit.pcell draw every device two grid steps wider than asked."""
+    original = kit.pcell
+
+    def wider(layout, name, **params):
+        params["w"] = kit.microns(kit.dbu(float(params["w"].rstrip("u"))) + 2 * kit.GRID)
+        return original(layout, name, **params)
+
+    monkeypatch.setattr(kit, "pcell", wider)

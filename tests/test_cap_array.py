@@ -4,7 +4,7 @@ import re
 import klayout.db as db
 import pytest
 
-from layout import centroid, region
+from layout import centroid, region, widen_pcells
 from schematic import subcircuit, um
 from rapid_reset import cap_array, cells, kit
 from rapid_reset.devices import Capacitor
@@ -316,13 +316,7 @@ def test_kit_value_missing_or_garbled_is_an_error(monkeypatch, value):
 
 
 def test_pcell_drawing_another_size_is_refused(monkeypatch):
-    original = kit.pcell
-
-    def larger(layout, name, **params):
-        params["w"] = kit.microns(kit.dbu(float(params["w"].rstrip("u"))) + 2 * kit.GRID)
-        return original(layout, name, **params)
-
-    monkeypatch.setattr(kit, "pcell", larger)
+    widen_pcells(monkeypatch)
     with pytest.raises(kit.KitError, match="drew MIM"):
         cap_array.unit(kit.new_layout(), kit.dbu(SIDE))
 

@@ -1,10 +1,9 @@
 import importlib.util
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
-from layout import centroid, gates, ring_problems, side_gates
+from layout import centroid, cut_ring_gap, gates, ring_problems, side_gates, widen_pcells
 from schematic import mos_comparable, mos_devices
 from rapid_reset import cells, diff_pair, kit
 
@@ -35,15 +34,7 @@ def test_ring_closed_around_pair(name, net):
 
 def test_ring_with_gap_is_found():
     cell, _ = build("pair_n")
-    layout = cell.layout()
-    ring = max(cell.shapes(kit.layer(layout, "Activ.drawing")).each(), key=lambda shape: shape.bbox().width())
-    box = ring.bbox()
-    gap = db.Region(db.Box(box.center().x, box.bottom - 10, box.center().x + kit.GRID, box.top + 10))
-    for name in ("Activ.drawing", "Metal1.drawing"):
-        index = kit.layer(layout, name)
-        remaining = db.Region(cell.shapes(index)) - gap
-        cell.shapes(index).clear()
-        cell.shapes(index).insert(remaining)
+    cut_ring_gap(cell)
     assert ring_problems(cell, "VSS")
 
 
@@ -149,13 +140,7 @@ def test_off_grid_width_is_snapped_to_nearest():
 
 
 def test_pcell_drawing_another_width_is_refused(monkeypatch):
-    original = kit.pcell
-
-    def wider(layout, name, **params):
-        params["w"] = kit.microns(kit.dbu(float(params["w"].rstrip("u"))) + 2 * kit.GRID)
-        return original(layout, name, **params)
-
-    monkeypatch.setattr(kit, "pcell", wider)
+    widen_pcells(monkeypatch)
     with pytest.raises(kit.KitError, match="drew fingers of"):
         diff_pair.units(kit.new_layout(), "n", 2000, 1000)
 

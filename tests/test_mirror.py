@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from layout import centroid, gates, labels, region, ring_problems
+from layout import centroid, cut_ring_gap, gates, labels, region, ring_problems
 from schematic import mos_comparable, mos_devices
 from rapid_reset import cells, kit, mirror
 
@@ -282,15 +282,7 @@ def test_ring_closed_and_labelled(kind, ring_net, net):
 
 def test_ring_with_gap_is_found():
     cell, _ = draw("n")
-    layout = cell.layout()
-    ring = max(cell.shapes(kit.layer(layout, "Activ.drawing")).each(), key=lambda shape: shape.bbox().width())
-    box = ring.bbox()
-    gap = db.Region(db.Box(box.center().x, box.bottom - 10, box.center().x + kit.GRID, box.top + 10))
-    for name in ("Activ.drawing", "Metal1.drawing"):
-        index = kit.layer(layout, name)
-        remaining = db.Region(cell.shapes(index)) - gap
-        cell.shapes(index).clear()
-        cell.shapes(index).insert(remaining)
+    cut_ring_gap(cell)
     assert ring_problems(cell, "VSS")
 
 
