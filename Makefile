@@ -1,24 +1,28 @@
+# the distribution's python refuses system-wide installs (PEP 668), so every step runs in a venv
 PYTHON ?= python3
-INSTALLED := build/.installed
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/.installed
 
 .PHONY: gds schematics test ringcheck signoff clean
 
 $(INSTALLED): pyproject.toml
-	$(PYTHON) -m pip install -q -e ".[test]"
-	mkdir -p build && touch $@
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
+	touch $@
 
 gds: $(INSTALLED)
-	$(PYTHON) -m rapid_reset build
+	$(VENV_PYTHON) -m rapid_reset build
 
 schematics: $(INSTALLED)
-	$(PYTHON) cells/write_pairs.py
+	$(VENV_PYTHON) cells/write_pairs.py
 
 # checks the layouts in build/gds as they stand; make gds first
 ringcheck: $(INSTALLED)
-	$(PYTHON) -m rapid_reset.ringcheck $(patsubst %,build/gds/%.gds,$(shell $(PYTHON) -m rapid_reset list --gates))
+	$(VENV_PYTHON) -m rapid_reset.ringcheck $(patsubst %,build/gds/%.gds,$(shell $(VENV_PYTHON) -m rapid_reset list --gates))
 
 test: $(INSTALLED)
-	$(PYTHON) -m pytest -q tests
+	$(VENV_PYTHON) -m pytest -q tests
 
 signoff: gds schematics
 	$(MAKE) ringcheck

@@ -101,7 +101,7 @@ The reference diode sinks 10 uA through the IBIAS pin. The tail of the input pai
 Figures
 ~~~~~~~
 
-The run ``signoff run signoff/frontend.toml`` of 2026-12-22 at 16:50 UTC gave the figures below. tt is 27 C, slow_hot is ss at 85 C with wcs passives and fast_cold is ff at -40 C with bcs passives. The gain follows Cf over the cap corners (0.9 and 1.1 pF).
+The run ``signoff run signoff/frontend.toml`` of 2026-12-22 at 16:50 UTC gave the figures below, and the run at 18:26 UTC gave the same figures together with the loop margins. tt is 27 C, slow_hot is ss at 85 C with wcs passives and fast_cold is ff at -40 C with bcs passives. The gain follows Cf over the cap corners (0.9 and 1.1 pF).
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,21 @@ The run ``signoff run signoff/frontend.toml`` of 2026-12-22 at 16:50 UTC gave th
      - 369
      - 373
      - 150 (stretch, missed)
+   * - phase margin (degrees)
+     - 67.3
+     - 68.6
+     - 65.8
+     - none (printed only)
+   * - crossover (MHz)
+     - 23.6
+     - 20.1
+     - 28.1
+     - none (printed only)
+   * - gain margin (dB)
+     - 45.2
+     - 53.4
+     - 40.4
+     - none (printed only)
 
 Noise contributions
 ~~~~~~~~~~~~~~~~~~~
@@ -200,6 +215,10 @@ The pulse testbench injects the charge as a 1 ns current pulse into IN at 50 ns,
 
 ``rapid_reset.noise`` is the second ENC method. It weights the unshaped OUT spectrum of the same run by the CR-RC response and divides by the charge gain of the same run, and it fails the run when the two methods differ by more than 5 %. In the run above they differed by -0.11 to -0.18 % at 1 us and by -1.7 to -2.4 % at 6 us. The bench's figure is the larger because the Krummenacher decay lowers the shaped peak a little, which the ideal step of the second method does not have. Against the hand formula the module agrees within 0.01 % on an ideal amplifier in its unit tests, each noise source alone and together.
 
+The loop testbench breaks the wire from OUT to Cf and to the Krummenacher's gate in a copy of the netlist and takes the loop gain T from one voltage and one current injection at the break (Middlebrook's double injection), from 100 Hz to 10 GHz. The specification has no margin row, so its phase margin, crossover and gain margin are the project's own stretch rows without limits, printed in every run and gating nothing. The loop gain falls steadily through the crossover with one 0 dB crossing at every corner, and 1/|1 + T| peaks at 1.65 to 1.91 dB. Extra capacitance lowers the margin most at ff and 85 C, to 60.7 degrees at 3.0 V with 0.5 pF on IN and 0.3 pF on the first-stage node and to 58.0 degrees with 1 pF on OUT, 0.5 pF on IN and 0.2 pF on the first-stage node (probes of 2026-12-22, listed in the design review, section Loop margins). A unit test holds the method to the formula of a two-pole loop within 0.5 degrees.
+
+The recovery testbench injects 15 pC and stands in for the range booster with RST = 0.5 (1 + tanh((VTH - OUT)/10 mV)), where VTH moves from VSTART (0.6/3.3 of VDD) to VEND (2.55/3.3 of VDD) as RST, fed back through a 1 ns RC, rises. RST drives a 10 uA sink on IN through a second 1 ns RC. It prints the reset width, the overshoot of OUT after the reset and the delay to its peak, OUT 1 us after the reset, the drift peak after that, and the dip of IN, and it takes the detector leakage and added capacitance on IN and on the first-stage node as parameters. It has no row, so it runs with ``signoff sim signoff/frontend.toml recovery --schematic`` and not in ``signoff run``.
+
 The bandwidth testbench is a second simulation of gain and rise time, run with ``signoff sim signoff/frontend.toml bandwidth --schematic``. It has no row, so ``signoff run`` does not run it. Its ``.ac`` response to a unit charge gave 1.0007, 0.9098 and 1.1116 mV/fC and a -3 dB bandwidth of 36.3, 30.6 and 43.7 MHz at tt, slow_hot and fast_cold on 2026-12-22. The single-pole estimate 0.35/f3dB gives 9.6, 11.5 and 8.0 ns, 4 to 6 % under the pulse testbench at 0.15 pC, and the response peaks by 0.26 to 0.46 dB. The nulling zero leaves a small doublet whose slow tail the single-pole estimate leaves out. The gain calculated as 1/Cf with the kit's 249.93 fF unit at tt is 1.0003 mV/fC. The pulse figure is 0.2 % lower, which is the Krummenacher decay over the 300 ns to the sample. The supply current adds up to the tail, the second stage and the reference (320, 110 and 10 uA).
 
 Large signals and resets
@@ -207,7 +226,7 @@ Large signals and resets
 
 A charge beyond the linear range drives OUT to its floor, and the rest of the charge stays on IN while the reset sink runs. With the input pair off, the capacitance on IN is about 6.3 pF, so 15 pC lifts IN to about 3.3 V at every corner, above the supply at 3.0 V and higher than the plan's 2.85 V. The only diffusion on IN is n+ in the substrate (XMKD's drain and XMKE's source), so no junction on IN is forward biased. Before XMKE was added, the VBASE-side pmos conducted backwards from IN in this state and about 0.7 pC left IN outside the sink. Probes of 2026-12-22 with an ideal Schmitt switch on OUT and an ideal 10 uA sink then gave a reset-width INL of 3.2 % over twelve charges from 2.5 to 15 pC at ff, 3.0 V, 85 C. On the amplifier as it stands the same probes gave 0.04 % there (0.01 % with 0.5 nA leakage), 0.01 % at ff, 3.0 V, 27 C, 0.05 % at tt, 0.03 % at slow_hot and 0.04 % at fast_cold. The reset testbench with the real comparator and sink comes with the range booster.
 
-During a reset the Krummenacher tail node follows OUT down and recovers only at the tail current, so the DC feedback is off for 12 to 19 us after the reset ends. OUT then drifts above the baseline by up to 16 mV (after 15 pC) and 27 mV (after 2.5 pC) at tt and up to 50 mV at ff, 3.0 V, 85 C, and the drift decays with the 70 us time constant (same probes on the amplifier before the tail gate filter, 300 us after the pulse). With 0.5 nA leakage and 0.8 pF of added capacitance a second review found up to 110 mV at ff, 3.6 V, 85 C, and 57 mV under the baseline at tt, with the size set by how the ideal sink switched off. A second event in that time sees a residual charge of up to about 0.1 pC.
+During a reset the Krummenacher tail node follows OUT down and recovers only at the tail current, so the DC feedback is off for 12 to 19 us after the reset ends. OUT then drifts above the baseline by up to 16 mV (after 15 pC) and 27 mV (after 2.5 pC) at tt and up to 50 mV at ff, 3.0 V, 85 C, and the drift decays with the 70 us time constant (same probes on the amplifier before the tail gate filter, 300 us after the pulse). When the reset ends, OUT overshoots the baseline in a spike 11 to 19 ns after RST falls. The recovery testbench, with a smooth behavioural trigger and sink in place of the range booster, gave 15 to 22 mV at the three corners, and 121 mV at ff, 3.6 V, 85 C, bcs, 70 mV at fast_cold and 73 mV at slow_hot with 0.5 nA leakage, 0.5 pF added on IN and 0.3 pF on the first-stage node (signoff sim of 2026-12-22, 18:45 to 18:50 UTC). In those three cases OUT was still 85, 46 and 54 mV above the baseline 1 us after the reset. An earlier review's figures of up to 110 mV and of 57 mV under the baseline at tt were made with an ideal switch, whose figures change with the run length, and are withdrawn (the design review, row B3). A second event in that time sees a residual charge of up to about 0.1 pC.
 
 The Krummenacher can sink at most its tail current, so the mean signal current must stay under about 1 nA less the detector leakage. Probes of 2026-12-22 on the amplifier before XMKE and the longer nulling resistor found every second 1.5 pC event turned into a reset at 500 Hz with 0.5 nA leakage at ff, 3.0 V, 85 C, and every third one at 1 kHz with no leakage at tt. The specification sets no rate.
 

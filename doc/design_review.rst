@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds the findings of the reviews of the plan. Each finding is a concrete case that breaks or erodes a row of the specification, and it is listed with its severity, the change made to the plan (or the reason for none) and the test or run that covers it. Rows R1 to R9 come from "Design review of the first plan", and rows S1 and S2 from the second review in "Cases from a second review of the plan". So far the library contains the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array, the rppd string and the guard-ring rule, signed off on their test cells with their testbenches. Of the front end only the charge amplifier is built, as a schematic judged with its testbenches. Rows A1 and up come from the review of the amplifier as designed, described in the section below the table. The covering tests that exist are tests/test_pending.py, the two pair_ring_removed fault entries, the feedback_cap_doubled entry on the schematic, and the runs named under R2 and R5. Every other row names the testbench or run that will cover it and the part that brings it, and nothing else is covered yet.
+The table below holds the findings of the reviews of the plan. Each finding is a concrete case that breaks or erodes a row of the specification, and it is listed with its severity, the change made to the plan (or the reason for none) and the test or run that covers it. Rows R1 to R9 come from "Design review of the first plan", and rows S1 and S2 from the second review in "Cases from a second review of the plan". So far the library contains the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array, the rppd string and the guard-ring rule, signed off on their test cells with their testbenches. Of the front end only the charge amplifier is built, as a schematic judged with its testbenches. Rows A1 and up come from the review of the amplifier as designed, described in the section below the table. The covering tests that exist are tests/test_pending.py, the two pair_ring_removed fault entries, the feedback_cap_doubled entry on the schematic, the loop testbench, and the runs named under R2, R5 and A4. Every other row names the testbench or run that will cover it and the part that brings it, and nothing else is covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The table below holds the findings of the reviews of the plan. Each finding is a
      - The second pole was budgeted as gm2/CL. With about 0.9 pF on the first-stage node and Cc at 2 pF it lies near 34 MHz, which gives about 46 degrees of phase margin and 20 % overshoot at the crossover then planned. That overshoot is enough to start a reset on a full-scale step.
      - Erodes margin
      - The search requires at least 60 degrees of phase margin at slow_hot and at most 5 % overshoot of a 1.5 pC step at fast_cold, and rise time is taken from simulation rather than the single-pole rule. Note that a two-pole loop at exactly 60 degrees overshoots about 9 %, so the overshoot limit needs about 65 degrees where it applies.
-     - The sizing constraints and the overshoot figure of the pulse testbench. The pulse testbench prints overshoot_pct, and in the run signoff run signoff/frontend.toml of 2026-12-22 (16:50 UTC, the amplifier as it stands) a 1.5 pC step overshot by 0.12, 0.10 and 0.15 % at tt, slow_hot and fast_cold and a 0.15 pC step by 0.93, 0.77 and 1.14 %, on the schematic. The larger overshoot at the fast and hot crossings is row A4. The bandwidth testbench showed 0.26 to 0.46 dB of peaking on the same day. Phase margin is not measured yet, and the sizing constraints come with the sizing study (pending as todo:study:sizing).
+     - The sizing constraints and the overshoot figure of the pulse testbench. The pulse testbench prints overshoot_pct, and in the run signoff run signoff/frontend.toml of 2026-12-22 (16:50 UTC, the amplifier as it stands) a 1.5 pC step overshot by 0.12, 0.10 and 0.15 % at tt, slow_hot and fast_cold and a 0.15 pC step by 0.93, 0.77 and 1.14 %, on the schematic. The larger overshoot at the fast and hot crossings is row A4. The bandwidth testbench showed 0.26 to 0.46 dB of peaking on the same day. The loop testbench measures the phase margin by double injection at every corner in every run, and in the run signoff run signoff/frontend.toml of 2026-12-22 (18:26 UTC) it gave 67.3, 68.6 and 65.8 degrees at tt, slow_hot and fast_cold. Its rows are the project's own stretch rows without limits, because the specification has no margin row. The sizing constraints come with the sizing study (pending as todo:study:sizing).
    * - R6
      - A bias current that follows UT/R rises 1.31 times at ff, 85 C with bcs resistors and takes the supply to about 0.62 mA. No CI corner sees this, because slow_hot uses wcs resistors and fast_cold is cold.
      - Fails a row at a crossing
@@ -83,10 +83,10 @@ The table below holds the findings of the reviews of the plan. Each finding is a
      - The budget in the datasheet carries the simulated share. The stretch row stays printed as unmet with its figure (369 to 373 e- with the tail gate filter of B1).
      - Noise testbench at the three corners, and the contribution listing (the datasheet, section Noise contributions). Both exist. The stretch row stands as todo:stretch:enc_long_shaping.
    * - A4
-     - The phase margin is over 100 degrees, but above the notch the loop gain comes back to -3.5 to -4 dB at 50 to 80 MHz with the phase near -235 degrees, and the sensitivity peaks at 3.2 to 3.6 dB. The worst small-signal overshoot is at ff, 85 C with bcs passives, 6.0 % at 0.15 pC on the schematic and 7.4 % with the added capacitance, while the plan's check (1.5 pC at fast_cold) shows 0.6 %.
+     - The worst small-signal overshoot is at ff, 85 C with bcs passives, 6.0 % at 0.15 pC on the schematic and 7.4 % with the added capacitance, while the plan's check (1.5 pC at fast_cold) shows 0.6 %. The review also gave a phase margin over 100 degrees and a loop gain that comes back to -3.5 to -4 dB at 50 to 80 MHz near -235 degrees, with a sensitivity peak of 3.2 to 3.6 dB. None of these loop figures holds. The loop testbench (double injection between OUT and the feedback, section Loop margins below) run on this design's schematic on 2026-12-22 gave 63.9, 65.1 and 62.4 degrees at tt, slow_hot and fast_cold, with crossovers of 23.2, 19.7 and 27.7 MHz and gain margins of 47.6, 55.4 and 42.6 dB. Its loop gain falls steadily from 1 to 300 MHz, to -7.0 to -11.3 dB at 50 MHz and -13.4 to -17.8 dB at 80 MHz, and its sensitivity peak is 1.9 to 2.2 dB.
      - Erodes margin
      - The nulling resistor was lengthened from 2/14 to 2/18 um, which cut the 0.15 pC overshoot at ff, 85 C, bcs to 3.3 % (4.4 % with the added capacitance). The tail gate filter of B1 then slowed the loop by about 0.5 ns, and the resistor went back to 2/16 um. The amplifier as it stands overshoots 4.0 % there (5.2 % with the added capacitance), and its worst rise time is 16.5 ns (slow_hot, 1.5 pC). The sizing search is to hold the 0.15 pC overshoot at the fast and hot crossings as well.
-     - The pulse testbench at the three corners exists and prints overshoot_pct. The fast and hot cases come with the crossings study and the sizing constraints (pending as todo:study:crossings and todo:study:sizing).
+     - The pulse testbench at the three corners exists and prints overshoot_pct, and the loop testbench prints the phase margin, crossover and gain margin (67.3, 68.6 and 65.8 degrees, 23.6, 20.1 and 28.1 MHz, and 45.2, 53.4 and 40.4 dB at tt, slow_hot and fast_cold in the run signoff run signoff/frontend.toml of 2026-12-22, 18:26 UTC). With 0.5 pF added on IN and 0.3 pF on the first-stage node the margin is 60.7 degrees at ff, 3.0 V, 85 C, bcs and at least 63.6 degrees at the three corners, and with 1 pF on OUT, 0.5 pF on IN and 0.2 pF on the first-stage node it is 62.0 degrees at tt and 58.0 degrees at ff, 3.0 V, 85 C, bcs (section Loop margins below). The fast and hot cases come with the crossings study and the sizing constraints (pending as todo:study:crossings and todo:study:sizing).
    * - A5
      - At 3.0 V the ladder places VSTART 1.818 V under VBASE. A 1.5 pC step with 0.5 nA leakage at ff, 85 C, bcs ends 86 mV above VSTART. With VSTART moved to 0.5 V as case S2 allows, a 2.5 pC charge at ss, 85 C, wcs, 3.6 V brings OUT only to 0.560 V and fires no reset, and 2.6 pC does.
      - Erodes margin; the second case is at a point inside the specification's ranges that the crossing list does not hold
@@ -113,10 +113,10 @@ The table below holds the findings of the reviews of the plan. Each finding is a
      - No change to the amplifier. The comparator must keep VSTART inside that window, or take VBASE - VSTART as a fixed drop rather than a ratio, and the crossings study needs a high-supply case with wcs capacitors.
      - The reset testbench and the crossings study, which come with the range booster (pending as frontend:spec:reset_width_inl and todo:study:crossings).
    * - B3
-     - After a 15 pC reset with 0.5 nA leakage and the added capacitance, OUT overshoots the baseline by up to 110 mV at ff, 3.6 V, 85 C, 84 mV at fast_cold and 78 mV at slow_hot, and undershoots by 57 mV at tt with no leakage, with an ideal comparator and sink. The size depends on how the sink switches off.
+     - After a 15 pC reset OUT overshoots the baseline in a spike 11 to 19 ns after RST falls, and then drifts above it (row A6). The review first gave 110 mV at ff, 3.6 V, 85 C, 84 mV at fast_cold and 78 mV at slow_hot with 0.5 nA leakage and the added capacitance, and 57 mV under the baseline at tt with no leakage. Those figures came from a bare ideal switch as the comparator, whose results change with the run length alone, and they are withdrawn. With a smooth trigger and sink (the recovery testbench, method below) the same cases give 121, 70 and 73 mV, with OUT still 85, 46 and 54 mV above the baseline 1 us after the reset, and at tt with no leakage 17 mV of overshoot and 2.7 mV of undershoot. Without leakage or added capacitance the spike is 15 to 22 mV at the three corners, and at ss, 3.0 V, -40 C, wcs OUT stays under the baseline, leaving the reset 12 mV low and returning in about 300 us.
      - Note
-     - None in the amplifier. The datasheet gives these figures, and the reset sink's switch-off is to be designed with them in view.
-     - The reset testbench with the real sink, which comes with the range booster (pending as todo:cell:sink).
+     - None in the amplifier. The datasheet gives these figures, and the reset sink's switch-off is to be designed with them in view. The recovery testbench replaces the comparator by RST = 0.5 (1 + tanh((VTH - OUT)/10 mV)), where VTH moves from VSTART to VEND as RST, fed back through a 1 ns RC, rises, and draws 10 uA from IN times RST through a second 1 ns RC. A pulse source with no load limits the time step to 0.25 ns around the end of the reset, because a longer step can jump to the trigger's released state and end the reset early. The figures come from signoff sim on the schematic of 2026-12-22 (18:45 to 18:50 UTC). At twice the run length and at twice the time points they moved by 0.15 mV or less, and a run with 0.05 ns steps agreed within 0.5 mV. A bare ideal switch in place of the trigger at ss, 3.0 V, -40 C gave -157 to +16 mV 1 us after the reset and 0 to 25 mV of overshoot, changing with the run length and with how the sink was driven. It did not reproduce the RST peak of 1.36 that the second simulation saw. The reset testbench that comes with the range booster must not use a bare ideal switch for RST.
+     - The recovery testbench (benches/recovery.sp), which signoff sim runs and signoff run does not, because it has no row. The reset testbench with the real comparator and sink comes with the range booster (pending as todo:cell:sink).
    * - B4
      - At 15 pC IN peaks at 3.19 V at ff, 3.0 V, 85 C, 3.30 V at ss, 27 C, bcs and 3.26 V at tt, because the input capacitance falls once the input pair turns off. A pmos or a transmission gate on IN would then conduct into its well.
      - Note
@@ -153,8 +153,77 @@ Review of the amplifier as designed
 
 Rows A1 to A7 come from a review of the charge amplifier as first designed, against the statement of work and the plan with the changes listed in the datasheet (the Krummenacher's wells on VDD, its filter capacitors and its 1.1 nA tail, the 10 uA bias interface, the compensation and the sizes). The review worked with hand calculation and ngspice probes on copies of the schematic on 2026-12-22, with an ideal 10 uA bias, an ideal Schmitt switch on OUT and an ideal 10 uA sink, and it modelled extraction as 0.3 pF added on the first-stage node and 0.5 pF on IN. No layout was extracted. A1 and A4 led to changes in the schematic, and the other rows are recorded for the parts they concern.
 
-Rows B1 to B4 come from a second review of the same kind, on the amplifier with XMKE and the 2/18 um nulling resistor, on 2026-12-22. B1 led to the tail gate filter. It found these to hold as well: the operating point at twelve cases with and without 0.5 nA leakage (XMKE at least 0.31 V above threshold at ss, 3.0 V, -40 C), a phase margin of at least 106 degrees and a gain margin of at least 14 dB with the added capacitance, a rise time of at most 16.8 ns with it (ss, 3.0 V, 85 C), a reset-width INL of 0.03 to 0.10 % at tt, fast_cold, ss with bcs passives and slow_cold with and without leakage, start-up from a 10 us supply ramp at six corners, and the charge moved into IN by the Krummenacher's tail node in a 1.5 pC step (1.5 fC).
+Rows B1 to B4 come from a second review of the same kind, on the amplifier with XMKE and the 2/18 um nulling resistor, on 2026-12-22. B1 led to the tail gate filter. It found these to hold as well: the operating point at twelve cases with and without 0.5 nA leakage (XMKE at least 0.31 V above threshold at ss, 3.0 V, -40 C), a rise time of at most 16.8 ns with it (ss, 3.0 V, 85 C), a reset-width INL of 0.03 to 0.10 % at tt, fast_cold, ss with bcs passives and slow_cold with and without leakage, start-up from a 10 us supply ramp at six corners, and the charge moved into IN by the Krummenacher's tail node in a 1.5 pC step (1.5 fC). Its phase and gain margins did not hold, and the section Loop margins gives them again.
 
 The review found these to hold: the operating point at the three corners and ten crossings, with the Krummenacher tail between 1.05 and 1.16 nA and its source still in saturation at ss, -40 C; 0.5 nA of leakage at every corner, which moves the baseline by -27 to -47 mV and keeps the INL under 0.004 %; a 60-run mismatch sample, with the tail's 3-sigma low end at 0.75 to 0.80 nA and a baseline offset sigma of 2.9 mV; rise time and gain with the added capacitance; and power-up with VDD ramps of 10 us and 1 ms, after which the amplifier and the 1 nA chain start every time and OUT settles to VBASE in 3.9 to 4.9 ms.
 
-Rows C1 to C4 come from a third review of the same kind, on the amplifier with the tail gate filter and the 2/16 um nulling resistor, on 2026-12-22. It changed nothing in the schematic. It found these to hold: PT sits on IBIAS at every corner with a filter corner of 5 to 10 kHz, and the tail is 320 to 321 uA; a 15 pC reset kicks PT by 51 to 68 mV and leaves at most 1.1 % of tail error, gone within 50 us; the reset-width INL with the added capacitance is 0.07 to 0.17 %; a brown-out to 0.3 VDD for 20 us leaves the tail back within about 1 us; OUT settles to the baseline 3.8 to 4.4 ms after the supply ramp, as before the filter; the gain margin is at least 12.9 dB and the 1.5 pC rise time at most 16.9 ns with the added capacitance; and the 0.15 pC overshoot at ff, 3.0 V, 85 C is 5.2 % with it, against 7.4 % in the first design.
+Rows C1 to C4 come from a third review of the same kind, on the amplifier with the tail gate filter and the 2/16 um nulling resistor, on 2026-12-22. It changed nothing in the schematic. It found these to hold: PT sits on IBIAS at every corner with a filter corner of 5 to 10 kHz, and the tail is 320 to 321 uA; a 15 pC reset kicks PT by 51 to 68 mV and leaves at most 1.1 % of tail error, gone within 50 us; the reset-width INL with the added capacitance is 0.07 to 0.17 %; a brown-out to 0.3 VDD for 20 us leaves the tail back within about 1 us; OUT settles to the baseline 3.8 to 4.4 ms after the supply ramp, as before the filter; the 1.5 pC rise time is at most 16.9 ns with the added capacitance; and the 0.15 pC overshoot at ff, 3.0 V, 85 C is 5.2 % with it, against 7.4 % in the first design. Its gain margin did not hold, and the section Loop margins gives it again.
+
+Loop margins
+------------
+
+The reviews above gave a phase margin over 100 degrees (A4) and of at least 106 degrees (B), and a gain margin of at least 14 dB (B) and 12.9 dB (C). No method was written beside these figures and no probe deck was kept, so what they measured can't be found. A voltage injection alone at the break of the loop testbench gives 70 to 74 degrees on the amplifier as it stands, so that error alone does not explain them. A second simulation that shares no deck or script with the project, a Middlebrook double injection broken once in the wire from OUT to Cf and the Krummenacher gate and once at XM1's gate, gave 65.8 to 68.6 degrees at the three corners instead.
+
+The loop testbench (``benches/loop.sp`` with ``rapid_reset.loopgain``) copies the netlist with the OUT terminals of XCF1 to XCF4 and XMKA moved to a new port, joins the two sides through a 0 V source and a 0 A current source, and takes T = (Tv Ti - 1)/(Tv + Ti + 2) from one voltage and one current injection from 100 Hz to 10 GHz. The phase margin is the least over the 0 dB crossings and the gain margin the least over the -180 degree crossings, down to where the loop gain falls below -80 dB. A unit test runs the same method in ngspice on a two-pole loop whose break is far from ideal and holds its margin within 0.5 degrees of the formula. At the three corners the testbench agrees with the second simulation within 0.05 degrees, 0.05 MHz and 0.4 dB.
+
+The first three rows come from the run signoff run signoff/frontend.toml of 2026-12-22 (18:26 UTC). The other rows are probes of the same day with signoff sim on a copy of the testbench that adds a capacitor on the first-stage node (xdut.n2) and raises cdet and cload by the added capacitance on IN and OUT. The 0.5 pF on IN and 0.3 pF on the first-stage node are the added capacitance of reviews A to C, and the 1 pF on OUT, 0.5 pF on IN and 0.2 pF on the first-stage node are those of the second simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Case
+     - Phase margin (degrees)
+     - Crossover (MHz)
+     - Gain margin (dB)
+   * - tt
+     - 67.3
+     - 23.6
+     - 45.2
+   * - slow_hot
+     - 68.6
+     - 20.1
+     - 53.4
+   * - fast_cold
+     - 65.8
+     - 28.1
+     - 40.4
+   * - tt, +0.5 pF on IN, +0.3 pF on N2
+     - 65.3
+     - 22.0
+     - 39.1
+   * - slow_hot, same
+     - 66.7
+     - 18.7
+     - 43.8
+   * - fast_cold, same
+     - 63.6
+     - 26.1
+     - 35.8
+   * - ff, 3.0 V, 85 C, bcs, same
+     - 60.7
+     - 17.6
+     - 49.7
+   * - ff, 3.6 V, 85 C, bcs, same
+     - 60.8
+     - 17.7
+     - 49.7
+   * - ss, 3.0 V, 85 C, wcs, same
+     - 66.9
+     - 18.6
+     - 44.1
+   * - ss, 3.0 V, -40 C, wcs, same
+     - 71.6
+     - 27.2
+     - 32.1
+   * - tt, +1 pF on OUT, +0.5 pF on IN, +0.2 pF on N2
+     - 62.0
+     - 21.2
+     - 39.9
+   * - ff, 3.0 V, 85 C, bcs, same
+     - 58.0
+     - 17.0
+     - 50.3
+
+The loop is slowest and least damped at ff and 85 C, where the 0.15 pC overshoot is also largest (row A4), and the margin falls below the plan's 60 degrees there only with the extra 1 pF on OUT. The sensitivity peak, the largest of 1/|1 + T|, is 1.65 to 1.91 dB at the three corners.
+

@@ -30,7 +30,7 @@ def _number(text):
     return float(text)
 
 
-def _lines(path):
+def text_lines(path):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -45,7 +45,7 @@ def _lines(path):
 
 def read_spectrum(path):
     """Frequency (Hz) and density (V/rtHz) from ngspice `wrdata FILE onoise_spectrum`."""
-    path, lines = _lines(path)
+    path, lines = text_lines(path)
     frequency, density = [], []
     for number, line in enumerate(lines, 1):
         where = f"{path} line {number}"
@@ -73,7 +73,7 @@ def read_spectrum(path):
 
 def read_figures(path):
     """Figures written by ngspice `print a b > FILE`, one `name = number` a line."""
-    path, lines = _lines(path)
+    path, lines = text_lines(path)
     figures = {}
     for number, line in enumerate(lines, 1):
         where = f"{path} line {number}"

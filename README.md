@@ -9,7 +9,7 @@ make signoff   # build every layout from source and sign off the primitives and 
 make test      # run the tests
 ```
 
-Both install the package and its test extra with pip first.
+Both first install the package and its test extra with pip into a virtual environment under `build/venv`, because the distribution's Python refuses system-wide installs, and every later step (tests, writers, the post scripts that signoff runs) uses that environment.
 
 ## Tools
 
@@ -17,7 +17,7 @@ Both install the package and its test extra with pip first.
 |---|---|
 | `signoff` | the sign-off: DRC, LVS, extraction and the benches against the specification table. Only a run whose last line is SIGNOFF PASS is signed off. |
 | ngspice, Magic, Netgen, KLayout | run by `signoff` |
-| Python 3.11 with klayout and numpy | the generators |
+| Python 3.11 or newer with venv; klayout, numpy and pytest come from PyPI into `build/venv` | the generators, post scripts and tests |
 | the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | PCells, layer table, rule values, models |
 
 The statement of work names Optuna for the sizing search. PyPI serves it, and it will be added to the dependencies with the sizing run.
@@ -28,7 +28,7 @@ The statement of work names Optuna for the sizing search. PyPI serves it, and it
 |---|---|
 | `rapid_reset/` | the generators (`python -m rapid_reset build [CELL ...]` writes `build/gds/CELL.gds`) |
 | `cells/` | schematics, one subcircuit per signed-off cell, hand-written or written by `cells/write_pairs.py` (which says so in their first line) |
-| `benches/` | ngspice decks; their post scripts are `rapid_reset.noise` (the second ENC method) and `rapid_reset.linearity` (the INL fit) |
+| `benches/` | ngspice decks; their post scripts are `rapid_reset.noise` (the second ENC method) and `rapid_reset.linearity` (the INL fit), and `rapid_reset.loopgain` runs the loop testbench (phase and gain margin by double injection) |
 | `signoff/` | configurations, the locked limits, and `pending` |
 | `tests/` | pytest, with `faults/` for deliberate test bugs |
 | `doc/` | the reference manual (`library.rst`), the datasheet (`datasheet.rst`) and the review table (`design_review.rst`) |
