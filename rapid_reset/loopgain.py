@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .noise import text_lines
+from .noise import parse_number, text_lines
 
 PORT = "FB"
 VOLTAGE_FILE = "loop_voltage.txt"
@@ -169,7 +169,8 @@ def compose(deck, header, netlist):
     if not lines or not lines[0].strip():
         raise ValueError("the deck has no title line")
     for line in lines[1:]:
-        if line.strip().lower().startswith((".control", ".end")):
+        words = line.split()
+        if words and words[0].lower() in (".control", ".end"):
             raise ValueError(f"the deck must leave .control and .end to the method: {line.strip()!r}")
     x, y = injection_nodes(deck)
     body = [lines[0], f".include {header}", f".include {netlist}", *lines[1:]]
@@ -185,7 +186,7 @@ def _read_complex(path, vectors):
         if len(fields) != 3 * vectors:
             raise ValueError(f"{path} line {number}: expected {3 * vectors} fields, found {len(fields)}")
         try:
-            values = [float(field) for field in fields]
+            values = [parse_number(field) for field in fields]
         except ValueError:
             raise ValueError(f"{path} line {number}: not a number in {line.strip()!r}")
         if not all(math.isfinite(value) for value in values):

@@ -24,7 +24,7 @@ MARGIN_DECADES = 2.0
 FIGURE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
-def _number(text):
+def parse_number(text):
     if "_" in text:
         raise ValueError
     return float(text)
@@ -53,7 +53,7 @@ def read_spectrum(path):
         if len(fields) != 2:
             raise ValueError(f"{where}: expected frequency and density, found {len(fields)} fields: {line.strip()!r}")
         try:
-            f, d = (_number(field) for field in fields)
+            f, d = (parse_number(field) for field in fields)
         except ValueError:
             raise ValueError(f"{where}: not two numbers: {line.strip()!r}")
         if not math.isfinite(f) or f <= 0:
@@ -82,7 +82,7 @@ def read_figures(path):
             raise ValueError(f"{where}: not a line 'name = number': {line.strip()!r}")
         name, text = match.groups()
         try:
-            value = _number(text)
+            value = parse_number(text)
         except ValueError:
             raise ValueError(f"{where}: {name} = {text} is not a number")
         if not math.isfinite(value):

@@ -325,6 +325,7 @@ def test_missing_file_fails(tmp_path):
     ("1.0e6 0.5 0.1 1.0e6 -0.5\n", "expected 6 fields"),
     ("1.0e6 0.5 0.1 1.0e6 -0.5 garbage\n", "not a number"),
     ("1.0e6 0.5 nan 1.0e6 -0.5 0.1\n", "not finite"),
+    ("1.0e6 0.5 0.1 1.0e6 -0.5 0_1\n", "not a number"),
     ("1.0e6 0.5 0.1 2.0e6 -0.5 0.1\n", "disagree on the frequency"),
 ])
 def test_garbled_voltage_line_fails(tmp_path, line, message):
@@ -435,6 +436,12 @@ def test_compose_adds_the_two_injection_runs():
     assert "wrdata loop_voltage.txt v(fb) v(out)" in lines
     assert "wrdata loop_current.txt v(fb) v(out) i(vz)" in lines
     assert lines[-1] == ".end"
+
+
+def test_compose_keeps_a_subcircuit_of_the_deck():
+    helper = ".subckt buffer A Y\nE1 Y 0 A 0 1\n.ends buffer\n"
+    deck = loopgain.compose(DECK + helper, "/h.spice", "/c.spice")
+    assert ".ends buffer" in deck.splitlines()
 
 
 @pytest.mark.parametrize("deck, message", [
