@@ -305,7 +305,8 @@ def simulate(deck_path, cell, net, instances, folder, header, netlist):
     (folder / "loop_cells.spice").write_text(broken)
     deck = compose(Path(deck_path).read_text(), Path(header).resolve(), (folder / "loop_cells.spice").resolve())
     (folder / "loop.sp").write_text(deck)
-    shutil.copy(kit, folder / ".spiceinit")
+    # the kit's file leaves ngspice to take every core for the device models
+    (folder / ".spiceinit").write_text(kit.read_text() + "set num_threads=1\n")
     for name in (VOLTAGE_FILE, CURRENT_FILE):
         (folder / name).unlink(missing_ok=True)
 

@@ -1,6 +1,10 @@
 from collections import Counter
+from pathlib import Path
 
+from rapid_reset import sizing
 from schematic import subcircuit, um
+
+ROOT = Path(__file__).resolve().parent.parent
 
 KIT_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd"}
 
@@ -27,9 +31,9 @@ def test_feedback_is_four_unit_capacitors_with_top_plates_on_in():
     assert all(um(params["w"]) == um(params["l"]) == 12.855 for _, params in feedback)
 
 
-def test_miller_capacitor_is_eight_units_on_the_first_stage_output():
+def test_miller_capacitor_units_on_the_first_stage_output():
     miller = [nodes for nodes, model, _ in instances().values() if model == "cap_cmim" and nodes[0] == "N2"]
-    assert miller == [["N2", "Z"]] * 8
+    assert miller == [["N2", "Z"]] * sizing.read_result(ROOT / "sizing" / "result.toml").cc_units
 
 
 def test_input_pair_is_matched_in_its_own_well():

@@ -17,10 +17,10 @@ Both first install the package and its test extra with pip into a virtual enviro
 |---|---|
 | `signoff` | the sign-off: DRC, LVS, extraction and the benches against the specification table. Only a run whose last line is SIGNOFF PASS is signed off. |
 | ngspice, Magic, Netgen, KLayout | run by `signoff` |
-| Python 3.11 or newer with venv; klayout, numpy and pytest come from PyPI into `build/venv` | the generators, post scripts and tests |
+| Python 3.11 or newer with venv; klayout, numpy, optuna and pytest come from PyPI into `build/venv` | the generators, post scripts, the sizing search and the tests |
 | the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | PCells, layer table, rule values, models |
 
-The statement of work names Optuna for the sizing search. PyPI serves it, and it will be added to the dependencies with the sizing run.
+The input pair and the bias of the amplifier were sized by an Optuna search on its schematic, `build/venv/bin/python -m rapid_reset.sizing` (doc/sizing.rst). It takes about half an hour on eight cores, so it runs outside CI, and its committed result is in `sizing/`.
 
 ## Layout
 
@@ -31,6 +31,7 @@ The statement of work names Optuna for the sizing search. PyPI serves it, and it
 | `benches/` | ngspice decks; their post scripts are `rapid_reset.noise` (the second ENC method) and `rapid_reset.linearity` (the INL fit), and `rapid_reset.loopgain` runs the loop testbench (phase and gain margin by double injection) |
 | `signoff/` | configurations, the locked limits, and `pending` |
 | `tests/` | pytest, with `faults/` for deliberate test bugs |
-| `doc/` | the reference manual (`library.rst`), the datasheet (`datasheet.rst`) and the review table (`design_review.rst`) |
+| `sizing/` | the sizing search's trials, result and worker scaling, written by `rapid_reset.sizing` (which says so in their first line) |
+| `doc/` | the reference manual (`library.rst`), the datasheet (`datasheet.rst`), the sizing study (`sizing.rst`) and the review table (`design_review.rst`) |
 
 CI runs `.ci/run`, which runs the tests, builds every layout and schematic, runs the guard-ring rule, `signoff run signoff/primitives.toml` and `signoff run signoff/frontend.toml`, prints `signoff/pending`, and fails when the ring rule or either signoff run fails. The front end ends in SIGNOFF OPEN while its pending rows stand, and that is not a sign-off.
