@@ -217,7 +217,7 @@ The pulse testbench injects the charge as a 1 ns current pulse into IN at 50 ns,
 
 ``rapid_reset.noise`` is the second ENC method. It weights the unshaped OUT spectrum of the same run by the CR-RC response and divides by the charge gain of the same run, and it fails the run when the two methods differ by more than 5 %. In the run of 20:50 UTC they differed by -0.11 to -0.18 % at 1 us and by -1.7 to -2.4 % at 6 us. The bench's figure is the larger because the Krummenacher decay lowers the shaped peak a little, which the ideal step of the second method does not have. Against the hand formula the module agrees within 0.01 % on an ideal amplifier in its unit tests, each noise source alone and together.
 
-The loop testbench breaks the wire from OUT to Cf and to the Krummenacher's gate in a copy of the netlist and takes the loop gain T from one voltage and one current injection at the break (Middlebrook's double injection), from 100 Hz to 10 GHz. The specification has no margin row, so its phase margin, crossover and gain margin are the project's own stretch rows without limits, printed in every run and gating nothing. In the run of 20:50 UTC the loop gain falls steadily through the crossover with one 0 dB crossing at every corner, and 1/\|1 + T\|, calculated from the loop gain that the run writes to ``loop_gain.txt``, peaks at 1.87 to 2.19 dB. Of the corners of the sizing search, the margin is least at ff and 85 C with bcs passives, 60.6 degrees at 3.3 V on the sized schematic with no added capacitance (the search's run of 20:34 UTC, in Sizing, section Result). On the hand design, extra capacitance lowered the margin there to 60.7 degrees at 3.0 V with 0.5 pF on IN and 0.3 pF on the first-stage node and to 58.0 degrees with 1 pF on OUT, 0.5 pF on IN and 0.2 pF on the first-stage node (signoff sim probes of 2026-12-22 on a copy of the loop testbench with those capacitors, listed in the design review, section Loop margins). These probes have not been repeated on the sized schematic. A unit test holds the method to the formula of a two-pole loop within 0.5 degrees.
+The loop testbench breaks the wire from OUT to Cf and to the Krummenacher's gate in a copy of the netlist and takes the loop gain T from one voltage and one current injection at the break (Middlebrook's double injection), from 100 Hz to 10 GHz. The specification has no margin row, so its phase margin, crossover and gain margin are the project's own stretch rows without limits, printed in every run and gating nothing. In the run of 20:50 UTC the loop gain falls steadily through the crossover with one 0 dB crossing at every corner, and 1/\|1 + T\|, calculated from the loop gain that the run writes to ``loop_gain.txt``, peaks at 1.87 to 2.19 dB. Of the corners of the sizing search, the margin is least at ff and 85 C with bcs passives, 60.6 degrees at 3.3 V on the sized schematic with no added capacitance (the search's run of 21:22 UTC, in Sizing, section Result). On the hand design, extra capacitance lowered the margin there to 60.7 degrees at 3.0 V with 0.5 pF on IN and 0.3 pF on the first-stage node and to 58.0 degrees with 1 pF on OUT, 0.5 pF on IN and 0.2 pF on the first-stage node (signoff sim probes of 2026-12-22 on a copy of the loop testbench with those capacitors, listed in the design review, section Loop margins). The same cases on the sized schematic keep 56.5 and 55.1 degrees there, and 58.7 degrees at fast_cold with 0.5 pF on IN and 0.3 pF on the first-stage node (a probe of 21:00 UTC through ``rapid_reset.sizing.Bench`` with the same capacitors, in the design review, section Loop margins), because the smaller Cc leaves the second pole more exposed to capacitance on the first-stage node. A unit test holds the method to the formula of a two-pole loop within 0.5 degrees.
 
 The recovery testbench injects 15 pC and stands in for the range booster with RST = 0.5 (1 + tanh((VTH - OUT)/10 mV)), where VTH moves from VSTART (0.6/3.3 of VDD) to VEND (2.55/3.3 of VDD) as RST, fed back through a 1 ns RC, rises. RST drives a 10 uA sink on IN through a second 1 ns RC. It prints the reset width, the overshoot of OUT after the reset and the delay to its peak, OUT 1 us after the reset, the drift peak after that, and the dip of IN, and it takes the detector leakage and added capacitance on IN and on the first-stage node as parameters. It has no row, so it runs with ``signoff sim signoff/frontend.toml recovery --schematic`` and not in ``signoff run``.
 
@@ -266,8 +266,13 @@ The recovery testbench (section Methods and checks) was run on the sized schemat
      - 10.3
      - 12.8
      - 20.2
+   * - ff, 3.6 V, 85 C, bcs, leakage and added capacitance
+     - 73.4
+     - 15.2
+     - 47.6
+     - 55.7
 
-Without leakage OUT comes back from under the baseline and reaches it without overshoot or drift above it. With leakage and added capacitance it overshoots in a spike just after RST falls and is still above the baseline 1 us later. On the hand design the same testbench gave an overshoot of 15 to 22 mV at the three corners and, with leakage and added capacitance, 73 mV at slow_hot, 70 mV at fast_cold and 121 mV at ff, 3.6 V, 85 C, bcs, where OUT was still 85 mV above the baseline 1 us after the reset (signoff sim of 2026-12-22, 18:45 to 18:50 UTC). The ff, 3.6 V, 85 C case has not been repeated on the sized schematic. An earlier review's figures of up to 110 mV and of 57 mV under the baseline at tt were made with an ideal switch, whose figures change with the run length, and are withdrawn (the design review, row B3).
+Without leakage OUT comes back from under the baseline and reaches it without overshoot or drift above it. With leakage and added capacitance it overshoots in a spike just after RST falls and is still above the baseline 1 us later. On the hand design the same testbench gave an overshoot of 15 to 22 mV at the three corners and, with leakage and added capacitance, 73 mV at slow_hot, 70 mV at fast_cold and 121 mV at ff, 3.6 V, 85 C, bcs, where OUT was still 85 mV above the baseline 1 us after the reset (signoff sim of 2026-12-22, 18:45 to 18:50 UTC). The ff, 3.6 V, 85 C row was run as ``signoff sim signoff/frontend.toml recovery --schematic --corner fast_cold --at vdd=3.6 --at temp=85`` with the same leakage and capacitance (21:07 UTC). An earlier review's figures of up to 110 mV and of 57 mV under the baseline at tt were made with an ideal switch, whose figures change with the run length, and are withdrawn (the design review, row B3).
 
 The Krummenacher can sink at most its tail current, so the mean signal current must stay under about 1 nA less the detector leakage. Probes of 2026-12-22 on the amplifier before XMKE and the longer nulling resistor found every second 1.5 pC event turned into a reset at 500 Hz with 0.5 nA leakage at ff, 3.0 V, 85 C, and every third one at 1 kHz with no leakage at tt. The specification sets no rate.
 
@@ -287,5 +292,5 @@ Known limits
 - VREF, VBASE and IBIAS are ideal in every testbench, so the noise of the planned ladder, the VREF filter and the bias reference is not in the figures.
 - The supply current scales with IBIAS. With a reference that follows UT/R, IBIAS rises by 1.31 times at ff, 3.6 V, 85 C with bcs resistors, and the amplifier alone then draws 578 uA (a probe of 2026-12-22 with IBIAS at 13.1 uA, before XMKE and the longer nulling resistor), which leaves too little of the 0.6 mA for the rest of the front end. The bias law must hold IBIAS within about 13 % there, or the mirror ratios must come down.
 - At 3.0 V the ladder places VSTART 1.818 V under VBASE. A 1.5 pC step with 0.5 nA leakage at ff, 85 C, bcs then ends 86 mV above VSTART, against the plan's 250 mV at 3.3 V (a probe of 2026-12-22 before XMKE and the longer nulling resistor).
-- The small-signal overshoot is largest at ff, 85 C with bcs passives. On the sized schematic it is 4.58 % at 0.15 pC and 3.3 V, against the search's 5 % limit (the search's run of 20:34 UTC, in Sizing, section Result). On the hand design it was 5.2 % with 0.3 pF added on the first-stage node and 0.5 pF on IN (ngspice probes of 2026-12-22), and that case has not been repeated on the sized schematic.
+- The small-signal overshoot is largest at ff, 85 C with bcs passives. On the sized schematic it is 4.58 % at 0.15 pC and 3.3 V, against the search's 5 % limit (the search's run of 21:22 UTC, in Sizing, section Result). On the hand design it was 5.2 % with 0.3 pF added on the first-stage node and 0.5 pF on IN (ngspice probes of 2026-12-22), and that case has not been repeated on the sized schematic.
 - The figures are schematic figures. The rows of the specification stay pending until the amplifier is laid out and its extracted netlist meets them.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds the findings of the reviews of the plan. Each finding is a concrete case that breaks or erodes a row of the specification, and it is listed with its severity, the change made to the plan (or the reason for none) and the test or run that covers it. Rows R1 to R9 come from "Design review of the first plan", and rows S1 and S2 from the second review in "Cases from a second review of the plan". So far the library contains the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array, the rppd string and the guard-ring rule, signed off on their test cells with their testbenches. Of the front end only the charge amplifier is built, as a schematic judged with its testbenches. Rows A1 and up come from the review of the amplifier as designed, described in the section below the table. The covering tests that exist are tests/test_pending.py, the two pair_ring_removed fault entries, the feedback_cap_doubled entry on the schematic, the loop testbench, and the runs named under R2, R5 and A4. Every other row names the testbench or run that will cover it and the part that brings it, and nothing else is covered yet.
+The table below holds the findings of the reviews of the plan. Each finding is a concrete case that breaks or erodes a row of the specification, and it is listed with its severity, the change made to the plan (or the reason for none) and the test or run that covers it. Rows R1 to R9 come from "Design review of the first plan", and rows S1 and S2 from the second review in "Cases from a second review of the plan". So far the library contains the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array, the rppd string and the guard-ring rule, signed off on their test cells with their testbenches. Of the front end only the charge amplifier is built, as a schematic judged with its testbenches. Rows A1 and up come from the review of the amplifier as designed, described in the section below the table. The covering tests that exist are tests/test_pending.py, tests/test_sizing.py, the two pair_ring_removed fault entries, the feedback_cap_doubled entry on the schematic, the loop testbench, and the runs named under R2, R3, R5, R6 and A4. The amplifier's input pair, tail, second-stage current, Cc and nulling resistor were set by the sizing search of 2026-12-22 (the study "Sizing"). Figures marked as the hand design were made on the schematic before that search. Every other row names the testbench or run that will cover it and the part that brings it, and nothing else is covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The table below holds the findings of the reviews of the plan. Each finding is a
      - The 10 nA tail of the Krummenacher transconductor puts about 5 nA of shot noise on IN. At 1 us CR-RC this term alone is 180 to 280 e-, and the noise budget had no current term. enc fails at tt and slow_hot, and a hand check without the term would disagree with the testbench by a factor of 1.4.
      - Fails a row
      - The tail is cut to about 1 nA, worth about 70 e-. Detector leakage is allowed up to 0.5 nA and the small-signal decay is near 200 us. The hand formula and noise.py include the current term (e^2/8) Si tau.
-     - Noise testbench at tt, slow_hot and fast_cold, and a unit test of noise.py against the hand formula with its current term. Both exist. In the run signoff run signoff/frontend.toml of 2026-12-22 (16:50 UTC, the amplifier as it stands) the ENC on the schematic was 222, 248 and 198 e- at tt, slow_hot and fast_cold, and noise.py on the same runs' spectra differed by -0.15, -0.11 and -0.18 %. The unit test tests/test_noise.py agrees with the hand formula within 0.01 % for each source alone and together. The Krummenacher share is 123 e- at tt rather than 70 e-, because the mirror's output device adds its own shot noise to that of the output branch (the datasheet, section Noise contributions). The extracted figure comes with the amplifier layout (pending as frontend:spec:enc).
+     - Noise testbench at tt, slow_hot and fast_cold, and a unit test of noise.py against the hand formula with its current term. Both exist. In the run signoff run signoff/frontend.toml of 2026-12-22 (16:50 UTC, the hand design) the ENC on the schematic was 222, 248 and 198 e- at tt, slow_hot and fast_cold, and noise.py on the same runs' spectra differed by -0.15, -0.11 and -0.18 %. The unit test tests/test_noise.py agrees with the hand formula within 0.01 % for each source alone and together. The Krummenacher share is 123 e- at tt rather than 70 e-, because the mirror's output device adds its own shot noise to that of the output branch (the datasheet, section Noise contributions). After the sizing, the run of 20:50 UTC gave 221.6, 247.9 and 197.6 e-, with a Krummenacher share of 123 e- at tt. The extracted figure comes with the amplifier layout (pending as frontend:spec:enc).
    * - R3
      - The budget took gm1 = 2.6 mS for a 600/1 um pmos at 120 uA. The kit gives 1.6 mS at tt and 1.4 mS at slow_hot, so the input pair alone contributes 215 to 250 e- and the GBW drops to 128 MHz.
      - Erodes margin
      - Budgets use the simulated transconductance. The search may raise the tail to 160 uA a side and shorten L to 0.5 um. The pair is placed in its own n-well tied to its sources, so body effect does not raise its threshold.
-     - The sizing run with its committed trials, and the noise testbench. These come with the sizing study and the charge amplifier cell (pending as todo:study:sizing and frontend:spec:enc).
+     - The sizing run python -m rapid_reset.sizing search of 2026-12-22 (21:22 UTC), with its trials in sizing/trials.csv. It searched the tail up to 160 uA a side and L down to 0.5 um, and it chose 145 uA a side at L = 0.5 um with 638 um a side, because the supply constraint ties the tail to the second-stage current that the rise time and the overshoot need (the study "Sizing", section Result). Its ENC from the simulated spectrum agreed with the noise testbench of the run signoff run signoff/frontend.toml of 20:50 UTC within 0.2 % at tt, slow_hot and fast_cold, and tests/test_sizing.py holds the two within 2 % at tt and slow_hot. The pair's own n-well comes with the layout (pending as todo:cell:csa), and the extracted figure with it (frontend:spec:enc).
    * - R4
      - An RC filter on VREF with a 1 kHz corner still lets its falling tail into the shaping band, about 70 to 110 e- for 20 to 45 pF. An rppd and cmim filter quiet enough would take 60 % of the block area.
      - Fails a row
@@ -36,12 +36,12 @@ The table below holds the findings of the reviews of the plan. Each finding is a
      - The second pole was budgeted as gm2/CL. With about 0.9 pF on the first-stage node and Cc at 2 pF it lies near 34 MHz, which gives about 46 degrees of phase margin and 20 % overshoot at the crossover then planned. That overshoot is enough to start a reset on a full-scale step.
      - Erodes margin
      - The search requires at least 60 degrees of phase margin at slow_hot and at most 5 % overshoot of a 1.5 pC step at fast_cold, and rise time is taken from simulation rather than the single-pole rule. Note that a two-pole loop at exactly 60 degrees overshoots about 9 %, so the overshoot limit needs about 65 degrees where it applies.
-     - The sizing constraints and the overshoot figure of the pulse testbench. The pulse testbench prints overshoot_pct, and in the run signoff run signoff/frontend.toml of 2026-12-22 (16:50 UTC, the amplifier as it stands) a 1.5 pC step overshot by 0.12, 0.10 and 0.15 % at tt, slow_hot and fast_cold and a 0.15 pC step by 0.93, 0.77 and 1.14 %, on the schematic. The larger overshoot at the fast and hot crossings is row A4. The bandwidth testbench showed 0.26 to 0.46 dB of peaking on the same day. The loop testbench measures the phase margin by double injection at every corner in every run, and in the run signoff run signoff/frontend.toml of 2026-12-22 (18:26 UTC) it gave 67.3, 68.6 and 65.8 degrees at tt, slow_hot and fast_cold. Its rows are the project's own stretch rows without limits, because the specification has no margin row. The sizing constraints come with the sizing study (pending as todo:study:sizing).
+     - The sizing constraints and the overshoot figure of the pulse testbench. The sizing run of 2026-12-22 (21:22 UTC) required at least 60 degrees at slow_hot and at most 5 % for 1.5 pC at fast_cold, and its result gives 68.2 degrees and 0.08 %, with 66.5 and 64.4 degrees at tt and fast_cold in the run signoff run signoff/frontend.toml of 20:50 UTC. Its 1.5 pC step overshoots by 0.06, 0.05 and 0.08 % and its 0.15 pC step by 0.34, 0.12 and 0.75 % at tt, slow_hot and fast_cold (the sizing run's characterisation of its result). For the hand design, the pulse testbench in the run of 16:50 UTC gave a 1.5 pC step that overshot by 0.12, 0.10 and 0.15 % at tt, slow_hot and fast_cold and a 0.15 pC step by 0.93, 0.77 and 1.14 %, on the schematic. The larger overshoot at the fast and hot crossings is row A4. The bandwidth testbench showed 0.26 to 0.46 dB of peaking on the same day. The loop testbench measures the phase margin by double injection at every corner in every run, and in the run of 18:26 UTC it gave 67.3, 68.6 and 65.8 degrees at tt, slow_hot and fast_cold for the hand design. Its rows are the project's own stretch rows without limits, because the specification has no margin row.
    * - R6
      - A bias current that follows UT/R rises 1.31 times at ff, 85 C with bcs resistors and takes the supply to about 0.62 mA. No CI corner sees this, because slow_hot uses wcs resistors and fast_cold is cold.
      - Fails a row at a crossing
      - The budget is 520 uA at tt, and the search holds the supply current to 0.57 mA at ff, 85 C with bcs passives. The crossings study names that case, and ss, -40 C with wcs passives for rise time. Note that 520 uA times 1.31 is about 0.68 mA. The 0.57 mA bound allows a rise of under 10 % from tt, so the bias law must be chosen to meet it.
-     - The crossings study at fast_hot_high and fast_hot_low for supply current and at slow_cold for rise time. It comes with the bias block and the crossings study (pending as todo:cell:bias and todo:study:crossings). The 3.6 V case is the one to watch, because the ladder current rises with supply.
+     - The sizing run of 2026-12-22 (21:22 UTC) held the amplifier's supply current at tt to 0.44 mA and its rise time at slow_cold (ss, -40 C, wcs passives) to 16 ns. Its result draws 0.4304 mA at tt and 0.4308 mA at ff, 85 C with bcs passives, and rises in at most 10.9 ns at slow_cold, with the ideal 10 uA IBIAS of the testbenches. The supply bound at fast_hot_high and fast_hot_low depends on the bias law, so it comes with the bias block and the crossings study (pending as todo:cell:bias and todo:study:crossings). The 3.6 V case is the one to watch, because the ladder current rises with supply.
    * - R7
      - The wildcard pending rows frontend:* and primitives:* would turn a crashed testbench or a lost figure into SIGNOFF OPEN, so CI would stay green after a row already met is missed.
      - Blocks the gate
@@ -85,8 +85,8 @@ The table below holds the findings of the reviews of the plan. Each finding is a
    * - A4
      - The worst small-signal overshoot is at ff, 85 C with bcs passives, 6.0 % at 0.15 pC on the schematic and 7.4 % with the added capacitance, while the plan's check (1.5 pC at fast_cold) shows 0.6 %. The review also gave a phase margin over 100 degrees and a loop gain that comes back to -3.5 to -4 dB at 50 to 80 MHz near -235 degrees, with a sensitivity peak of 3.2 to 3.6 dB. None of these loop figures holds. The loop testbench (double injection between OUT and the feedback, section Loop margins below) run on this design's schematic on 2026-12-22 gave 63.9, 65.1 and 62.4 degrees at tt, slow_hot and fast_cold, with crossovers of 23.2, 19.7 and 27.7 MHz and gain margins of 47.6, 55.4 and 42.6 dB. Its loop gain falls steadily from 1 to 300 MHz, to -7.0 to -11.3 dB at 50 MHz and -13.4 to -17.8 dB at 80 MHz, and its sensitivity peak is 1.9 to 2.2 dB.
      - Erodes margin
-     - The nulling resistor was lengthened from 2/14 to 2/18 um, which cut the 0.15 pC overshoot at ff, 85 C, bcs to 3.3 % (4.4 % with the added capacitance). The tail gate filter of B1 then slowed the loop by about 0.5 ns, and the resistor went back to 2/16 um. The amplifier as it stands overshoots 4.0 % there (5.2 % with the added capacitance), and its worst rise time is 16.5 ns (slow_hot, 1.5 pC). The sizing search is to hold the 0.15 pC overshoot at the fast and hot crossings as well.
-     - The pulse testbench at the three corners exists and prints overshoot_pct, and the loop testbench prints the phase margin, crossover and gain margin (67.3, 68.6 and 65.8 degrees, 23.6, 20.1 and 28.1 MHz, and 45.2, 53.4 and 40.4 dB at tt, slow_hot and fast_cold in the run signoff run signoff/frontend.toml of 2026-12-22, 18:26 UTC). With 0.5 pF added on IN and 0.3 pF on the first-stage node the margin is 60.7 degrees at ff, 3.0 V, 85 C, bcs and at least 63.6 degrees at the three corners, and with 1 pF on OUT, 0.5 pF on IN and 0.2 pF on the first-stage node it is 62.0 degrees at tt and 58.0 degrees at ff, 3.0 V, 85 C, bcs (section Loop margins below). The fast and hot cases come with the crossings study and the sizing constraints (pending as todo:study:crossings and todo:study:sizing).
+     - The nulling resistor was lengthened from 2/14 to 2/18 um, which cut the 0.15 pC overshoot at ff, 85 C, bcs to 3.3 % (4.4 % with the added capacitance). The tail gate filter of B1 then slowed the loop by about 0.5 ns, and the resistor went back to 2/16 um. The hand design overshot 4.0 % there (5.2 % with the added capacitance), and its worst rise time was 16.5 ns (slow_hot, 1.5 pC). The sizing search holds the 0.15 pC overshoot at ff, 85 C, bcs, 3.3 V to 5 % as a constraint of its own, and its result overshoots 4.58 % there on the schematic, 5.12 % with 0.3 pF added on OUT, with a worst rise time of 13.2 ns.
+     - The pulse testbench at the three corners exists and prints overshoot_pct, and the loop testbench prints the phase margin, crossover and gain margin (67.3, 68.6 and 65.8 degrees, 23.6, 20.1 and 28.1 MHz, and 45.2, 53.4 and 40.4 dB at tt, slow_hot and fast_cold in the run signoff run signoff/frontend.toml of 2026-12-22, 18:26 UTC). With 0.5 pF added on IN and 0.3 pF on the first-stage node the margin is 60.7 degrees at ff, 3.0 V, 85 C, bcs and at least 63.6 degrees at the three corners, and with 1 pF on OUT, 0.5 pF on IN and 0.2 pF on the first-stage node it is 62.0 degrees at tt and 58.0 degrees at ff, 3.0 V, 85 C, bcs (section Loop margins below). These are figures of the hand design. The sized amplifier has less margin with the same added capacitance, 58.7 degrees at fast_cold and 56.5 degrees at ff, 3.0 V, 85 C, bcs (section Loop margins). The 3.3 V fast and hot case is covered on the schematic by the sizing constraint, and the 3.0 and 3.6 V cases come with the crossings study (pending as todo:study:crossings).
    * - A5
      - At 3.0 V the ladder places VSTART 1.818 V under VBASE. A 1.5 pC step with 0.5 nA leakage at ff, 85 C, bcs ends 86 mV above VSTART. With VSTART moved to 0.5 V as case S2 allows, a 2.5 pC charge at ss, 85 C, wcs, 3.6 V brings OUT only to 0.560 V and fires no reset, and 2.6 pC does.
      - Erodes margin; the second case is at a point inside the specification's ranges that the crossing list does not hold
@@ -115,7 +115,7 @@ The table below holds the findings of the reviews of the plan. Each finding is a
    * - B3
      - After a 15 pC reset OUT overshoots the baseline in a spike 11 to 19 ns after RST falls, and then drifts above it (row A6). The review first gave 110 mV at ff, 3.6 V, 85 C, 84 mV at fast_cold and 78 mV at slow_hot with 0.5 nA leakage and the added capacitance, and 57 mV under the baseline at tt with no leakage. Those figures came from a bare ideal switch as the comparator, whose results change with the run length alone, and they are withdrawn. With a smooth trigger and sink (the recovery testbench, method below) the same cases give 121, 70 and 73 mV, with OUT still 85, 46 and 54 mV above the baseline 1 us after the reset, and at tt with no leakage 17 mV of overshoot and 2.7 mV of undershoot. Without leakage or added capacitance the spike is 15 to 22 mV at the three corners, and at ss, 3.0 V, -40 C, wcs OUT stays under the baseline, leaving the reset 12 mV low and returning in about 300 us.
      - Note
-     - None in the amplifier. The datasheet gives these figures, and the reset sink's switch-off is to be designed with them in view. The recovery testbench replaces the comparator by RST = 0.5 (1 + tanh((VTH - OUT)/10 mV)), where VTH moves from VSTART to VEND as RST, fed back through a 1 ns RC, rises, and draws 10 uA from IN times RST through a second 1 ns RC. A pulse source with no load limits the time step to 0.25 ns around the end of the reset, because a longer step can jump to the trigger's released state and end the reset early. The figures come from signoff sim on the schematic of 2026-12-22 (18:45 to 18:50 UTC). At twice the run length and at twice the time points they moved by 0.15 mV or less, and a run with 0.05 ns steps agreed within 0.5 mV. A bare ideal switch in place of the trigger at ss, 3.0 V, -40 C gave -157 to +16 mV 1 us after the reset and 0 to 25 mV of overshoot, changing with the run length and with how the sink was driven. It did not reproduce the RST peak of 1.36 that the second simulation saw. The reset testbench that comes with the range booster must not use a bare ideal switch for RST.
+     - None in the amplifier. The datasheet gives these figures, and the reset sink's switch-off is to be designed with them in view. The recovery testbench replaces the comparator by RST = 0.5 (1 + tanh((VTH - OUT)/10 mV)), where VTH moves from VSTART to VEND as RST, fed back through a 1 ns RC, rises, and draws 10 uA from IN times RST through a second 1 ns RC. A pulse source with no load limits the time step to 0.25 ns around the end of the reset, because a longer step can jump to the trigger's released state and end the reset early. The figures come from signoff sim on the hand design's schematic of 2026-12-22 (18:45 to 18:50 UTC). On the sized schematic the same testbench gave 73.4, 27.6 and 48.8 mV for the three cases with leakage and added capacitance, with OUT 47.6, 12.8 and 36.2 mV above the baseline 1 us after the reset, and no overshoot without them (signoff sim of 21:00 to 21:07 UTC, in the datasheet, section Large signals and resets). At twice the run length and at twice the time points they moved by 0.15 mV or less, and a run with 0.05 ns steps agreed within 0.5 mV. A bare ideal switch in place of the trigger at ss, 3.0 V, -40 C gave -157 to +16 mV 1 us after the reset and 0 to 25 mV of overshoot, changing with the run length and with how the sink was driven. It did not reproduce the RST peak of 1.36 that the second simulation saw. The reset testbench that comes with the range booster must not use a bare ideal switch for RST.
      - The recovery testbench (benches/recovery.sp), which signoff sim runs and signoff run does not, because it has no row. The reset testbench with the real comparator and sink comes with the range booster (pending as todo:cell:sink).
    * - B4
      - At 15 pC IN peaks at 3.19 V at ff, 3.0 V, 85 C, 3.30 V at ss, 27 C, bcs and 3.26 V at tt, because the input capacitance falls once the input pair turns off. A pmos or a transmission gate on IN would then conduct into its well.
@@ -162,11 +162,11 @@ Rows C1 to C4 come from a third review of the same kind, on the amplifier with t
 Loop margins
 ------------
 
-The reviews above gave a phase margin over 100 degrees (A4) and of at least 106 degrees (B), and a gain margin of at least 14 dB (B) and 12.9 dB (C). No method was written beside these figures and no probe deck was kept, so what they measured can't be found. A voltage injection alone at the break of the loop testbench gives 70 to 74 degrees on the amplifier as it stands, so that error alone does not explain them. A second simulation that shares no deck or script with the project, a Middlebrook double injection broken once in the wire from OUT to Cf and the Krummenacher gate and once at XM1's gate, gave 65.8 to 68.6 degrees at the three corners instead.
+The reviews above gave a phase margin over 100 degrees (A4) and of at least 106 degrees (B), and a gain margin of at least 14 dB (B) and 12.9 dB (C). No method was written beside these figures and no probe deck was kept, so what they measured can't be found. A voltage injection alone at the break of the loop testbench gives 70 to 74 degrees on the hand design, so that error alone does not explain them. A second simulation that shares no deck or script with the project, a Middlebrook double injection broken once in the wire from OUT to Cf and the Krummenacher gate and once at XM1's gate, gave 65.8 to 68.6 degrees at the three corners instead.
 
 The loop testbench (``benches/loop.sp`` with ``rapid_reset.loopgain``) copies the netlist with the OUT terminals of XCF1 to XCF4 and XMKA moved to a new port, joins the two sides through a 0 V source and a 0 A current source, and takes T = (Tv Ti - 1)/(Tv + Ti + 2) from one voltage and one current injection from 100 Hz to 10 GHz. The phase margin is the least over the 0 dB crossings and the gain margin the least over the -180 degree crossings, down to where the loop gain falls below -80 dB. A unit test runs the same method in ngspice on a two-pole loop whose break is far from ideal and holds its margin within 0.5 degrees of the formula. At the three corners the testbench agrees with the second simulation within 0.05 degrees, 0.05 MHz and 0.4 dB.
 
-The first three rows come from the run signoff run signoff/frontend.toml of 2026-12-22 (18:26 UTC). The other rows are probes of the same day with signoff sim on a copy of the testbench that adds a capacitor on the first-stage node (xdut.n2) and raises cdet and cload by the added capacitance on IN and OUT. The 0.5 pF on IN and 0.3 pF on the first-stage node are the added capacitance of reviews A to C, and the 1 pF on OUT, 0.5 pF on IN and 0.2 pF on the first-stage node are those of the second simulation.
+The table below is the hand design's. Its first three rows come from the run signoff run signoff/frontend.toml of 2026-12-22 (18:26 UTC). The other rows are probes of the same day with signoff sim on a copy of the testbench that adds a capacitor on the first-stage node (xdut.n2) and raises cdet and cload by the added capacitance on IN and OUT. The 0.5 pF on IN and 0.3 pF on the first-stage node are the added capacitance of reviews A to C, and the 1 pF on OUT, 0.5 pF on IN and 0.2 pF on the first-stage node are those of the second simulation.
 
 .. list-table::
    :header-rows: 1
@@ -225,5 +225,66 @@ The first three rows come from the run signoff run signoff/frontend.toml of 2026
      - 17.0
      - 50.3
 
-The loop is slowest and least damped at ff and 85 C, where the 0.15 pC overshoot is also largest (row A4), and the margin falls below the plan's 60 degrees there only with the extra 1 pF on OUT. The sensitivity peak, the largest of 1/|1 + T|, is 1.65 to 1.91 dB at the three corners.
+For the hand design the loop is slowest and least damped at ff and 85 C, where the 0.15 pC overshoot is also largest (row A4), and the margin falls below the plan's 60 degrees there only with the extra 1 pF on OUT. The sensitivity peak, the largest of 1/\|1 + T\|, is 1.65 to 1.91 dB at the three corners.
+
+The sizing search then cut Cc from 2 to 1.5 pF, took 30 uA from the tail and gave 20 uA to the second stage, which raised the crossover by 5.7 to 7.3 MHz at the three corners. The same cases on the sized amplifier are below. The first three rows come from the run signoff run signoff/frontend.toml of 2026-12-22 (20:50 UTC), and the others from a probe at 20:57 UTC that ran the loop testbench through ``rapid_reset.sizing.Bench`` with the corner's supply set, cdet and cload raised, and a copy of the deck with a capacitor from xdut.n2 to ground. Its first three rows agree with the run within 0.05 degrees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Case, sized amplifier
+     - Phase margin (degrees)
+     - Crossover (MHz)
+     - Gain margin (dB)
+   * - tt
+     - 66.5
+     - 30.0
+     - 37.0
+   * - slow_hot
+     - 68.2
+     - 25.8
+     - 50.7
+   * - fast_cold
+     - 64.4
+     - 35.4
+     - 33.4
+   * - tt, +0.5 pF on IN, +0.3 pF on N2
+     - 61.1
+     - 27.6
+     - 28.4
+   * - slow_hot, same
+     - 63.1
+     - 23.8
+     - 30.3
+   * - fast_cold, same
+     - 58.7
+     - 32.4
+     - 26.4
+   * - ff, 3.0 V, 85 C, bcs, same
+     - 56.5
+     - 21.8
+     - 35.3
+   * - ff, 3.6 V, 85 C, bcs, same
+     - 56.6
+     - 21.9
+     - 35.5
+   * - ss, 3.0 V, 85 C, wcs, same
+     - 63.1
+     - 23.7
+     - 30.4
+   * - ss, 3.0 V, -40 C, wcs, same
+     - 64.3
+     - 36.1
+     - 22.9
+   * - tt, +1 pF on OUT, +0.5 pF on IN, +0.2 pF on N2
+     - 59.7
+     - 26.6
+     - 31.5
+   * - ff, 3.0 V, 85 C, bcs, same
+     - 55.1
+     - 21.1
+     - 39.4
+
+With Cc at 1.5 pF the added capacitance on the first-stage node moves the second pole further than before. At tt, slow_hot and fast_cold the sized amplifier loses 5.1 to 6.8 degrees to the added capacitance, against 1.9 to 5.3 degrees for the hand design, and it falls below 60 degrees at fast_cold and at ff, 85 C. The sizing constraints hold the schematic alone. The amplifier layout must therefore keep the first-stage node and IN small, and its extracted loop margins are to be compared with this table (pending as todo:cell:csa).
 

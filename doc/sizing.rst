@@ -1,7 +1,7 @@
 Sizing
 ======
 
-The input pair and the bias of the charge amplifier are sized by a search on its schematic. ``build/venv/bin/python -m rapid_reset.sizing`` asks Optuna's TPE sampler for sizes, writes the amplifier netlist with those sizes into the folder of one worker, runs the amplifier testbenches in batch ngspice with one thread a run, and tells the sampler the larger ENC of tt and slow_hot together with the five constraints below. The same search with Optuna's random sampler is the baseline. The search writes ``sizing/trials.csv`` and ``sizing/result.toml``, ``python -m rapid_reset.sizing apply`` sets ``cells/csa.spice`` to the result, and ``tests/test_sizing.py`` holds the schematic's sized devices equal to ``sizing/result.toml``. The search takes about 16 minutes on eight cores and runs outside CI.
+The input pair and the bias of the charge amplifier are sized by a search on its schematic. ``build/venv/bin/python -m rapid_reset.sizing`` asks Optuna's TPE sampler for sizes, writes the amplifier netlist with those sizes into the folder of one worker, runs the amplifier testbenches in batch ngspice with one thread a run, and tells the sampler the larger ENC of tt and slow_hot together with the five constraints below. The same search with Optuna's random sampler is the baseline. The search writes ``sizing/trials.csv`` and ``sizing/result.toml``, ``python -m rapid_reset.sizing apply`` sets ``cells/csa.spice`` to the result, and ``tests/test_sizing.py`` holds the schematic's sized devices equal to ``sizing/result.toml``. The search takes 16 to 18 minutes on eight cores and runs outside CI.
 
 Search space
 ------------
@@ -115,7 +115,7 @@ A trial fails when ngspice exits with an error, prints an error, a step too smal
 Result
 ------
 
-The run ``python -m rapid_reset.sizing search --trials 200 --seed 7 --workers 8`` of 2026-12-22 (20:34 UTC, Optuna 5.1.0, ngspice-45) chose trial 181 of the TPE search.
+The run ``python -m rapid_reset.sizing search --trials 200 --seed 7 --workers 8`` of 2026-12-22 (21:22 UTC, Optuna 5.1.0, ngspice-45) chose trial 181 of the TPE search. It took 18 minutes on eight workers while two other simulations shared the machine. A first run of the same command at 20:34 UTC, on the same code but for the number format of ``sizing/result.toml``, had written a byte-identical ``sizing/trials.csv``, figures included.
 
 .. list-table:: Sizes
    :header-rows: 1
@@ -193,7 +193,9 @@ The run ``python -m rapid_reset.sizing search --trials 200 --seed 7 --workers 8`
      - 0.909
      - 1.107
 
-The result has the hand design's ENC (247.9 e- at slow_hot for the hand design in trial 0) and meets every constraint, where the hand design missed two: it drew 0.4405 mA at tt and rose in 16.5 ns at slow_hot and 1.5 pC. The search moved 30 uA of the tail into the second stage, which raised the second pole and let Cc fall to 1.5 pF. The smaller Cc slews faster and the longer nulling resistor holds the overshoot at fast_hot, so the worst rise time fell by 3.3 ns. The wider pair makes up the transconductance lost with the tail. The pair sits at the top of its finger-width range, 15 um, and at the shortest length. Its figures are the binding ones at fast_hot (4.58 % against 5 %, and 60.6 degrees of margin where no constraint applies).
+The run ``signoff run signoff/frontend.toml`` of 2026-12-22 (20:50 UTC) on the schematic set to the result gave the same supply current, rise times, charge gain and phase margin at tt, slow_hot and fast_cold to at least four digits, and its ENC is in the next section.
+
+The result has the hand design's ENC (247.9 e- at slow_hot for the hand design in trial 0) and meets every constraint, where the hand design missed two: it drew 0.4405 mA at tt and rose in 16.5 ns at slow_hot and 1.5 pC. The search took 30 uA from the tail and gave 20 uA to the second stage, which raised the second pole and let Cc fall to 1.5 pF. The smaller Cc slews faster and the longer nulling resistor holds the overshoot at fast_hot, so the worst rise time fell by 3.3 ns. The wider pair makes up the transconductance lost with the tail. The pair sits near the top of its finger-width range (14.5 of 15 um) and at the shortest length. The binding constraint is the overshoot at fast_hot (4.58 % against 5 %), where the phase margin is 60.6 degrees.
 
 ENC contributions
 -----------------
@@ -228,6 +230,10 @@ The run ``signoff run signoff/frontend.toml`` of 2026-12-22 (20:50 UTC) on the s
      - 44.1
      - 43.0
      - 46.5
+   * - feedback capacitor series resistance
+     - 0.1
+     - 0.1
+     - 0.1
 
 The input pair and its mirror load make up most of the noise the search can reach, and the Krummenacher's shot noise on IN (about 120 e-) and the bias group are outside the search space. Against the hand design the pair's share fell by about 1 e- and the mirror load's rose by about 2 e- at tt, with the tail 10 % smaller.
 
@@ -293,4 +299,5 @@ Limits of the study
 
 - The search sees the amplifier alone, with an ideal 10 uA IBIAS and ideal VREF and VBASE. The supply limit of 0.57 mA at ff, 85 C with bcs passives in the architecture depends on the bias law, so it is left to the crossings study with the bias block. With ideal IBIAS the result draws 0.4308 mA at fast_hot.
 - The crossings at 3.0 and 3.6 V are not searched.
-- The figures are schematic figures. The extraction adds capacitance on IN, on the first-stage node and on OUT, and the margin left at fast_hot (0.42 % of overshoot) is small against the 0.5 point that 0.3 pF on OUT adds there.
+- The margins hold the schematic alone. With 0.5 pF added on IN and 0.3 pF on the first-stage node, the result keeps 58.7 degrees of phase margin at fast_cold and 56.5 degrees at ff, 3.0 V, 85 C with bcs passives, 4 to 5 degrees less than the hand design there, because Cc is smaller (the design review, section Loop margins).
+- The figures are schematic figures. The extraction adds capacitance on IN, on the first-stage node and on OUT, and the comparator of the range booster loads OUT. At fast_hot the 0.15 pC overshoot of the result rises from 4.58 % to 5.12 % with 0.3 pF added on OUT and to 6.35 % with 1 pF (the pulse testbench through ``rapid_reset.sizing.Bench`` with cload raised, a probe of 2026-12-22 at 21:00 UTC). The overshoot has no row in the specification, and the constraint holds only the schematic.

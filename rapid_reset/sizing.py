@@ -176,13 +176,17 @@ def _corner(name, entry, params, path):
         raise SearchFailed(f"{path}: corner {name}: {error}")
 
 
+def _read_toml(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SearchFailed(f"{path}: {error}")
+
+
 def read_corners(path=LIMITS):
     """The specification's corners and the crossings, by name."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SearchFailed(f"{path}: {error}")
+    table = _read_toml(path)
     entries = {entry.get("name"): entry for entry in table.get("corner", [])}
     missing = [name for name in CORNERS if name not in entries]
     if missing:
@@ -199,10 +203,7 @@ def read_corners(path=LIMITS):
 def loop_break(path=CONFIGURATION):
     """Deck, cell, net and instances of the loop bench's command, as signoff runs it."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SearchFailed(f"{path}: {error}")
+    table = _read_toml(path)
     for bench in table.get("bench", []):
         if bench.get("name") == "loop":
             words = shlex.split(bench.get("command", ""))
@@ -617,7 +618,10 @@ def _toml_value(value):
     if isinstance(value, (list, tuple)):
         return "[" + ", ".join("nan" if item is None else _toml_value(item) for item in value) + "]"
     if isinstance(value, float):
-        return f"{value:.6g}" if math.isfinite(value) else "nan"
+        if not math.isfinite(value):
+            return "nan"
+        text = f"{value:.6g}"
+        return text if re.search(r"[.en]", text) else text + ".0"
     return str(value)
 
 

@@ -410,3 +410,11 @@ def test_scaled_excess_is_a_fraction_of_the_limit():
     assert found["rise"] == pytest.approx(0.1)
     assert found["phase_margin"] == pytest.approx(0.1)
     assert found["supply"] < 0
+
+
+def test_result_keeps_floats_as_floats(tmp_path):
+    path = tmp_path / "result.toml"
+    sizing.write_result(path, "test", {"minutes": 16.0}, replace(HAND, rz_length_um=22.0), {"tt.supply_ma": 1e-7}, {})
+    table = tomllib.loads(path.read_text())
+    assert isinstance(table["sizes"]["rz_length_um"], float) and isinstance(table["sizes"]["pair_fingers"], int)
+    assert table["figures"]["tt"]["supply_ma"] == 1e-7 and isinstance(table["run"]["minutes"], float)
