@@ -270,7 +270,7 @@ TPE found its first feasible trial at trial 45 and 73 in all. The random sampler
 Worker scaling
 --------------
 
-The run ``python -m rapid_reset.sizing scaling --trials 16 --seed 7 --counts 1,2,4,8`` of 2026-12-22 (20:43 UTC, ``sizing/scaling.toml``) ran the first 16 TPE trials at each worker count on an otherwise idle machine with eight cores. Every count gave the same 16 trials.
+The run ``python -m rapid_reset.sizing scaling --trials 16 --seed 7 --counts 1,2,4,8`` of 2026-12-22 (21:57 UTC, ``sizing/scaling.toml``) ran the first 16 TPE trials at each worker count on an otherwise idle machine with eight cores. Every count gave the same 16 trials.
 
 .. list-table::
    :header-rows: 1
@@ -280,19 +280,19 @@ The run ``python -m rapid_reset.sizing scaling --trials 16 --seed 7 --counts 1,2
      - Time for 16 trials (s)
      - Trials per minute
    * - 1
-     - 250.7
-     - 3.83
+     - 264.8
+     - 3.63
    * - 2
-     - 129.3
-     - 7.42
+     - 154.4
+     - 6.22
    * - 4
-     - 71.7
-     - 13.4
+     - 84.5
+     - 11.4
    * - 8
-     - 39.9
-     - 24.0
+     - 42.1
+     - 22.8
 
-A batch waits for its slowest trial, so eight workers on batches of eight reach 6.3 times the rate of one.
+A batch waits for its slowest trial, so eight workers on batches of eight reach 6.3 times the rate of one. An earlier run of the same command at 20:43 UTC gave 3.83, 7.42, 13.4 and 24.0 trials per minute, so the rates move by 5 to 16 % from run to run.
 
 Limits of the study
 -------------------

@@ -11,16 +11,14 @@ T = (Tv Ti - 1) / (Tv + Ti + 2) holds whatever the impedances on either side.
 import argparse
 import math
 import os
-import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .noise import parse_number, text_lines
+from . import spice
+from .noise import parse_number, sweep_arrays, text_lines
 
 PORT = "FB"
 VOLTAGE_FILE = "loop_voltage.txt"
@@ -233,12 +231,7 @@ def loop_gain(voltage_file, current_file):
 def margins(frequency, t):
     """Least phase margin over every 0 dB crossing and least gain margin over every -180 degree crossing,
     from the start of the sweep to the first point below FLOOR_DB."""
-    frequency = np.asarray(frequency, dtype=float)
-    t = np.asarray(t, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != t.shape or frequency.size < 2:
-        raise ValueError(f"frequency and loop gain must be equal 1-D arrays of two points or more, got {frequency.shape} and {t.shape}")
-    if not (np.all(np.isfinite(frequency)) and np.all(frequency > 0) and np.all(np.diff(frequency) > 0)):
-        raise ValueError("frequencies must be finite, positive and rising")
+    frequency, t = sweep_arrays(frequency, t, "loop gain", complex)
     if not np.all(np.isfinite(t)) or np.any(t == 0):
         raise ValueError("the loop gain must be finite and non-zero")
 
@@ -295,30 +288,15 @@ def simulate(deck_path, cell, net, instances, folder, header, netlist):
     for path, what in ((Path(deck_path), "deck"), (Path(header), "header"), (Path(netlist), "netlist")):
         if not path.is_file():
             raise ValueError(f"{what} {path}: no such file")
-    if shutil.which("ngspice") is None:
-        raise ValueError("ngspice is not on PATH")
-    kit = Path(_environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not kit.is_file():
-        raise ValueError(f"{kit}: no such file")
 
     broken = break_loop(Path(netlist).read_text(), cell, net, instances)
     (folder / "loop_cells.spice").write_text(broken)
     deck = compose(Path(deck_path).read_text(), Path(header).resolve(), (folder / "loop_cells.spice").resolve())
     (folder / "loop.sp").write_text(deck)
-    # the kit's file leaves ngspice to take every core for the device models
-    (folder / ".spiceinit").write_text(kit.read_text() + "set num_threads=1\n")
     for name in (VOLTAGE_FILE, CURRENT_FILE):
         (folder / name).unlink(missing_ok=True)
 
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(folder / "loop.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "loop.log").read_text(errors="replace")
-    if done.returncode != 0:
-        raise ValueError(f"ngspice exited with {done.returncode}; see {folder / 'loop.log'}")
-    errors = [line for line in text.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
-    if errors:
-        raise ValueError(f"ngspice: {errors[0].strip()}; see {folder / 'loop.log'}")
+    spice.run(folder, "loop.sp", "loop.log")
     return loop_gain(folder / VOLTAGE_FILE, folder / CURRENT_FILE)
 
 

@@ -93,6 +93,17 @@ def read_figures(path):
     return figures
 
 
+def sweep_arrays(frequency, values, name, kind=float):
+    """Frequency and values as equal 1-D arrays of two points or more, with frequencies finite, positive and rising."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=kind)
+    if frequency.ndim != 1 or frequency.shape != values.shape or frequency.size < 2:
+        raise ValueError(f"frequency and {name} must be equal 1-D arrays of two points or more, got {frequency.shape} and {values.shape}")
+    if not (np.all(np.isfinite(frequency)) and np.all(frequency > 0) and np.all(np.diff(frequency) > 0)):
+        raise ValueError("frequencies must be finite, positive and rising")
+    return frequency, values
+
+
 def weight(f, tau):
     """|H(f)|^2 of a CR-RC shaper with both time constants tau."""
     x = 2 * np.pi * np.asarray(f, dtype=float) * tau
@@ -105,12 +116,7 @@ def enc(f, density, gain, tau):
         raise ValueError(f"charge gain {gain} V/C must be positive")
     if not (math.isfinite(tau) and tau > 0):
         raise ValueError(f"shaping time {tau} s must be positive")
-    f = np.asarray(f, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if f.ndim != 1 or f.shape != density.shape or f.size < 2:
-        raise ValueError(f"frequency and density must be equal 1-D arrays of two points or more, got {f.shape} and {density.shape}")
-    if not (np.all(np.isfinite(f)) and np.all(f > 0) and np.all(np.diff(f) > 0)):
-        raise ValueError("frequencies must be finite, positive and strictly increasing")
+    f, density = sweep_arrays(f, density, "density")
 
     # nothing is extrapolated, so the spectrum must hold the whole shaper band
     peak = 1 / (2 * np.pi * tau)

@@ -8,7 +8,6 @@ import math
 import os
 import re
 import shlex
-import shutil
 import subprocess
 import sys
 import time
@@ -16,14 +15,13 @@ import tomllib
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
-from . import loopgain, noise
+from . import loopgain, noise, spice
 
 TEMPLATE = Path("cells/csa.spice")
 LIMITS = Path("signoff/frontend.limits.toml")
 CONFIGURATION = Path("signoff/frontend.toml")
 OUTPUT = Path("sizing")
 WORK = Path("build/sizing")
-CELL = "csa"
 CORNERS = ("tt", "slow_hot", "fast_cold")
 
 # crossings beyond the specification's corners, with the tt corner's parameters
@@ -39,15 +37,12 @@ TRIALS = 200
 BATCH = 8
 STARTUP = 16
 
-# mirror steps: the tail and second-stage mirrors repeat 10 uA fingers of 10/2 um
-TAIL_STEP_UA = 5
-SECOND_STEP_UA = 10
+# the tail and second-stage mirrors repeat 10 uA fingers of 10/2 um, and the tail splits in two
+FINGER_UA = 10
 MIRROR_FINGER_UM = 10
+TAIL_STEP_UA = FINGER_UA // 2
+SECOND_STEP_UA = FINGER_UA
 
-PDK_MODELS = Path("ihp-sg13g2/libs.tech/ngspice/models")
-PDK_SPICEINIT = Path("ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-
-FAILURE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|iteration limit|^\s*doanalyses", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE)
 
@@ -232,8 +227,8 @@ def write_netlist(sizes, template):
     """The amplifier schematic with the searched devices set to sizes."""
     if sizes.tail_ua % TAIL_STEP_UA or sizes.second_stage_ua % SECOND_STEP_UA:
         raise ValueError(f"tail {sizes.tail_ua} uA or second stage {sizes.second_stage_ua} uA is off the mirror's steps")
-    tail = 2 * sizes.tail_ua // 10
-    second = sizes.second_stage_ua // 10
+    tail = 2 * sizes.tail_ua // FINGER_UA
+    second = sizes.second_stage_ua // FINGER_UA
     out, placed, seen = [], False, set()
     for line in template.splitlines():
         words = line.split()
@@ -303,7 +298,7 @@ def read_sizes(text):
     if fingers != int(fingers):
         raise ValueError(f"XM1 has ng={fingers:g}")
     return Sizes(pair_fingers=int(fingers), pair_finger_um=round(width / fingers, 4), pair_length_um=round(length, 4),
-                 tail_ua=mirrors["XMT"] * 5, second_stage_ua=mirrors["XM6"] * 10, cc_units=units,
+                 tail_ua=mirrors["XMT"] * TAIL_STEP_UA, second_stage_ua=mirrors["XM6"] * SECOND_STEP_UA, cc_units=units,
                  rz_length_um=round(_value(lines["XRZ"], "l"), 4))
 
 
@@ -383,35 +378,21 @@ def compose(deck, header, netlist, parameters=None):
 
 def ngspice(folder, deck_text, name="run"):
     """Runs a deck in folder and returns its log; any ngspice failure raises TrialFailed."""
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(deck_text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                              stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0:
-        raise TrialFailed(f"ngspice exited with {done.returncode}")
-    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
-    if failures:
-        raise TrialFailed(f"ngspice: {failures[0]}")
-    return text
+    (Path(folder) / f"{name}.sp").write_text(deck_text)
+    try:
+        return spice.run(folder, f"{name}.sp", f"{name}.log")
+    except ValueError as error:
+        raise TrialFailed(str(error))
 
 
 class Bench:
     """Runs the amplifier benches on one schematic in one folder."""
 
     def __init__(self, corners, template, folder, benches=Path("benches"), configuration=CONFIGURATION):
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise SearchFailed("PDK_ROOT is not set")
-        if shutil.which("ngspice") is None:
-            raise SearchFailed("ngspice is not on PATH")
-        self.models = Path(root) / PDK_MODELS
-        spiceinit = Path(root) / PDK_SPICEINIT
-        if not spiceinit.is_file():
-            raise SearchFailed(f"{spiceinit}: no such file")
-        self.spiceinit = spiceinit.read_text() + "set num_threads=1\n"
+        try:
+            self.models = spice.kit() / "models"
+        except ValueError as error:
+            raise SearchFailed(str(error))
         self.corners = corners
         self.template = template
         self.folder = Path(folder)
@@ -425,7 +406,6 @@ class Bench:
 
     def _prepare(self, sizes):
         self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(self.spiceinit)
         netlist = self.folder / "cells.spice"
         try:
             netlist.write_text(write_netlist(sizes, self.template))
@@ -538,7 +518,7 @@ def search(sampler_name, trials, seed, workers, evaluate, folder, batch=BATCH, r
     study = optuna.create_study(direction="minimize", sampler=make_sampler(sampler_name, seed))
     if start is not None:
         study.enqueue_trial(asdict(start))
-    records, failed = [], 0
+    records, failed, last_error = [], 0, ""
     for first in range(0, trials, batch):
         asked, sizes = [], []
         for _ in range(min(batch, trials - first)):
@@ -546,17 +526,15 @@ def search(sampler_name, trials, seed, workers, evaluate, folder, batch=BATCH, r
             asked.append(trial)
             sizes.append(suggest(trial))
         for trial, size, result in zip(asked, sizes, _batch(sizes, workers, evaluate, folder)):
-            if isinstance(result, TrialFailed):
-                study.tell(trial, state=optuna.trial.TrialState.FAIL)
-                records.append(Record(trial.number, sampler_name, size, {}, str(result) or "failed"))
-                failed += 1
-                continue
             try:
+                if isinstance(result, TrialFailed):
+                    raise result
                 values = scaled(result)
                 value = objective(result)
             except TrialFailed as error:
                 study.tell(trial, state=optuna.trial.TrialState.FAIL)
-                records.append(Record(trial.number, sampler_name, size, {}, str(error)))
+                records.append(Record(trial.number, sampler_name, size, {}, str(error) or "failed"))
+                last_error = records[-1].error
                 failed += 1
                 continue
             for name, excess in values.items():
@@ -566,7 +544,7 @@ def search(sampler_name, trials, seed, workers, evaluate, folder, batch=BATCH, r
         if report:
             report(records)
         if failed > trials / 10:
-            raise SearchFailed(f"{failed} of {trials} trials failed, more than a tenth; the last: {records[-1].error if records[-1].failed else next(r.error for r in reversed(records) if r.failed)}")
+            raise SearchFailed(f"{failed} of {trials} trials failed, more than a tenth; the last: {last_error}")
     return records
 
 
@@ -625,29 +603,28 @@ def _toml_value(value):
     return str(value)
 
 
-def write_result(path, generator, run, sizes, figures, extra):
-    lines = [f"# generated by {generator}", "", "[run]"]
-    lines += [f"{key} = {_toml_value(value)}" for key, value in run.items()]
-    lines += ["", "[sizes]"]
-    lines += [f"{key} = {_toml_value(value)}" for key, value in asdict(sizes).items()]
-    lines.append(f"pair_width_um = {_toml_value(sizes.pair_width_um)}")
-    corners = sorted({name.split(".")[0] for name in figures}, key=lambda name: (name not in CORNERS, name))
-    for corner in corners:
-        lines += ["", f"[figures.{corner}]"]
-        lines += [f"{name.split('.', 1)[1]} = {_toml_value(value)}" for name, value in sorted(figures.items())
-                  if name.split(".")[0] == corner]
-    for section, values in extra.items():
+def _write_toml(path, generator, sections):
+    lines = [f"# generated by {generator}"]
+    for section, values in sections.items():
         lines += ["", f"[{section}]"]
         lines += [f"{key} = {_toml_value(value)}" for key, value in values.items()]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def write_result(path, generator, run, sizes, figures, extra):
+    sections = {"run": run, "sizes": dict(asdict(sizes), pair_width_um=sizes.pair_width_um)}
+    corners = sorted({name.split(".")[0] for name in figures}, key=lambda name: (name not in CORNERS, name))
+    for corner in corners:
+        sections[f"figures.{corner}"] = {name.split(".", 1)[1]: value for name, value in sorted(figures.items())
+                                         if name.split(".")[0] == corner}
+    _write_toml(path, generator, dict(sections, **extra))
+
+
 def read_result(path=OUTPUT / "result.toml"):
-    path = Path(path)
+    table = _read_toml(path)
     try:
-        table = tomllib.loads(path.read_text())
         return Sizes(**{field.name: table["sizes"][field.name] for field in fields(Sizes)})
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+    except (KeyError, TypeError) as error:
         raise SearchFailed(f"{path}: {error}")
 
 
@@ -669,12 +646,16 @@ def _progress(label, path=None):
     return report
 
 
+def _evaluator(corners, template):
+    def evaluate(sizes, folder):
+        return Bench(corners, template, folder).run(sizes)
+    return evaluate
+
+
 def run_search(arguments):
     corners = read_corners()
     template = TEMPLATE.read_text()
-
-    def evaluate(sizes, folder):
-        return Bench(corners, template, folder).run(sizes)
+    evaluate = _evaluator(corners, template)
 
     # both samplers run before anything is written, so a failed search leaves the committed outputs alone
     generator = f"python -m rapid_reset.sizing search --trials {arguments.trials} --seed {arguments.seed} --workers {arguments.workers}"
@@ -719,11 +700,7 @@ def run_search(arguments):
 
 
 def run_scaling(arguments):
-    corners = read_corners()
-    template = TEMPLATE.read_text()
-
-    def evaluate(sizes, folder):
-        return Bench(corners, template, folder).run(sizes)
+    evaluate = _evaluator(read_corners(), TEMPLATE.read_text())
 
     counts = [int(text) for text in arguments.counts.split(",")]
     rows, reference = [], None
@@ -738,14 +715,13 @@ def run_scaling(arguments):
         print(f"{workers} workers: {arguments.trials} trials in {seconds:.0f} s, {arguments.trials / seconds * 60:.2f} trials/min, same trials: {same}", flush=True)
 
     generator = f"python -m rapid_reset.sizing scaling --trials {arguments.trials} --seed {arguments.seed} --counts {arguments.counts}"
-    lines = [f"# generated by {generator}", "", "[run]",
-             f"date = {_toml_value(datetime.datetime.now(datetime.timezone.utc).strftime('%Y-%m-%d %H:%M UTC'))}",
-             f"trials = {arguments.trials}", f"seed = {arguments.seed}", f"batch = {BATCH}", f"cpus = {os.cpu_count()}"]
+    sections = {"run": {"date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+                        "trials": arguments.trials, "seed": arguments.seed, "batch": BATCH, "cpus": os.cpu_count()}}
     for workers, seconds, rate, same in rows:
-        lines += ["", f"[workers.{workers}]", f"seconds = {seconds:.1f}", f"trials_per_minute = {rate:.3g}",
-                  f"same_trials = {str(same).lower()}"]
+        sections[f"workers.{workers}"] = {"seconds": round(seconds, 1), "trials_per_minute": float(f"{rate:.3g}"),
+                                          "same_trials": same}
     OUTPUT.mkdir(exist_ok=True)
-    (OUTPUT / "scaling.toml").write_text("\n".join(lines) + "\n")
+    _write_toml(OUTPUT / "scaling.toml", generator, sections)
     return 0 if all(row[3] for row in rows) else 1
 
 

@@ -351,27 +351,17 @@ def test_runs_of_different_sweeps_fail(tmp_path):
         loopgain.loop_gain(voltage, current)
 
 
-def test_voltage_run_without_its_injection_fails(tmp_path):
+# voltage run without its injection, current run without its injection, and with the voltage still on
+@pytest.mark.parametrize("run, row, message", [
+    ("voltage", "{a:.9e} 0.5 0 {a:.9e} 0.5 0\n", "not the 1 V injection"),
+    ("current", "{a:.9e} 0 0 {a:.9e} 0 0 {a:.9e} 0 0\n", "no response"),
+    ("current", "{a:.9e} 1 0 {a:.9e} 0 0 {a:.9e} 0.5 0\n", "VZ was not at 0 V"),
+])
+def test_run_without_its_own_injection_fails(tmp_path, run, row, message):
     f = sweep(start=1e3, stop=1e9)
-    text = "".join(f"{a:.9e} 0.5 0 {a:.9e} 0.5 0\n" for a in f)
-    voltage, current = write_runs(tmp_path, f, poles(f, 500, 1e4, 1e7), voltage=text)
-    with pytest.raises(ValueError, match="not the 1 V injection"):
-        loopgain.loop_gain(voltage, current)
-
-
-def test_current_run_without_its_injection_fails(tmp_path):
-    f = sweep(start=1e3, stop=1e9)
-    text = "".join(f"{a:.9e} 0 0 {a:.9e} 0 0 {a:.9e} 0 0\n" for a in f)
-    voltage, current = write_runs(tmp_path, f, poles(f, 500, 1e4, 1e7), current=text)
-    with pytest.raises(ValueError, match="no response"):
-        loopgain.loop_gain(voltage, current)
-
-
-def test_current_run_with_the_voltage_still_on_fails(tmp_path):
-    f = sweep(start=1e3, stop=1e9)
-    text = "".join(f"{a:.9e} 1 0 {a:.9e} 0 0 {a:.9e} 0.5 0\n" for a in f)
-    voltage, current = write_runs(tmp_path, f, poles(f, 500, 1e4, 1e7), current=text)
-    with pytest.raises(ValueError, match="VZ was not at 0 V"):
+    text = "".join(row.format(a=a) for a in f)
+    voltage, current = write_runs(tmp_path, f, poles(f, 500, 1e4, 1e7), **{run: text})
+    with pytest.raises(ValueError, match=message):
         loopgain.loop_gain(voltage, current)
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from rapid_reset import sizing
+from rapid_reset import sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "sizing"
@@ -122,12 +122,12 @@ def test_failing_ngspice_run_fails(tmp_path, monkeypatch):
     "Warning: iteration limit reached",
 ])
 def test_failure_lines(line):
-    assert sizing.FAILURE.search(line)
+    assert spice.FAILURE.search(line)
 
 
 def test_ordinary_lines_are_not_failures():
     for line in ["Note: No compatibility mode selected!", "rise_ns = 1.2e+01", "Circuit: pulse: OUT step"]:
-        assert not sizing.FAILURE.search(line)
+        assert not spice.FAILURE.search(line)
 
 
 # schematic
