@@ -4,7 +4,7 @@ VENV := build/venv
 VENV_PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/.installed
 
-.PHONY: gds schematics test ringcheck signoff clean
+.PHONY: gds schematics test ringcheck sizecheck signoff clean
 
 $(INSTALLED): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,6 +20,10 @@ schematics: $(INSTALLED)
 # checks the layouts in build/gds as they stand; make gds first
 ringcheck: $(INSTALLED)
 	$(VENV_PYTHON) -m rapid_reset.ringcheck $(patsubst %,build/gds/%.gds,$(shell $(VENV_PYTHON) -m rapid_reset list --gates))
+
+# holds the input pair in build/gds/csa.gds to the sizing result; make gds first
+sizecheck: $(INSTALLED)
+	$(VENV_PYTHON) -m rapid_reset.sizecheck build/gds/csa.gds sizing/result.toml
 
 test: $(INSTALLED)
 	$(VENV_PYTHON) -m pytest -q tests

@@ -256,6 +256,54 @@ A gate passes when any one ring of its polarity passes, so a second, open ring a
 
 The rule does not check that contacts run all around the ring, how wide the ring is, or whether its net is the right one for the bulk. LVS covers the net through the device bulk terminals. The planted fault ``pair_ring_removed`` deletes the ring from the pair generator, and ``signoff run signoff/primitives.toml`` holds that ``make ringcheck`` fails on it (and, in ``pair_ring_removed_lvs``, that LVS does too, because the ring is the pair's only bulk tie).
 
+Pair size check
+---------------
+
+``rapid_reset.sizecheck`` holds the input pair drawn in a layout to the sizing result in ``sizing/result.toml``. The MOS devices are extracted from the drawn layers with KLayout's ``LayoutToNetlist``, one device per gate, and the netlist is flattened. Nets are named only by the texts of the top cell, so a label inside a sub-cell (such as the pair's own ``G1``) names nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Taken from the layout as
+   * - gate
+     - GatPoly over Activ, of kind hv where ThickGateOx covers it and pmos where pSD or NWell does
+   * - connectivity
+     - GatPoly, Cont, Metal1, Via1 to Via4 with Metal2 to Metal5, TopVia1 and TopMetal1, and Activ through Cont to Metal1
+   * - labels
+     - texts on the ``.pin`` and ``.text`` layers of GatPoly, Metal1 to Metal5 and TopMetal1 in the top cell
+   * - side A, side B
+     - the sg13_hv_pmos gates whose gate net is labelled ``IN`` and ``VREF``, less dummies (gate on the source or drain net)
+
+Each side must consist of fingers of one width and one length. Both sides are compared with the ``[sizes]`` table of the result:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Quantity
+     - Result key
+     - Passes when
+   * - fingers
+     - ``pair_fingers``
+     - the gate count is equal
+   * - finger_um
+     - ``pair_finger_um``
+     - both round to the same 5 nm grid step
+   * - length_um
+     - ``pair_length_um``
+     - both round to the same 5 nm grid step
+   * - width_um
+     - ``pair_width_um``
+     - the sum of the finger widths is within 0.001 um
+
+``python -m rapid_reset.sizecheck GDS RESULT [--cell NAME]`` checks the cell named like the file by default, or the only top cell. It prints one line per side and quantity, then ``sizecheck: PASS`` or ``sizecheck: FAIL``, and exits 1 on a failure. The check also fails, with one line that names the file, when the result is missing, is not valid TOML or lacks one of the four keys or a number for it, when the GDS is missing or cannot be read, when the cell has no net labelled ``IN`` or ``VREF`` or no sg13_hv_pmos gate on one of them, when ``IN`` and ``VREF`` are one net, and when the two sides differ.
+
+``make sizecheck`` runs the check on ``build/gds/csa.gds`` against ``sizing/result.toml``. It does not build the layout, so ``make gds`` must run first, and until the amplifier has a layout generator the target fails on the missing file.
+
+Note that the committed result asks for fingers of 14.5 um, and the kit's pmosHV is limited to 10 um per finger. ``diff_pair`` refuses that width, so ``tests/test_sizecheck.py`` lifts the limit while it draws its test pairs, and its test that draws the result within the kit's limit is marked as an expected failure. A pair that splits each finger into rows will be extracted as more, narrower gates and will not match the result as written.
+
 Test cells
 ----------
 
