@@ -1,6 +1,8 @@
+from typing import NamedTuple
+
 import klayout.db as db
 
-from rapid_reset import kit
+from rapid_reset import kit, route
 
 
 def region(cell, name, recursive=True):
@@ -89,3 +91,60 @@ def widen_pcells(monkeypatch):
         return original(layout, name, **params)
 
     monkeypatch.setattr(kit, "pcell", wider)
+
+
+class MetalNet(NamedTuple):
+    labels: set
+    shapes: dict
+
+
+def extract(cell):
+    """Flat netlist of Metal1 to TopMetal1 joined through their cuts; returns the extractor and the metal regions."""
+    layout = cell.layout()
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    metals = {metal: extractor.make_layer(kit.layer(layout, f"{metal}.drawing"), metal) for metal in route.LEVELS}
+    for metal in route.LEVELS:
+        extractor.connect(metals[metal])
+    for lower, upper, name in zip(route.LEVELS, route.LEVELS[1:], route.CUTS):
+        cut = extractor.make_layer(kit.layer(layout, f"{name}.drawing"), name)
+        extractor.connect(cut)
+        extractor.connect(metals[lower], cut)
+        extractor.connect(cut, metals[upper])
+    extractor.extract_netlist()
+    return extractor, metals
+
+
+def net_at(extractor, metals, metal, point):
+    net = extractor.probe_net(metals[metal], point)
+    return None if net is None else net.cluster_id
+
+
+def metal_nets(cell):
+    """Every net of the cell's metals with the label texts that sit on it and its merged shapes per level."""
+    extractor, metals = extract(cell)
+    circuit = next(extractor.netlist().each_circuit_top_down())
+    nets = {}
+    for net in circuit.each_net():
+        shapes = {metal: extractor.shapes_of_net(net, region, True).merged() for metal, region in metals.items()}
+        nets[net.cluster_id] = MetalNet(set(), {metal: shape for metal, shape in shapes.items() if not shape.is_empty()})
+
+    # a label belongs to the net of the metal under it on its own level
+    for metal in route.LEVELS:
+        for purpose in ("pin", "text"):
+            for text in db.Texts(cell.begin_shapes_rec(kit.layer(cell.layout(), f"{metal}.{purpose}"))).each():
+                key = net_at(extractor, metals, metal, text.position())
+                if key in nets:
+                    nets[key].labels.add(text.string)
+    return list(nets.values())
+
+
+def connected(cell, a, b):
+    """Whether the pins a and b, each (metal, point), are on one net of the drawn cell."""
+    extractor, metals = extract(cell)
+    first = net_at(extractor, metals, *a)
+    return first is not None and first == net_at(extractor, metals, *b)
+
+
+def shorted_labels(cell):
+    """Groups of different label texts that land on one net, sorted; empty when no two labels short."""
+    return sorted(tuple(sorted(net.labels)) for net in metal_nets(cell) if len(net.labels) > 1)
