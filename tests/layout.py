@@ -148,3 +148,94 @@ def connected(cell, a, b):
 def shorted_labels(cell):
     """Groups of different label texts that land on one net, sorted; empty when no two labels short."""
     return sorted(tuple(sorted(net.labels)) for net in metal_nets(cell) if len(net.labels) > 1)
+# wiring traced from poly to Metal4; diffusion is left out so that sources and drains stay apart
+CONDUCTORS = ("GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing", "Metal2.drawing",
+              "Via2.drawing", "Metal3.drawing", "Via3.drawing", "Metal4.drawing")
+
+
+def trace(cell):
+    layout = cell.layout()
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: extractor.make_polygon_layer(kit.layer(layout, name), name) for name in CONDUCTORS}
+    for name in CONDUCTORS:
+        extractor.connect(layers[name])
+    for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    extractor.extract_netlist()
+    return extractor, layers
+
+
+def labelled_net(cell, traced, metal, net):
+    extractor, layers = traced
+    position = labels(cell, metal).get(net)
+    if position is None:
+        return None
+    return extractor.probe_net(layers[f"{metal}.drawing"], position)
+
+
+def net_channels(cell, metal, net):
+    """Channel areas under the poly of the net labelled on metal."""
+    traced = trace(cell)
+    found = labelled_net(cell, traced, metal, net)
+    assert found is not None, f"no {metal} label {net} on {metal}"
+    extractor, layers = traced
+    return extractor.shapes_of_net(found, layers["GatPoly.drawing"], True) & region(cell, "Activ.drawing")
+
+
+def reach_problems(cell, metal, nets):
+    """Reasons why the nets labelled on metal are not each one separate piece reaching every row of gates; empty when they are."""
+    traced = trace(cell)
+    extractor, layers = traced
+    rows = sorted({polygon.bbox().bottom for polygon in gates(cell).each()})
+    diffusion = region(cell, "Activ.drawing")
+    problems = []
+    seen = {}
+    for name in nets:
+        net = labelled_net(cell, traced, metal, name)
+        if net is None:
+            problems.append(f"no {metal} label {name} on {metal}")
+            continue
+        if net.cluster_id in seen:
+            problems.append(f"{name} is shorted to {seen[net.cluster_id]}")
+        seen[net.cluster_id] = name
+
+        # a row is reached through its channels (gates) or its contact columns (drains, tail)
+        touched = extractor.shapes_of_net(net, layers["GatPoly.drawing"], True) + extractor.shapes_of_net(net, layers["Metal1.drawing"], True)
+        reached = {polygon.bbox().bottom for polygon in (touched & diffusion).each()}
+        missed = [row for row in rows if row not in reached]
+        if missed:
+            problems.append(f"{name} misses the rows at y = {', '.join(f'{row / 1000:g}' for row in missed)} um")
+    return problems
+
+
+def crossing_problems(cell, net, metals=("Metal2", "Metal3", "Metal4")):
+    """Shapes of other nets over the footprint of the Metal3 pin labelled net; empty when there are none."""
+    traced = trace(cell)
+    extractor, layers = traced
+    own = labelled_net(cell, traced, "Metal3", net)
+    if own is None:
+        return [f"no Metal3 label {net}"]
+    position = labels(cell, "Metal3")[net]
+    pins = cell.shapes(kit.layer(cell.layout(), "Metal3.pin"))
+    trunk = db.Region([shape.bbox() for shape in pins.each() if not shape.is_text() and shape.bbox().contains(position)])
+    problems = []
+    for metal in metals:
+        others = region(cell, f"{metal}.drawing") - extractor.shapes_of_net(own, layers[f"{metal}.drawing"], True)
+        over = others & trunk
+        if not over.is_empty():
+            problems.append(f"{over.count()} {metal} shapes of other nets cross the {net} trunk")
+    return problems
+
+
+def cut_trunk(cell, net):
+    """Cuts the Metal3 trunk labelled net one grid step above its lowest via pad."""
+    layout = cell.layout()
+    position = labels(cell, "Metal3")[net]
+    pins = cell.shapes(kit.layer(layout, "Metal3.pin"))
+    trunk = next(shape.bbox() for shape in pins.each() if not shape.is_text() and shape.bbox().contains(position))
+    cuts = region(cell, "Via2.drawing") & db.Region(trunk)
+    lowest = min(polygon.bbox().top for polygon in cuts.each()) + 2 * kit.dbu(kit.rule("Vn_c1"))
+    index = kit.layer(layout, "Metal3.drawing")
+    remaining = db.Region(cell.shapes(index)) - db.Region(db.Box(trunk.left - 10, lowest, trunk.right + 10, lowest + kit.GRID))
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(remaining)

@@ -27,10 +27,11 @@ def um(value):
     return float(value.rstrip("u"))
 
 
-def mos_devices(name):
+def mos_devices(name, only=None):
+    """MOS instances of the cell as devices, or those named in only."""
     _, instances = subcircuit(name)
     return [Device(words[0], words[5], um(params["w"]), um(params["l"]), int(params.get("ng", 1)), *words[1:5])
-            for words, params in instances]
+            for words, params in instances if only is None or words[0] in only]
 
 
 def mos_comparable(devices):

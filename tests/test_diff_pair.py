@@ -1,11 +1,15 @@
+import dataclasses
 import importlib.util
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from layout import centroid, cut_ring_gap, gates, ring_problems, side_gates, widen_pcells
+from layout import (centroid, crossing_problems, cut_ring_gap, cut_trunk, gates, labels, net_channels, reach_problems,
+                    ring_problems, side_gates, widen_pcells)
 from schematic import mos_comparable, mos_devices
 from rapid_reset import cells, diff_pair, kit
+from rapid_reset.devices import merged
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -154,3 +158,114 @@ def test_generated_schematic_is_current(name):
     written, text = writer.schematic(sizes["kind"], sizes["w"], sizes["l"], sizes["fingers"])
     assert written == name
     assert (ROOT / "cells" / f"{name}.spice").read_text() == text
+
+
+# rows
+
+NETS = ("G1", "G2", "D1", "D2", "S")
+AMPLIFIER = dict(kind="p", w=638.0, l=0.5, fingers=44, ring_net="TAIL", rows=2)
+CSA_NETS = {"D1": "N1", "D2": "N2", "G1": "IN", "G2": "VREF", "S": "TAIL", "TAIL": "TAIL"}
+
+
+def draw(kind="n", w=40.0, l=0.45, fingers=16, **options):
+    LAYOUTS.append(kit.new_layout())
+    return diff_pair.diff_pair(LAYOUTS[-1], kind, w=w, l=l, fingers=fingers, **options)
+
+
+def test_rows_mirror_abba():
+    assert diff_pair.placement(8, 4) == ["AB", "BA", "BA", "AB"]
+    assert diff_pair.placement(16, 2) == ["ABBAABBA", "BAABBAAB"]
+    first, second = diff_pair.placement(44, 2)
+    assert first == ("ABBA" * 6)[:22] and second == first.translate(str.maketrans("AB", "BA"))
+    assert diff_pair.placement(12) == ["ABBAABBAABBA"]
+
+
+@pytest.mark.parametrize("kind, rows, fingers", [("n", 1, 8), ("n", 2, 8), ("p", 2, 16), ("n", 4, 8), ("p", 4, 16)])
+def test_row_centroids_coincide(kind, rows, fingers):
+    cell, _ = draw(kind, w=2.5 * fingers, fingers=fingers, rows=rows)
+    metal = "Metal1" if rows == 1 else "Metal3"
+    (ax, ay), a_area = centroid(net_channels(cell, metal, "G1"))
+    (bx, by), b_area = centroid(net_channels(cell, metal, "G2"))
+    assert a_area == b_area > 0
+    assert abs(ax - bx) <= kit.GRID and abs(ay - by) <= kit.GRID
+    assert len({polygon.bbox().bottom for polygon in gates(cell).each()}) == rows
+
+
+def test_amplifier_pair_matches_schematic():
+    _, devices = draw(**AMPLIFIER)
+    mapped = [dataclasses.replace(device, d=CSA_NETS[device.d], g=CSA_NETS[device.g], s=CSA_NETS[device.s], b=CSA_NETS[device.b])
+              for device in devices]
+    assert merged(mapped) == merged(mos_devices("csa", only=("XM1", "XM2")))
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_rows_keep_the_devices(kind):
+    _, single = draw(kind, rows=1)
+    for rows in (2, 4):
+        _, stacked = draw(kind, rows=rows)
+        assert merged(stacked) == merged(single)
+        units = sorted(device.name for device in stacked if not device.shorted)
+        assert units == sorted(device.name for device in single if not device.shorted)
+        assert sum(device.shorted for device in stacked) == 2 * rows
+    sides = merged(single).values()
+    assert sorted(sides) == [(40.0, 16), (40.0, 16)]
+
+
+@pytest.mark.parametrize("fingers, rows, words", [
+    (16, 3, "rows=3: .*1 or an even number"),
+    (16, 0, "rows=0: .*1 or an even number"),
+    (16, -2, "rows=-2"),
+    (16, True, "rows=True"),
+    (12, 4, "rows=4 with fingers=12 gives 3 units a row.*multiple of 8 fingers"),
+    (4, 4, "gives 1 units a row"),
+    (4, 8, "gives 0.5 units a row"),
+    (20, 8, "gives 2.5 units a row"),
+])
+def test_bad_rows_are_refused(fingers, rows, words):
+    with pytest.raises(ValueError, match=words):
+        draw(w=2.5 * fingers, fingers=fingers, rows=rows)
+
+
+def test_fewest_units_a_row():
+    assert diff_pair.check_rows(4, 2) == 2
+    assert diff_pair.check_rows(8, 4) == 2
+    assert diff_pair.check_rows(6, 1) == 6
+
+
+@pytest.mark.parametrize("kind, rows", [("n", 2), ("p", 2), ("n", 4)])
+def test_every_net_reaches_every_row(kind, rows):
+    cell, _ = draw(kind, rows=rows, ring_net="TAIL")
+    assert reach_problems(cell, "Metal3", NETS) == []
+    assert crossing_problems(cell, "G1") == []
+    assert ring_problems(cell, "TAIL") == []
+    assert sorted(labels(cell, "Metal3")) == sorted(NETS)
+    assert list(labels(cell, "Metal1")) == ["TAIL"] and not labels(cell, "Metal2")
+
+
+def test_cut_trunk_misses_a_row():
+    cell, _ = draw(rows=2)
+    cut_trunk(cell, "G1")
+    assert reach_problems(cell, "Metal3", NETS) == ["G1 misses the rows at y = 0 um"]
+
+
+def test_short_and_missing_label_are_found():
+    cell, _ = draw(rows=2)
+    layout = cell.layout()
+    pins = [shape.bbox() for shape in cell.shapes(kit.layer(layout, "Metal3.pin")).each() if not shape.is_text()]
+    g1, g2 = sorted(pins, key=lambda box: box.left)[:2]
+    top = min(g1.top, g2.top)
+    cell.shapes(kit.layer(layout, "Metal3.drawing")).insert(db.Box(g1.left, top - 500, g2.right, top))
+    texts = cell.shapes(kit.layer(layout, "Metal3.pin"))
+    texts.erase(next(shape for shape in texts.each() if shape.is_text() and shape.text_string == "S"))
+    assert reach_problems(cell, "Metal3", NETS) == ["G2 is shorted to G1", "no Metal3 label S on Metal3"]
+
+
+# on Metal3 a shape over the trunk joins it, which the short test covers
+@pytest.mark.parametrize("metal", ["Metal2", "Metal4"])
+def test_shape_over_the_input_trunk_is_found(metal):
+    cell, _ = draw(rows=2)
+    layout = cell.layout()
+    position = labels(cell, "Metal3")["G1"]
+    cell.shapes(kit.layer(layout, f"{metal}.drawing")).insert(db.Box(position.x - 1000, position.y, position.x + 1000, position.y + 300))
+    assert crossing_problems(cell, "G1") == [f"1 {metal} shapes of other nets cross the G1 trunk"]
+    assert crossing_problems(cell, "G3") == ["no Metal3 label G3"]
