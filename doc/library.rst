@@ -59,7 +59,7 @@ A width under the minimum raises ``ValueError`` naming ``width``. A box with a s
 Differential pair
 -----------------
 
-``diff_pair.diff_pair(layout, kind, w, l, fingers=4, dummies=True, name=None, ring_net=None)`` draws an sg13_hv pair with ``w`` and ``l`` given per side. Each side is built from units of two fingers that share their source diffusion with the next unit, placed in one row in the order ABBA, repeated. The row ends with a one-finger dummy at each side whose gate, drain and source are tied to the tail, so the outer fingers of A and B see the same neighbours. The wiring is the same on both sides:
+``diff_pair.diff_pair(layout, kind, w, l, fingers=4, dummies=True, name=None, ring_net=None, rows=1)`` draws an sg13_hv pair with ``w`` and ``l`` given per side. Each side is built from units of two fingers that share their source diffusion with the next unit, placed in one row in the order ABBA, repeated. A wide pair can be split into several rows, as described under Multi-row pair below. The row ends with a one-finger dummy at each side whose gate, drain and source are tied to the tail, so the outer fingers of A and B see the same neighbours. The wiring is the same on both sides:
 
 - Three Metal2 stripes run over the row, drain A on top, the tail in the middle and drain B below, with a via pad on every contact column of their net.
 - The A gates are contacted above the row and strapped by a Metal1 bus, the B gates below, and both buses have the same length.
@@ -94,10 +94,13 @@ Differential pair
    * - ``ring_net``
      - 
      - label of the ring, ``VSS`` or ``W`` by default
+   * - ``rows``
+     - 
+     - number of rows, 1 or an even number
 
 The finger width ``w/fingers`` is snapped once to the nearest 5 nm step, and every finger of the pair, units and dummies alike, is drawn at exactly that width. A width that is not a whole number of grid steps a finger is therefore drawn slightly off and reported, not refused. The device list gives the drawn widths, so 20 um in 12 fingers is returned as six units of 3.33 um a side (19.98 um), and the schematic must carry the same. The generator reads the channel widths back from the PCell cells and raises ``KitError`` if the kit drew any other width.
 
-The limits apply to the drawn finger width. It must hold the three Metal2 stripes with their spaces, which is 1.47 um in SG13G2, and it must lie within the kit's ``minW`` and ``maxW`` (0.30 and 10 um for both hv devices). The kit's width limits are per finger. Its PCell divides the total width by the gate count and draws each finger at that width, and it allows up to 100 gates, which a 10 um limit on the whole device could not fill at the 0.30 um minimum. The process specification also extracts the hv channel width from single gates of 0.3 to 10 um. A size outside these limits raises ``ValueError`` that names ``w=``, ``l=`` or ``fingers=``. Only a single row is drawn, so a wide pair grows in length, and a two-row placement is not provided in this release.
+The limits apply to the drawn finger width. It must hold the three Metal2 stripes with their spaces, which is 1.47 um in SG13G2, and it must lie within the kit's ``minW`` and ``maxW`` (0.30 and 10 um for both hv devices). The kit's width limits are per finger. Its PCell divides the total width by the gate count and draws each finger at that width, and it allows up to 100 gates, which a 10 um limit on the whole device could not fill at the 0.30 um minimum. The process specification also extracts the hv channel width from single gates of 0.3 to 10 um. A size outside these limits raises ``ValueError`` that names ``w=``, ``l=`` or ``fingers=``.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -127,6 +130,79 @@ The layout gives these properties, and each is tested on the drawn shapes in ``t
 - The gate areas of A and B have the same centroid within one grid step, for 4, 8 and 12 fingers.
 - The devices drawn equal the devices of the schematic in kind, width, length and finger count.
 - Every finger of the units and the dummies has the same drawn width, for each (w, fingers) accepted on a 0.1 um grid up to 200 um with 4 to 40 fingers, for both kinds. The total width of a side is within half a grid step a finger of ``w``.
+
+Multi-row pair
+--------------
+
+With ``rows`` greater than 1, the units are spread over ``rows`` rows stacked in y, and each row holds ``k = fingers / rows`` units of both sides. Row 0 takes the first ``k`` units of the ABBA sequence and row 1 the same units with A and B exchanged. Row 2 is drawn like row 1 and row 3 like row 0, and the pattern repeats as ABBA over BAAB. Every row holds as many A units as B units, and every pair of rows places one unit of each side at every position, which gives the gate areas of A and B a common centroid in both axes. Each row has its own end dummies, and every unit is placed by translation alone.
+
+Each row has its own three Metal2 stripes and its own two gate straps, drawn as in the single row. In a stacked row each stripe spans only the contact columns of its own net, which keeps the drain stripes away from the gate stubs at the row ends. The row pitch is the finger width plus 1.32 um, which leaves 0.3 um between the gate straps and via pads of neighbouring rows. The rows are joined by vertical Metal3 trunks inside the ring, 0.29 um wide and 0.3 um apart, each spanning all rows:
+
+- ``G1`` and ``G2`` lie left of the array with ``G1`` outermost. Every gate strap has a Via1 pad at its left end, on the side away from its row, and a Metal2 stub from that pad to a Via2 on its trunk.
+- ``D1``, ``D2`` and ``S`` lie right of the array in that order. Every stripe is extended on Metal2 to its trunk and joined to it by Via2.
+
+Only the G1 stubs pass under the G2 trunk, and no metal of another net crosses the G1 trunk on Metal2, Metal3 or Metal4. This matters because G1 becomes the amplifier input (``IN``). The thick oxide, the pSD of the pmos pair and the ring enclose the whole array with its trunks, and the pmos pair sits in one n-well.
+
+``rows`` must be 1 or an even number, and ``fingers`` must be a multiple of ``2 * rows``, so that ``k`` is even and at least 2. Any other value raises ``ValueError`` naming ``rows`` and the multiple of fingers that would fit. The single row keeps its rule of a multiple of 4 fingers, and its geometry, pins and device list are the same as before ``rows`` was added. The device list holds the same two-finger units and shorted dummies in row order, two dummies a row.
+
+.. list-table:: Ports with rows greater than 1
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Layer
+     - Net
+   * - ``G1``, ``G2``
+     - Metal3
+     - gates of side A and side B, on the left trunks
+   * - ``D1``, ``D2``
+     - Metal3
+     - drains of side A and side B, on the right trunks
+   * - ``S``
+     - Metal3
+     - the common sources, on the right trunk
+   * - ``VSS``, ``W`` or ``ring_net``
+     - Metal1
+     - the ring, as in the single row
+
+``tests/test_diff_pair.py`` traces each net from its Metal3 label through the vias, stripes and straps with KLayout's ``LayoutToNetlist``, with diffusion left out. The five nets must be separate, and each must reach the channels or contact columns of every row. The same helpers find a trunk cut between rows, two trunks shorted, a missing label and a Metal2 or Metal4 shape over the G1 trunk. The tests also hold the A and B centroids within one grid step for 1, 2 and 4 rows, check that the ring is closed around every gate, and compare the merged device list of 2 and 4 rows with that of one row.
+
+The input pair of the charge amplifier (``diff_pair(layout, "p", w=638.0, l=0.5, fingers=44, ring_net="TAIL", rows=2)``) is refused, because its fingers of 14.5 um are over the 10 um ``maxW`` of the kit. Its test against ``XM1`` and ``XM2`` of ``cells/csa.spice`` fails for that reason and is kept as an open item. The sizing search allowed fingers up to 15 um, and either its range or the finger count of the amplifier must change.
+
+.. list-table:: Kit DRC of multi-row pairs, probe run outside CI on 2026-12-22
+   :header-rows: 1
+   :widths: 40 10 20 30
+
+   * - Pair
+     - Rows
+     - Outer size (um)
+     - Violations
+   * - p, 638/0.5 um, 64 fingers
+     - 2
+     - 64.68 x 25.86
+     - 0
+   * - p, 638/0.5 um, 44 fingers, ``maxW`` check bypassed for the probe
+     - 2
+     - 47.08 x 34.92
+     - 0
+   * - p, 96/1 um, 16 fingers
+     - 2
+     - 31.44 x 17.92
+     - 0
+   * - p, 11.76/0.4 um, 8 fingers (1.47 um fingers)
+     - 2
+     - 14.40 x 8.86
+     - 0
+   * - n, 40/0.45 um, 16 fingers
+     - 2
+     - 21.12 x 10.30
+     - 0
+   * - n, 32/1 um, 16 fingers
+     - 4
+     - 19.98 x 15.94
+     - 0
+
+The probe ran the kit's main deck (``ihp-sg13g2.drc``) and its maximal deck (``sg13g2_maximal.drc``) in KLayout in flat mode, without the density rules. The outer size is the cell extent, including the n-well or pSD around the ring. A Metal2 shape seeded 0.1 um from a stripe was reported (M2.a, M2.b and M2.e), which shows that the decks checked the wiring. The multi-row pairs are not yet cells of the sign-off list.
 
 Common-centroid mirror
 ----------------------
