@@ -304,6 +304,68 @@ A ``w`` or ``l`` under the kit's ``rppd_minW`` or ``rppd_minL`` (0.5 um) or over
 
 ``tests/test_res_string.py`` traces each pin through Metal2, the via and Metal1 to the unit heads, compares every head and stub, checks the unit orientation and the drawn body against the device list, and compares the device list with the schematic. LVS merges series resistors, so it cannot see a swapped unit inside a segment, and the trace test covers the tap positions.
 
+Routes
+------
+
+``rapid_reset.route`` joins pins with straight wires on one metal and via stacks between the levels. A route runs on six levels, from Metal1 to TopMetal1, with one cut between each neighbouring pair. All coordinates are in database units and must lie on the 5 nm grid, and an off-grid point, box or width raises ``ValueError``. The minimum width and space of each level come from the kit's technology parameters, and a missing rule raises ``KitError``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 14 14 40
+
+   * - Level
+     - Cut above
+     - Width (um)
+     - Space (um)
+     - Stack metal
+   * - Metal1
+     - Via1
+     - 0.16
+     - 0.18
+     - at least 0.30 um square (area ``M1_d``, 0.09 um²)
+   * - Metal2 to Metal4
+     - Via2 to Via4
+     - 0.20
+     - 0.21
+     - at least 0.38 um square (area ``Mn_d``, 0.144 um²)
+   * - Metal5
+     - TopVia1
+     - 0.20
+     - 0.21
+     - at least 0.38 um square, enclosing TopVia1 by 0.10 um
+   * - TopMetal1
+     -
+     - 1.64
+     - 1.64
+     - at least 1.64 um square, enclosing TopVia1 by 0.42 um
+
+``stack(cell, lower, upper, box)`` draws the cuts between every pair of levels from ``lower`` up to ``upper`` and the metal of every level over ``box``. Via1 to Via4 are 0.19 um cuts at a 0.48 um pitch, enclosed by 0.05 um on every side by both metals. TopVia1 is a 0.42 um cut at a 0.84 um pitch. Each cut array is centred in the box shrunk by the smaller of its two enclosures, so the box must hold one cut with that enclosure (0.29 um for Via1 to Via4, 0.62 um for TopVia1). Each metal then grows symmetrically, in whole grid steps, until it holds its cuts with its own enclosure and reaches the side given in the table. The side of 0.30 um or 0.38 um is set by the minimum area, because a metal in the middle of a stack is an island. With ``lower`` equal to ``upper`` only the metal is drawn. The function returns the box of the largest metal.
+
+``wire(cell, metal, start, end, width)`` draws a horizontal or vertical segment between two points and extends it by ``width / 2`` beyond each end, so a corner is covered by both legs. The width must be at least the level's minimum and a multiple of 10 nm, so that the edges stay on the grid.
+
+``connect(cell, start, end, width, shape="L", vertical="Metal3", horizontal="Metal4", bend=None, first="vertical")`` joins two pins, each given as ``(metal, point)``. Vertical legs are drawn on ``vertical`` and horizontal legs on ``horizontal``. A stack is placed at the start pin from its metal to the first leg, at every corner between the two leg levels, and at the end pin from the last leg to the end's metal, whether that lies below or above. Each stack is a square centred on its point, with a side of ``width`` or of what its cuts need, whichever is larger.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Shape
+     - Legs
+   * - ``"straight"``
+     - one vertical leg when the points share x, one horizontal leg when they share y
+   * - ``"L"``
+     - with ``first="vertical"``, a vertical leg from the start to the end's y and a horizontal leg to the end; with ``first="horizontal"``, the other way round
+   * - ``"U"``
+     - with ``first="vertical"``, vertical legs from the start and from the end to ``y = bend``, joined by a horizontal leg at ``bend``; with ``first="horizontal"``, the same turned by 90 degrees, with the vertical leg at ``x = bend``
+
+``connect`` returns a plain list of boxes in order from the start: the start stack, the first leg, each corner stack and the following leg, and the end stack. A stack's box is its largest metal. Every argument is checked before anything is drawn, so a refused route leaves the cell unchanged. ``ValueError`` is raised for an unknown level or shape, a straight route whose points share neither coordinate, a U without ``bend``, a stack whose lower level lies above its upper level, a width under the minimum of a leg level, and an odd width.
+
+The route functions do not check spacing to other shapes. Note that a stack is wider than a minimum wire (0.38 um against 0.20 um on Metal3), and that two stacks of a U whose middle leg is shorter than the metal space form a notch. Both must be allowed for when routes are placed.
+
+``tests/test_route.py`` draws every shape with pins on Metal1, Metal2, Metal5 and TopMetal1 against a pin on another level and extracts the drawn cell with ``klayout.db.LayoutToNetlist``, Metal1 to TopMetal1 joined through Via1 to TopVia1. Both pins must lie on one net. It also checks the grid, the width and area of every metal and the enclosure of every cut, finds a route with its Via3 cuts deleted to be open, and finds two overlapping wires of different labels to be shorted. The helpers ``metal_nets``, ``connected`` and ``shorted_labels`` in ``tests/layout.py`` are shared with the amplifier's tests.
+
+The same test runs the kit's DRC (``run_drc.py`` beside ``ihp-sg13g2.drc``, main and extra rule decks, with ``--no_density``) on a cell with one route of each shape. On 2026-12-22 it reported no violation. With the stack metals held at the minimum width instead of the area side, the run reports ``M1.d`` to ``M5.d``, and the test holds that it does.
+
 Guard-ring rule
 ---------------
 

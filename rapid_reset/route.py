@@ -110,6 +110,8 @@ def space(metal):
 def least_side(metal):
     """Side of the smallest square of metal that meets both the width and the area rule."""
     side = metal_rule(metal, "a")
+
+    # the kit gives no area rule for TopMetal1
     if metal != "TopMetal1":
         side = max(side, kit.dbu(math.sqrt(kit.rule(f"{RULES[metal]}_d"))))
     return side

@@ -1,4 +1,10 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import klayout.db as db
+import klayout.rdb as rdb
 import pytest
 from layout import connected, metal_nets, region, shorted_labels
 
@@ -177,3 +183,37 @@ def test_missing_rule_is_a_kit_error(monkeypatch):
     with pytest.raises(kit.KitError, match="Mn_a"):
         route.width("Metal3")
     assert route.width("Metal1") == 160
+
+
+def drc_items(gds, top, folder):
+    """Rule names and marker counts of the kit's DRC runner, main and extra decks, density left out."""
+    runner = Path(os.environ.get("PDK_ROOT", "")) / kit.KIT / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    assert runner.is_file(), f"DRC runner {runner} is missing"
+    run = subprocess.run([sys.executable, str(runner), f"--path={gds}", f"--topcell={top}", f"--run_dir={folder}",
+                          "--no_density"], capture_output=True, text=True)
+    reports = list(Path(folder).glob("*_full.lyrdb"))
+    assert len(reports) == 1, run.stdout[-2000:] + run.stderr[-2000:]
+    database = rdb.ReportDatabase("")
+    database.load(str(reports[0]))
+    categories = list(database.each_category())
+    assert len(categories) > 100, f"only {len(categories)} rules in {reports[0]}"
+    return run.returncode, {category.name(): category.num_items() for category in categories if category.num_items()}
+
+
+def test_routes_pass_kit_drc(layout, tmp_path):
+    top = layout.create_cell("routes")
+    for number, shape in enumerate(SHAPES):
+        cell, _, _ = routed(layout, shape, PINS[number % len(PINS)])
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(number * 30000, 10000)))
+    layout.write(str(tmp_path / "routes.gds"))
+    assert drc_items(tmp_path / "routes.gds", "routes", tmp_path / "drc") == (0, {})
+
+
+def test_kit_drc_finds_stack_under_minimum_area(layout, tmp_path, monkeypatch):
+    monkeypatch.setattr(route, "least_side", route.width)
+    top = layout.create_cell("routes")
+    routed(layout, "L_vertical", ("Metal1", "Metal5"))
+    top.insert(db.CellInstArray(layout.cell("route_L_vertical").cell_index(), db.Trans()))
+    layout.write(str(tmp_path / "routes.gds"))
+    code, items = drc_items(tmp_path / "routes.gds", "routes", tmp_path / "drc")
+    assert code != 0 and {"M1.d", "M2.d", "M5.d"} <= set(items)
