@@ -4,11 +4,11 @@
 
 * reference diode and mirrors, 10 um fingers of 10/2 um each carrying 10 uA
 XMB IBIAS IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1
-XMT TAIL PT VDD VDD sg13_hv_pmos w=290u l=2u ng=29
-XM6 OUT IBIAS VDD VDD sg13_hv_pmos w=130u l=2u ng=13
+XMT TAIL PT VDD VDD sg13_hv_pmos w=320u l=2u ng=32
+XM6 OUT IBIAS VDD VDD sg13_hv_pmos w=80u l=2u ng=8
 
 * tail gate filter, eight pmos in triode and 2 pF to VDD
-* the tail mirror multiplies the noise at IBIAS 29 times and the pair's gate capacitance couples it into IN
+* the tail mirror multiplies the noise at IBIAS 32 times and the pair's gate capacitance couples it into IN
 XMR1 PR1 VSS IBIAS VDD sg13_hv_pmos w=0.3u l=10u ng=1
 XMR2 PR2 VSS PR1 VDD sg13_hv_pmos w=0.3u l=10u ng=1
 XMR3 PR3 VSS PR2 VDD sg13_hv_pmos w=0.3u l=10u ng=1
@@ -27,8 +27,8 @@ XCT7 PT VDD cap_cmim w=12.855u l=12.855u
 XCT8 PT VDD cap_cmim w=12.855u l=12.855u
 
 * input pair in its own n-well on TAIL, IN on the diode side
-XM1 N1 IN TAIL TAIL sg13_hv_pmos w=638u l=0.5u ng=44
-XM2 N2 VREF TAIL TAIL sg13_hv_pmos w=638u l=0.5u ng=44
+XM1 N1 IN TAIL TAIL sg13_hv_pmos w=840u l=0.5u ng=84
+XM2 N2 VREF TAIL TAIL sg13_hv_pmos w=840u l=0.5u ng=84
 XM3 N1 N1 VSS VSS sg13_hv_nmos w=40u l=6u ng=4
 XM4 N2 N1 VSS VSS sg13_hv_nmos w=40u l=6u ng=4
 
@@ -42,7 +42,8 @@ XCC3 N2 Z cap_cmim w=12.855u l=12.855u
 XCC4 N2 Z cap_cmim w=12.855u l=12.855u
 XCC5 N2 Z cap_cmim w=12.855u l=12.855u
 XCC6 N2 Z cap_cmim w=12.855u l=12.855u
-XRZ Z OUT VSS rppd w=2u l=22u b=0
+XCC7 N2 Z cap_cmim w=12.855u l=12.855u
+XRZ Z OUT VSS rppd w=2u l=24u b=0
 
 * feedback capacitor, top plates on IN
 XCF1 IN OUT cap_cmim w=12.855u l=12.855u

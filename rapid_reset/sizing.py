@@ -73,7 +73,7 @@ class Sizes:
 # name: (low, high, step)
 SPACE = {
     "pair_fingers": (16, 96, 4),
-    "pair_finger_um": (4.0, 15.0, 0.5),
+    "pair_finger_um": (4.0, 10.0, 0.5),
     "pair_length_um": (0.5, 1.0, 0.05),
     "tail_ua": (60, 160, TAIL_STEP_UA),
     "second_stage_ua": (40, 160, SECOND_STEP_UA),
@@ -418,8 +418,15 @@ class Bench:
         path.write_text(self.corners[corner].header(self.models))
         return path.resolve()
 
-    def run(self, sizes, runs=RUNS):
-        netlist = self._prepare(sizes)
+    def run(self, sizes, runs=RUNS, netlist=None):
+        """Figures of the runs on the schematic at sizes, or on a given netlist of the cell, such as an extracted one."""
+        if netlist is None:
+            netlist = self._prepare(sizes)
+        else:
+            self.folder.mkdir(parents=True, exist_ok=True)
+            netlist = Path(netlist).resolve()
+            if not netlist.is_file():
+                raise TrialFailed(f"{netlist}: no such netlist")
         figures = {}
         for corner, bench, charge in runs:
             where = f"{bench} at {corner}" + (f", {charge} charge" if charge else "")
