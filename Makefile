@@ -4,7 +4,7 @@ VENV := build/venv
 VENV_PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/.installed
 
-.PHONY: gds schematics test ringcheck sizecheck signoff clean
+.PHONY: gds schematics test ringcheck sizecheck picture signoff clean
 
 $(INSTALLED): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -25,11 +25,16 @@ ringcheck: $(INSTALLED)
 sizecheck: $(INSTALLED)
 	$(VENV_PYTHON) -m rapid_reset.sizecheck build/gds/csa.gds sizing/result.toml
 
+# the amplifier's layout picture for the datasheet; make gds first
+picture: $(INSTALLED)
+	$(VENV_PYTHON) -m rapid_reset.picture build/gds/csa.gds doc/csa_layout.png
+
 test: $(INSTALLED)
 	$(VENV_PYTHON) -m pytest -q tests
 
 signoff: gds schematics
 	$(MAKE) ringcheck
+	$(MAKE) sizecheck
 	signoff run signoff/primitives.toml
 	signoff run signoff/frontend.toml
 	@echo "open items (signoff/pending):"

@@ -394,6 +394,71 @@ A gate passes when any one ring of its polarity passes, so a second, open ring a
 
 The rule does not check that contacts run all around the ring, how wide the ring is, or whether its net is the right one for the bulk. LVS covers the net through the device bulk terminals. The planted fault ``pair_ring_removed`` deletes the ring from the pair generator, and ``signoff run signoff/primitives.toml`` holds that ``make ringcheck`` fails on it (and, in ``pair_ring_removed_lvs``, that LVS does too, because the ring is the pair's only bulk tie).
 
+Device rows
+-----------
+
+``mos_row.mos_row(layout, kind, devices, ring_net, name, up=(), ring_side="down")`` draws single devices that need no matching partner, side by side in one row inside one guard ring on ``ring_net``. Each entry of ``devices`` is a ``Device`` with its own width, length, finger count and nets, all of one polarity, and is drawn by the kit's PCell with that finger count. A contacted poly strap joins the gates above the diffusion on a Metal1 bar. The source columns run down to a Metal1 bar below the row, and the drain columns rise through Via1 to a Metal2 bar across the middle of the fingers. Where a finger is too narrow for a Via1 pad on its own (0.3 um), the drain pad is drawn taller to meet the Metal1 area rule, and the gate's via stack is lifted clear of the drain bar.
+
+Every terminal leaves the ring on a 0.3 um Metal3 line at a fixed x: the source left of the device, the drain right of it and the gate at the middle of its strap. The lines end 1 um beyond the ring, at the bottom edge, or at the top edge for the nets listed in ``up``. A source on ``ring_net`` is strapped down to the ring on Metal1 instead, and the ring itself leaves from its left side towards ``ring_side``. The function returns the cell, the device list and the exits, each a net with its x, its edge and the direction it leaves in. Devices are placed 2.5 um apart past their bars.
+
+Charge amplifier layout
+-----------------------
+
+``csa.csa(layout)`` draws the cell ``csa`` of ``cells/csa.spice`` from the primitives, in two rows of blocks about one horizontal routing channel, inside a ptap ring on VSS. The devices of the upper row leave downwards into the channel and those of the lower row upwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Block
+     - Primitive
+     - Devices
+   * - upper row, left to right
+     -
+     -
+   * - ``csa_filter``
+     - device row, ntap ring on VDD
+     - the tail gate filter XMR1 to XMR8
+   * - ``csa_bias``
+     - device row, ntap ring on VDD
+     - XMB, XM6, XMT, XMK1, XMK4, XMK5, XMKA, XMKB
+   * - ``csa_cf``
+     - cap_cmim array, mirrored in x
+     - Cf, four units with their top plates on IN
+   * - ``csa_sink``
+     - device row, ptap ring on VSS
+     - XMKE and XMKD, the two devices on IN
+   * - ``csa_pair``
+     - multi-row pair, ntap ring on TAIL
+     - XM1 and XM2, with the sources tied to the ring
+   * - lower row, left to right
+     -
+     -
+   * - ``csa_load``
+     - common-centroid mirror, ptap ring on VSS
+     - XM3 and XM4 as two units each
+   * - ``csa_driver``
+     - device row, ptap ring on VSS
+     - XM5, XMK2, XMK3, XMKC
+   * - ``csa_cc``
+     - cap_cmim array
+     - Cc, top plates on N2
+   * - ``csa_rz``
+     - rppd PCell
+     - XRZ, both heads leaving upwards on Metal3
+   * - ``csa_ct``
+     - cap_cmim array
+     - XCT1 to XCT8 on PT and XCP on KP, bottom plates on VDD
+   * - ``csa_ck``
+     - cap_cmim array
+     - XCK on KA, bottom plate on VSS
+
+The channel holds one Metal4 track per net, 0.5 um wide (1 um for VDD and VSS) at a 1 um pitch, between two 3 um bands. Each exit of the upper row drops on Metal3 to its track and each exit of the lower row rises on Metal5, through a via stack in the lower band that is staggered over three heights, so neighbouring stacks of the mirror's close trunks keep their spacing. The two rows therefore never meet on one level, and no net needs a second track. The tracks of the ports run to the left edge of the channel, where they carry the port labels on Metal4.pin. The VSS track is tied to the outer ring on its left side.
+
+IN never enters the channel. The Cf array is mirrored so that its top-plate bar faces ``csa_sink`` and the pair, and the three blocks send their IN exits upwards to one Metal4 line above the upper row. Nothing else is routed there, so IN is crossed by no wire of another net, only by the rings of the pair and of ``csa_sink`` where its lines leave them.
+
+The blocks' own labels are removed once they are placed, so only the top cell names nets: the seven ports on pin layers, and the inner nets and ring nets as Metal4 and Metal1 text, which Magic reads as names but not as ports. ``tests/test_csa_layout.py`` compares the merged device list with the schematic, checks that only the ports are pins, that no two labels short and no net is split, and that no other net's metal lies over or under the IN wiring apart from the rings.
+
 Pair size check
 ---------------
 

@@ -78,13 +78,32 @@ def _node_slots(tokens):
     return list(range(1, 1 + NODE_COUNT[letter]))
 
 
+def _on_net(token, net):
+    """A node on net, or on one of the pieces an RC extraction names NET__*."""
+    token, net = token.lower(), net.lower()
+    return token == net or token.startswith(f"{net}__")
+
+
+def _selected(tokens, pattern):
+    """Whether an instance line matches MODEL:NODE:NODE..., where * takes any node."""
+    model, *nodes = pattern.lower().split(":")
+    plain = [token for token in tokens if "=" not in token]
+    if tokens[0][0].lower() != "x" or plain[-1].lower() != model or len(plain) - 2 != len(nodes):
+        return False
+    return all(node == "*" or _on_net(token, node) for token, node in zip(plain[1:-1], nodes))
+
+
 def break_loop(netlist, cell, net, instances, port=PORT):
-    """The netlist with the terminals of the instances on net moved to a new last port of cell."""
+    """The netlist with the terminals of the instances on net moved to a new last port of cell.
+
+    An instance is named, or chosen by a pattern MODEL:NODE:NODE... with * for any node, which
+    also holds in an extracted netlist whose devices are renumbered and whose nets are split."""
     if not instances:
         raise ValueError("no instance named to move")
     wanted = {name.lower(): name for name in instances}
     if len(wanted) != len(instances):
         raise ValueError(f"an instance is named twice in {', '.join(instances)}")
+    patterns = {name for name in wanted if ":" in name}
 
     lines = _logical_lines(netlist)
     start = end = None
@@ -123,15 +142,18 @@ def break_loop(netlist, cell, net, instances, port=PORT):
     moved = set()
     for position in range(start + 1, end):
         tokens = lines[position][1].split()
-        if not tokens or tokens[0].lower() not in wanted:
+        if not tokens:
             continue
-        slots = [index for index in _node_slots(tokens) if tokens[index].lower() == net.lower()]
+        chosen = [pattern for pattern in patterns if _selected(tokens, pattern)]
+        if tokens[0].lower() not in wanted and not chosen:
+            continue
+        slots = [index for index in _node_slots(tokens) if _on_net(tokens[index], net)]
         if not slots:
             raise ValueError(f"instance {tokens[0]} has no terminal on {net}")
         for index in slots:
             tokens[index] = port
         lines[position][1] = " ".join(tokens)
-        moved.add(tokens[0].lower())
+        moved.update([tokens[0].lower()] + chosen)
     missing = [wanted[name] for name in wanted if name not in moved]
     if missing:
         raise ValueError(f"no instance {', '.join(missing)} in {cell}")

@@ -8,7 +8,7 @@ import pytest
 from layout import (centroid, crossing_problems, cut_ring_gap, cut_trunk, gates, labels, net_channels, reach_problems,
                     ring_problems, side_gates, widen_pcells)
 from schematic import mos_comparable, mos_devices
-from rapid_reset import cells, diff_pair, kit
+from rapid_reset import cells, csa, diff_pair, kit
 from rapid_reset.devices import merged
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -163,7 +163,7 @@ def test_generated_schematic_is_current(name):
 # rows
 
 NETS = ("G1", "G2", "D1", "D2", "S")
-AMPLIFIER = dict(kind="p", w=638.0, l=0.5, fingers=44, ring_net="TAIL", rows=2)
+AMPLIFIER = dict(kind="p", ring_net="TAIL", **csa.PAIR)
 CSA_NETS = {"D1": "N1", "D2": "N2", "G1": "IN", "G2": "VREF", "S": "TAIL", "TAIL": "TAIL"}
 
 

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shlex
 import subprocess
 import sys
 import tomllib
@@ -97,7 +98,7 @@ def test_command_outside_signoff_fails(tmp_path):
 def test_frontend_bench_breaks_the_amplifier_schematic():
     config = tomllib.loads((ROOT / "signoff" / "frontend.toml").read_text())
     bench = next(bench for bench in config["bench"] if bench["name"] == "loop")
-    words = bench["command"].split()
+    words = shlex.split(bench["command"])
     deck, cell, net, *instances = words[words.index("run") + 1:]
     broken = loopgain.break_loop((ROOT / "cells" / f"{cell}.spice").read_text(), cell, net, instances)
     assert re.search(r"^XCF1 IN FB cap_cmim", broken, re.MULTILINE)
@@ -445,3 +446,38 @@ def test_compose_keeps_a_subcircuit_of_the_deck():
 def test_compose_refuses(deck, message):
     with pytest.raises(ValueError, match=message):
         loopgain.compose(deck, "/h.spice", "/c.spice")
+
+
+# instances chosen by pattern, as in an extracted netlist with split nets
+
+EXTRACTED = """\
+.subckt amp VDD VSS IN OUT
+X0 N1 IN__2 VSS VSS sg13_hv_nmos w=1u l=1u
+X1 IN__label1 OUT__label3xt4 cap_cmim l=5u w=5u
+X2 OUT__label3xt9 OUT__label3xt8 cap_cmim l=5u w=5u
+X3 KA OUT__label3xt1 KT VDD sg13_hv_pmos w=1u l=1u
+X4 OUTB OUT__label3xt2 cap_cmim l=5u w=5u
+R0 OUT OUT__label3xt4 10
+.ends
+"""
+
+
+def test_patterns_move_the_terminals_on_net_pieces():
+    broken = loopgain.break_loop(EXTRACTED, "amp", "OUT", ["cap_cmim:IN:OUT", "sg13_hv_pmos:*:OUT:*:*"]).splitlines()
+    assert "X1 IN__label1 FB cap_cmim l=5u w=5u" in broken
+    assert "X3 KA FB KT VDD sg13_hv_pmos w=1u l=1u" in broken
+    assert "X2 OUT__label3xt9 OUT__label3xt8 cap_cmim l=5u w=5u" in broken
+    assert "X4 OUTB OUT__label3xt2 cap_cmim l=5u w=5u" in broken
+    assert "R0 OUT OUT__label3xt4 10" in broken
+
+
+def test_patterns_choose_the_same_instances_in_the_schematic():
+    broken = loopgain.break_loop(CELL, "amp", "OUT", ["cap_cmim:IN:OUT"]).splitlines()
+    assert "XCF1 IN FB cap_cmim w=5u l=5u" in broken
+    assert "C2 IN OUT 1p" in broken
+
+
+@pytest.mark.parametrize("pattern", ["cap_cmim:IN:VDD", "sg13_hv_nmos:*:OUT:*:*", "cap_cmim:IN"])
+def test_pattern_that_matches_nothing_fails(pattern):
+    with pytest.raises(ValueError, match="no instance"):
+        loopgain.break_loop(EXTRACTED, "amp", "OUT", [pattern])

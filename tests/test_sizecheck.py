@@ -17,26 +17,22 @@ RESULT = ROOT / "sizing" / "result.toml"
 SIZES = {key: tomllib.loads(RESULT.read_text())["sizes"][key] for key in sizecheck.KEYS}
 
 
-def draw(path, pairs=((44, "IN", "VREF"),), kind="p", subcell_label=None, limit="15u"):
+def draw(path, pairs=((84, "IN", "VREF"),), kind="p", subcell_label=None):
     """A top cell named like the file with one pair per entry (fingers, G1 labels, G2 labels[, finger um[, length um]])."""
     layout = kit.new_layout()
     top = layout.create_cell(path.stem)
-    with pytest.MonkeyPatch.context() as patch:
-        # the kit caps pmosHV at 10 um per finger, under the committed 14.5 um, so the cap is lifted while drawing
-        if limit:
-            patch.setitem(kit.rules(kit.KIT), "pmosHV_maxW", limit)
-        for number, entry in enumerate(pairs):
-            fingers, first, second, finger, length = entry + (14.5, 0.5)[len(entry) - 3:]
-            cell, _ = diff_pair.diff_pair(layout, kind, w=fingers * finger, l=length, fingers=fingers,
-                                          name=f"pair{number}", ring_net="TAIL")
-            shift = db.Vector(0, number * 40000)
-            top.insert(db.CellInstArray(cell.cell_index(), db.Trans(shift)))
-            pins = labels(cell, "Metal1")
-            for names, pin in ((first, "G1"), (second, "G2")):
-                for net in (names or "").split():
-                    top.shapes(kit.layer(layout, "Metal1.pin")).insert(db.Text(net, db.Trans(pins[pin] + shift)))
-            if subcell_label:
-                cell.shapes(kit.layer(layout, "Metal1.pin")).insert(db.Text(subcell_label, db.Trans(pins["G1"])))
+    for number, entry in enumerate(pairs):
+        fingers, first, second, finger, length = entry + (10.0, 0.5)[len(entry) - 3:]
+        cell, _ = diff_pair.diff_pair(layout, kind, w=fingers * finger, l=length, fingers=fingers,
+                                      name=f"pair{number}", ring_net="TAIL")
+        shift = db.Vector(0, number * 40000)
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(shift)))
+        pins = labels(cell, "Metal1")
+        for names, pin in ((first, "G1"), (second, "G2")):
+            for net in (names or "").split():
+                top.shapes(kit.layer(layout, "Metal1.pin")).insert(db.Text(net, db.Trans(pins[pin] + shift)))
+        if subcell_label:
+            cell.shapes(kit.layer(layout, "Metal1.pin")).insert(db.Text(subcell_label, db.Trans(pins["G1"])))
     layout.write(str(path))
     return path
 
@@ -69,39 +65,37 @@ def test_committed_result_passes(sized):
     passed, text = run(sized, RESULT)
     assert passed, text
     assert text.count("ok ") == 8 and "FAIL" not in text
-    assert "IN   fingers          44   result 44" in text
+    assert "IN   fingers          84   result 84" in text
 
 
 def test_pair_reports_both_sides(sized):
     sides = sizecheck.pair(sized)
     assert [(side.net, side.fingers, side.finger_um, side.length_um, side.width_um) for side in sides] == [
-        ("IN", 44, 14.5, 0.5, 638.0), ("VREF", 44, 14.5, 0.5, 638.0)]
+        ("IN", 84, 10.0, 0.5, 840.0), ("VREF", 84, 10.0, 0.5, 840.0)]
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="pmosHV draws at most 10 um per finger and the result asks for 14.5 um, so csa cannot draw it in one row")
 def test_committed_result_draws_within_the_kit(tmp_path):
-    draw(tmp_path / "csa.gds", limit=None)
+    assert run(draw(tmp_path / "csa.gds"), RESULT)[0]
 
 
 def test_fewer_fingers_in_the_layout_fail(folder):
     passed, text = run(draw(folder / "short.gds", pairs=((40, "IN", "VREF"),)), RESULT)
     assert not passed
-    assert "FAIL IN   fingers          40   result 44" in text and "FAIL VREF width_um" in text
+    assert "FAIL IN   fingers          40   result 84" in text and "FAIL VREF width_um" in text
 
 
-@pytest.mark.parametrize("fingers", [43, 45])
+@pytest.mark.parametrize("fingers", [83, 85])
 def test_one_finger_off_fails(sized, tmp_path, fingers):
     passed, text = run(sized, result(tmp_path, pair_fingers=fingers))
     assert not passed
-    assert text.count("FAIL") == 2 and f"FAIL IN   fingers          44   result {fingers}" in text
+    assert text.count("FAIL") == 2 and f"FAIL IN   fingers          84   result {fingers}" in text
 
 
 @pytest.mark.parametrize("key, value, ok", [
-    ("pair_finger_um", 14.505, False), ("pair_finger_um", 14.495, False), ("pair_finger_um", 14.502, True),
+    ("pair_finger_um", 10.005, False), ("pair_finger_um", 9.995, False), ("pair_finger_um", 10.002, True),
     ("pair_length_um", 0.505, False), ("pair_length_um", 0.495, False), ("pair_length_um", 0.502, True),
-    ("pair_width_um", 638.0011, False), ("pair_width_um", 637.9989, False),
-    ("pair_width_um", 638.001, True), ("pair_width_um", 637.999, True),
+    ("pair_width_um", 840.0011, False), ("pair_width_um", 839.9989, False),
+    ("pair_width_um", 840.001, True), ("pair_width_um", 839.999, True),
 ])
 def test_limits(sized, tmp_path, key, value, ok):
     passed, text = run(sized, result(tmp_path, **{key: value}))
@@ -109,20 +103,20 @@ def test_limits(sized, tmp_path, key, value, ok):
     assert text.count("FAIL") == (0 if ok else 2) and (ok or f"FAIL VREF {key.removeprefix('pair_')}" in text)
 
 
-@pytest.mark.parametrize("first, second", [(44, 40), (40, 44)])
+@pytest.mark.parametrize("first, second", [(84, 40), (40, 84)])
 def test_unequal_sides_fail(folder, first, second):
     gds = draw(folder / f"unequal{first}.gds", pairs=((first, "IN", None), (second, None, "VREF")))
     passed, text = run(gds, RESULT)
     assert not passed
-    assert f"the sides differ, IN {first} x 14.5/0.5 um, VREF {second} x 14.5/0.5 um" in text
+    assert f"the sides differ, IN {first} x 10/0.5 um, VREF {second} x 10/0.5 um" in text
 
 
 @pytest.mark.parametrize("extra, problem", [
-    ((4, "IN", "VREF", 10.0), "the fingers on IN differ, W [10.0, 14.5] um, L [0.5] um"),
-    ((4, "IN", "VREF", 14.5, 0.55), "the fingers on IN differ, W [14.5] um, L [0.5, 0.55] um"),
+    ((4, "IN", "VREF", 8.0), "the fingers on IN differ, W [8.0, 10.0] um, L [0.5] um"),
+    ((4, "IN", "VREF", 10.0, 0.55), "the fingers on IN differ, W [10.0] um, L [0.5, 0.55] um"),
 ])
 def test_unequal_fingers_fail(folder, extra, problem):
-    passed, text = run(draw(folder / "mixed.gds", pairs=((44, "IN", "VREF"), extra)), RESULT)
+    passed, text = run(draw(folder / "mixed.gds", pairs=((84, "IN", "VREF"), extra)), RESULT)
     assert not passed and problem in text
 
 
@@ -160,11 +154,11 @@ def test_truncated_gds_fails(sized, tmp_path):
 
 
 @pytest.mark.parametrize("pairs, subcell_label, problem", [
-    (((44, None, "VREF"),), None, "no net labelled IN"),
-    (((44, None, "VREF"),), "IN", "no net labelled IN"),
-    (((44, "IN", None),), None, "no net labelled VREF"),
-    (((44, "IN", "IN"),), None, "no net labelled VREF"),
-    (((44, "IN VREF", "VREF"),), None, "IN and VREF are one net"),
+    (((84, None, "VREF"),), None, "no net labelled IN"),
+    (((84, None, "VREF"),), "IN", "no net labelled IN"),
+    (((84, "IN", None),), None, "no net labelled VREF"),
+    (((84, "IN", "IN"),), None, "no net labelled VREF"),
+    (((84, "IN VREF", "VREF"),), None, "IN and VREF are one net"),
 ])
 def test_cell_without_the_pair_fails(folder, pairs, subcell_label, problem):
     passed, text = run(draw(folder / "labels.gds", pairs=pairs, subcell_label=subcell_label), RESULT)
@@ -177,7 +171,7 @@ def test_nmos_pair_is_not_the_pair(tmp_path):
 
 
 def test_dummies_alone_are_not_the_pair(folder):
-    gds = draw(folder / "dummies.gds", pairs=((44, None, "VREF"),))
+    gds = draw(folder / "dummies.gds", pairs=((84, None, "VREF"),))
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.cell("dummies")
