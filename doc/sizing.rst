@@ -1,7 +1,7 @@
 Sizing
 ======
 
-The input pair and the bias of the charge amplifier are sized by a search on its schematic. ``build/venv/bin/python -m rapid_reset.sizing`` asks Optuna's TPE sampler for sizes, writes the amplifier netlist with those sizes into the folder of one worker, runs the amplifier testbenches in batch ngspice with one thread a run, and tells the sampler the larger ENC of tt and slow_hot together with the five constraints below. The same search with Optuna's random sampler is the baseline. The search writes ``sizing/trials.csv`` and ``sizing/result.toml``, ``python -m rapid_reset.sizing apply`` sets ``cells/csa.spice`` to the result, and ``tests/test_sizing.py`` holds the schematic's sized devices equal to ``sizing/result.toml``. The search takes 16 to 18 minutes on eight cores and runs outside CI.
+The input pair and the bias of the charge amplifier are sized by a search on its schematic. ``build/venv/bin/python -m rapid_reset.sizing`` asks Optuna's TPE sampler for sizes, writes the amplifier netlist with those sizes into the folder of one worker, runs the amplifier testbenches in batch ngspice with one thread a run, and tells the sampler the larger ENC of tt and slow_hot together with the five constraints below. The same search with Optuna's random sampler is the baseline. The search writes ``sizing/trials.csv`` and ``sizing/result.toml``, ``python -m rapid_reset.sizing apply`` sets ``cells/csa.spice`` to the result, and ``tests/test_sizing.py`` holds the schematic's sized devices equal to ``sizing/result.toml``. The search runs outside CI.
 
 Search space
 ------------
@@ -21,7 +21,7 @@ The search sets seven values. Every other device of the amplifier keeps its hand
      - 4
      - ng of XM1 and XM2
    * - ``pair_finger_um``
-     - 4 to 15 um
+     - 4 to 10 um
      - 0.5 um
      - width of one finger of XM1 and XM2, so the width a side is the product of the two
    * - ``pair_length_um``
@@ -45,7 +45,9 @@ The search sets seven values. Every other device of the amplifier keeps its hand
      - 1 um
      - l of the rppd nulling resistor XRZ (w = 2 um)
 
-The currents move in whole mirror fingers, because the tail and the second-stage load repeat the reference diode's 10/2 um finger, and Cc moves in whole units of the array.
+The currents move in whole mirror fingers, because the tail and the second-stage load repeat the reference diode's 10/2 um finger, and Cc moves in whole units of the array. The finger width stops at 10 um, because the kit's pmosHV PCell draws at most 10 um a finger (``pmosHV_maxW`` in the kit's technology parameters) and the layout library refuses wider fingers.
+
+The first run of the search (2026-12-22, 21:22 UTC, eight workers) allowed fingers up to 15 um and chose fingers of 14.5 um, which the layout cannot draw, so the search was rerun with the range above. The first run chose 638/0.5 um a side in 44 fingers, a tail of 145 uA a side, 130 uA in the second stage, 6 Cc units and a 2/22 um nulling resistor, at a worst ENC of 247.7 e- (slow_hot). The rerun chose 840/0.5 um a side in 84 fingers of 10 um at 242.9 e-, and it is the result given below.
 
 Corners, runs and constraints
 -----------------------------
@@ -108,14 +110,14 @@ A constraint is met at its limit and missed just past it. The sampler ranks infe
 Search
 ------
 
-The search asks for trials in batches of eight and tells their results in trial order. Within a batch, worker k takes every k-th trial in its own run folder. The trials therefore depend only on the seed, the trial count and the batch size, and not on the number of workers or on which run finishes first. The first trial of both samplers is the hand design that the schematic held before the search. TPE draws its first 16 trials at random and then samples all values jointly (``multivariate``), with the seed 7 and 200 trials.
+The search asks for trials in batches of eight and tells their results in trial order. Within a batch, worker k takes every k-th trial in its own run folder. The trials therefore depend only on the seed, the trial count and the batch size, and not on the number of workers or on which run finishes first. Two runs with the first finger range, at 20:34 and 21:22 UTC on the same code but for the number format of ``sizing/result.toml``, wrote byte-identical copies of ``sizing/trials.csv``, figures included. The first trial of both samplers is the hand design that the schematic held before the search. TPE draws its first 16 trials at random and then samples all values jointly (``multivariate``), with the seed 7 and 200 trials.
 
 A trial fails when ngspice exits with an error, prints an error, a step too small or an iteration limit, or leaves a figure missing, printed twice or not a number, and when a spectrum does not cover the shaper's band. ngspice's own limits are counts of iterations and of time-step cuts, and no run is stopped by a clock. A failed trial is told to Optuna as failed, never scored, and the search stops with an error once more than a tenth of its trials have failed. No trial failed in the run below.
 
 Result
 ------
 
-The run ``python -m rapid_reset.sizing search --trials 200 --seed 7 --workers 8`` of 2026-12-22 (21:22 UTC, Optuna 5.1.0, ngspice-45) chose trial 181 of the TPE search. It took 18 minutes on eight workers while two other simulations shared the machine. A first run of the same command at 20:34 UTC, on the same code but for the number format of ``sizing/result.toml``, had written a byte-identical ``sizing/trials.csv``, figures included.
+The run ``python -m rapid_reset.sizing search --trials 200 --seed 7 --workers 6`` of 2026-12-22 (23:17 UTC, Optuna 5.1.0, ngspice-45) chose trial 198 of the TPE search. It took 52.4 minutes on six workers while other work shared the eight cores.
 
 .. list-table:: Sizes
    :header-rows: 1
@@ -126,21 +128,21 @@ The run ``python -m rapid_reset.sizing search --trials 200 --seed 7 --workers 8`
      - Result
    * - input pair, each side
      - 600/0.5 um, 60 fingers
-     - 638/0.5 um, 44 fingers of 14.5 um
+     - 840/0.5 um, 84 fingers of 10 um
    * - tail, each side
      - 160 uA
-     - 145 uA
+     - 160 uA
    * - second stage
      - 110 uA
-     - 130 uA
+     - 80 uA
    * - Cc
      - 8 units (2 pF)
-     - 6 units (1.5 pF)
+     - 7 units (1.75 pF)
    * - nulling resistor
      - 2/16 um
-     - 2/22 um
+     - 2/24 um
 
-.. list-table:: Figures of the result (run above, characterisation of trial 181)
+.. list-table:: Figures of the result (run above, characterisation of trial 198)
    :header-rows: 1
    :widths: 30 14 14 14 14 14
 
@@ -151,56 +153,56 @@ The run ``python -m rapid_reset.sizing search --trials 200 --seed 7 --workers 8`
      - slow_cold
      - fast_hot
    * - ENC (e- rms)
-     - 221.3
-     - 247.7
-     - 197.2
-     - 202.1
-     - 240.3
+     - 217.8
+     - 242.9
+     - 195.5
+     - 198.8
+     - 238.8
    * - supply current (mA)
-     - 0.4304
-     - 0.4303
-     - 0.4305
-     - 0.4301
-     - 0.4308
+     - 0.4106
+     - 0.4105
+     - 0.4107
+     - 0.4102
+     - 0.4110
    * - rise time at 0.15 and 1.5 pC (ns)
-     - 7.6, 11.7
-     - 8.9, 13.2
-     - 6.3, 10.3
-     - 6.3, 10.9
-     - 8.8, 12.4
+     - 7.5, 12.7
+     - 9.0, 14.7
+     - 6.2, 11.0
+     - 5.0, 12.1
+     - 9.5, 13.5
    * - overshoot at 0.15 and 1.5 pC (%)
-     - 0.34, 0.06
+     - 0.11, 0.04
+     - 0.09, 0.03
      - 0.12, 0.05
-     - 0.75, 0.08
-     - 0.11, 0.02
-     - 4.58, 0.92
+     - 0.09, 0.01
+     - 4.61, 0.43
    * - phase margin (degrees)
-     - 66.5
-     - 68.2
-     - 64.4
-     - 71.3
-     - 60.6
+     - 62.1
+     - 63.9
+     - 60.0
+     - 65.9
+     - 57.6
    * - crossover (MHz)
-     - 30.0
-     - 25.8
-     - 35.4
-     - 39.7
-     - 23.7
+     - 27.2
+     - 22.9
+     - 32.5
+     - 37.2
+     - 20.0
    * - charge gain at 0.15 pC (mV/fC)
-     - 0.999
+     - 0.998
      - 0.908
      - 1.109
      - 0.909
-     - 1.107
+     - 1.106
 
-The run ``signoff run signoff/frontend.toml`` of 2026-12-22 (20:50 UTC) on the schematic set to the result gave the same supply current, rise times, charge gain and phase margin at tt, slow_hot and fast_cold to at least four digits, and its ENC is in the next section.
+The result lies 5.0 e- under the hand design at slow_hot and 3.5 e- under it at tt (247.9 and 221.4 e- in trial 0), and it meets every constraint, where the hand design missed two: it drew 0.4405 mA at tt and rose in 16.5 ns at slow_hot and 1.5 pC. The search kept the hand design's tail and length and widened the pair from 600 to 840 um. It took 30 uA from the second stage, which brought the supply current down to 0.4106 mA, and it cut Cc to 1.75 pF and lengthened the nulling resistor to 2/24 um. The worst rise time fell by 1.8 ns to 14.7 ns (slow_hot, 1.5 pC).
 
-The result has the hand design's ENC (247.9 e- at slow_hot for the hand design in trial 0) and meets every constraint, where the hand design missed two: it drew 0.4405 mA at tt and rose in 16.5 ns at slow_hot and 1.5 pC. The search took 30 uA from the tail and gave 20 uA to the second stage, which raised the second pole and let Cc fall to 1.5 pF. The smaller Cc slews faster and the longer nulling resistor holds the overshoot at fast_hot, so the worst rise time fell by 3.3 ns. The wider pair makes up the transconductance lost with the tail. The pair sits near the top of its finger-width range (14.5 of 15 um) and at the shortest length. The binding constraint is the overshoot at fast_hot (4.58 % against 5 %), where the phase margin is 60.6 degrees.
+The result sits on three bounds of the space: the top of the finger width (10 um), the shortest length and the top of the tail current. The eight best feasible trials of TPE share the length and the tail, have fingers of 9.5 or 10 um, and lie within 1.0 e- of the result. Of the constraints, the overshoot at fast_hot is nearest its limit (4.61 % against 5 %, where the hand design overshot 4.02 %). The rise time keeps 1.3 ns and the supply current 29 uA of room. The phase margin is constrained at slow_hot alone, where it is 63.9 degrees against the hand design's 68.6 degrees. At fast_cold it is 60.0 degrees and at fast_hot 57.6 degrees, so at the fast corners the loop is held by the overshoot constraints and not by a margin limit.
 
 ENC contributions
 -----------------
 
-The run ``signoff run signoff/frontend.toml`` of 2026-12-22 (20:50 UTC) on the schematic set to the result gave an ENC of 221.6, 247.9 and 197.6 e- at tt, slow_hot and fast_cold from the noise testbench, within 0.2 % of the search's figures. ``python -m rapid_reset.contributions`` on that run's listings of ``.noise`` gives the shares below (the datasheet, section Noise contributions, describes the method). The groups add in quadrature to within 0.7 % of the testbench's ENC.
+The figures of this section belong to the first run's result (638/0.5 um in 44 fingers, 145 uA tail). The run ``signoff run signoff/frontend.toml`` of 2026-12-22 (20:50 UTC) on the schematic set to that result gave an ENC of 221.6, 247.9 and 197.6 e- at tt, slow_hot and fast_cold from the noise testbench, within 0.2 % of that search's figures, and the same supply current, rise times, charge gain and phase margin to at least four digits. ``python -m rapid_reset.contributions`` on that run's listings of ``.noise`` gives the shares below (the datasheet, section Noise contributions, describes the method). The groups add in quadrature to within 0.7 % of the testbench's ENC.
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +237,7 @@ The run ``signoff run signoff/frontend.toml`` of 2026-12-22 (20:50 UTC) on the s
      - 0.1
      - 0.1
 
-The input pair and its mirror load make up most of the noise the search can reach, and the Krummenacher's shot noise on IN (about 120 e-) and the bias group are outside the search space. Against the hand design the pair's share fell by about 1 e- and the mirror load's rose by about 2 e- at tt, with the tail 10 % smaller.
+The input pair and its mirror load make up most of the noise the search can reach, and the Krummenacher's shot noise on IN (about 120 e-) and the bias group are outside the search space. In the first result the pair's share was about 1 e- under the hand design's and the mirror load's about 2 e- over it at tt, with the tail 10 % smaller.
 
 TPE against random sampling
 ---------------------------
@@ -253,24 +255,24 @@ Both samplers ran 200 trials with the seed 7 in the run above, and both started 
      - none feasible
      - none feasible
    * - 50
-     - 269.4
+     - none feasible
      - none feasible
    * - 100
-     - 258.2
+     - 248.4
      - none feasible
    * - 150
-     - 253.7
-     - none feasible
+     - 244.5
+     - 359.2
    * - 200
-     - 247.7
-     - none feasible
+     - 242.9
+     - 359.2
 
-TPE found its first feasible trial at trial 45 and 73 in all. The random sampler found none. Of its 200 trials, 42 met the rise time, 110 the fast_hot overshoot and 137 the phase margin, and the trial nearest to feasibility was the hand design. The feasible region is narrow, because the rise time at the slow corners and the overshoot at fast_hot pull Cc and the nulling resistor in opposite directions, and the supply constraint ties the tail to the second stage.
+TPE found its first feasible trial at trial 63 and 83 in all. The random sampler found one, trial 102, with a pair of 144 um and a tail of 90 uA. Of its 200 trials, 38 met the rise time, 120 the fast_hot overshoot and 144 the phase margin. Its infeasible trial nearest to feasibility in the sampler's ranking, trial 40, missed the rise time alone (16.3 ns at slow_hot and 1.5 pC). The feasible region is narrow, because the rise time at the slow corners and the overshoot at fast_hot pull Cc and the nulling resistor in opposite directions.
 
 Worker scaling
 --------------
 
-The run ``python -m rapid_reset.sizing scaling --trials 16 --seed 7 --counts 1,2,4,8`` of 2026-12-22 (21:57 UTC, ``sizing/scaling.toml``) ran the first 16 TPE trials at each worker count on an otherwise idle machine with eight cores. Every count gave the same 16 trials.
+The run ``python -m rapid_reset.sizing scaling --trials 16 --seed 7 --counts 1,2,4,8`` of 2026-12-22 (21:57 UTC, ``sizing/scaling.toml``) ran the first 16 TPE trials at each worker count on an otherwise idle machine with eight cores. Every count gave the same 16 trials. The run was made with the first run's finger range of 4 to 15 um and has not been repeated with the present range. Its rates are the throughput of the machine and do not depend on the result.
 
 .. list-table::
    :header-rows: 1
@@ -297,7 +299,7 @@ A batch waits for its slowest trial, so eight workers on batches of eight reach 
 Limits of the study
 -------------------
 
-- The search sees the amplifier alone, with an ideal 10 uA IBIAS and ideal VREF and VBASE. The supply limit of 0.57 mA at ff, 85 C with bcs passives in the architecture depends on the bias law, so it is left to the crossings study with the bias block. With ideal IBIAS the result draws 0.4308 mA at fast_hot.
+- The search sees the amplifier alone, with an ideal 10 uA IBIAS and ideal VREF and VBASE. The supply limit of 0.57 mA at ff, 85 C with bcs passives in the architecture depends on the bias law, so it is left to the crossings study with the bias block. With ideal IBIAS the result draws 0.4110 mA at fast_hot.
 - The crossings at 3.0 and 3.6 V are not searched.
-- The margins hold the schematic alone. With 0.5 pF added on IN and 0.3 pF on the first-stage node, the result keeps 58.7 degrees of phase margin at fast_cold and 56.5 degrees at ff, 3.0 V, 85 C with bcs passives, 4 to 5 degrees less than the hand design there, because Cc is smaller (the design review, section Loop margins).
-- The figures are schematic figures. The extraction adds capacitance on IN, on the first-stage node and on OUT, and the comparator of the range booster loads OUT. At fast_hot the 0.15 pC overshoot of the result rises from 4.58 % to 5.12 % with 0.3 pF added on OUT and to 6.35 % with 1 pF (the pulse testbench through ``rapid_reset.sizing.Bench`` with cload raised, a probe of 2026-12-22 at 21:00 UTC). The overshoot has no row in the specification, and the constraint holds only the schematic.
+- The margins hold the schematic alone. With 0.5 pF added on IN and 0.3 pF on the first-stage node, the first run's result kept 58.7 degrees of phase margin at fast_cold and 56.5 degrees at ff, 3.0 V, 85 C with bcs passives, 4 to 5 degrees less than the hand design there, because its Cc was smaller (the design review, section Loop margins). The present result has 60.0 degrees at fast_cold and 57.6 degrees at fast_hot before any capacitance is added.
+- The figures are schematic figures. The extraction adds capacitance on IN, on the first-stage node and on OUT, and the comparator of the range booster loads OUT. At fast_hot the 0.15 pC overshoot of the first run's result rose from 4.58 % to 5.12 % with 0.3 pF added on OUT and to 6.35 % with 1 pF (the pulse testbench through ``rapid_reset.sizing.Bench`` with cload raised, a probe of 2026-12-22 at 21:00 UTC). The present result overshoots 4.61 % there on the schematic. The overshoot has no row in the specification, and the constraint holds only the schematic.
