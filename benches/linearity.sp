@@ -23,7 +23,7 @@ while index < count
   let charge = 0.1e-12 + index * 1.4e-12 / (count - 1)
   alterparam qin = $&charge
   reset
-  tran 0.1n 360n 0 0.1n
+  tran 0.1n 360n 0 1n
   meas tran base find v(out) at=45n
   meas tran settled find v(out) at=351n
   let step = base - settled

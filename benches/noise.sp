@@ -45,7 +45,7 @@ noise v(out) iq dec 20 1 1g
 setplot previous
 wrdata out_noise.txt onoise_spectrum
 
-tran 1n 20u 0 1n
+tran 1n 20u 0 10n
 meas tran base find v(out) at=99n
 meas tran settled find v(out) at=401n
 meas tran peak min v(sh) from=100n to=20u

@@ -167,7 +167,7 @@ Only the G1 stubs pass under the G2 trunk, and no metal of another net crosses t
 
 ``tests/test_diff_pair.py`` traces each net from its Metal3 label through the vias, stripes and straps with KLayout's ``LayoutToNetlist``, with diffusion left out. The five nets must be separate, and each must reach the channels or contact columns of every row. The same helpers find a trunk cut between rows, two trunks shorted, a missing label and a Metal2 or Metal4 shape over the G1 trunk. The tests also hold the A and B centroids within one grid step for 1, 2 and 4 rows, check that the ring is closed around every gate, and compare the merged device list of 2 and 4 rows with that of one row.
 
-The input pair of the charge amplifier (``diff_pair(layout, "p", w=638.0, l=0.5, fingers=44, ring_net="TAIL", rows=2)``) is refused, because its fingers of 14.5 um are over the 10 um ``maxW`` of the kit. Its test against ``XM1`` and ``XM2`` of ``cells/csa.spice`` fails for that reason and is kept as an open item. The sizing search allowed fingers up to 15 um, and either its range or the finger count of the amplifier must change.
+The charge amplifier draws its input pair as ``diff_pair(layout, "p", w=840.0, l=0.5, fingers=84, ring_net="TAIL", rows=2)``, and ``tests/test_diff_pair.py`` compares its merged device list with ``XM1`` and ``XM2`` of the amplifier's schematic. The first sizing result asked for fingers of 14.5 um, over the 10 um ``maxW`` of the kit, which the pair refuses, so the search range was cut to 10 um (the study "Sizing").
 
 .. list-table:: Kit DRC of multi-row pairs, probe run outside CI on 2026-12-22
    :header-rows: 1

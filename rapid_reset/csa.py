@@ -63,7 +63,7 @@ DRIVER = [
 
 GAP = 6.0
 TRACK_WIDTH = 0.5
-POWER_WIDTH = 1.0
+POWER_WIDTH = 2.0
 TRACK_SPACE = 0.5
 BAND = 3.0
 LANE = 3.0
@@ -239,10 +239,14 @@ def _square(x, y, side):
     return db.Box(x - side // 2, y - side // 2, x + side // 2, y + side // 2)
 
 
+# the first-stage outputs, OUT and Z each run between quiet tracks, so the long channel couples no two of them
+TRACKS = ("VSS", "N1", "VDD", "N2", "VREF", "OUT", "VBASE", "Z", "IBIAS", "TAIL", "PT", "KP", "KN", "KT", "KA", "KB")
+
+
 def _track_order(exits):
-    """Channel nets, ports first, then the inner nets by name."""
+    """Channel nets bottom up: the named order, then the rest by name."""
     nets = sorted({exit.net for exit in exits if exit.net != "IN"})
-    return [net for net in PORTS if net in nets] + [net for net in nets if net not in PORTS]
+    return [net for net in TRACKS if net in nets] + [net for net in nets if net not in TRACKS]
 
 
 def tracks(exits):
@@ -271,8 +275,8 @@ def channel(top, upper, lower, left):
     for exit in upper:
         if exit.net == "IN":
             continue
-        centre, _ = tracks_[exit.net]
-        width = min(exit.width, kit.dbu(POWER_WIDTH))
+        centre, track = tracks_[exit.net]
+        width = min(exit.width, track)
         route.rect(top, "Metal3.drawing", db.Box(exit.x - width // 2, centre, exit.x + width // 2, height))
         route.stack(top, "Metal3", "Metal4", _square(exit.x, centre, max(width, route.cut_need("Metal3", "Metal4"))))
         reach[exit.net].append(exit.x)
@@ -281,14 +285,14 @@ def channel(top, upper, lower, left):
     for number, exit in enumerate(sorted(lower, key=lambda exit: exit.x)):
         if exit.net == "IN":
             raise ValueError("IN may not enter the channel")
-        centre, _ = tracks_[exit.net]
-        width = exit.width if exit.metal == "TopMetal1" else min(exit.width, kit.dbu(POWER_WIDTH))
+        centre, track = tracks_[exit.net]
+        width = exit.width if exit.metal == "TopMetal1" else min(exit.width, track)
         width -= width % (2 * kit.GRID)
         riser = pitch * (number % rows) + pitch // 2 // kit.GRID * kit.GRID
         route.rect(top, f"{exit.metal}.drawing", db.Box(exit.x - width // 2, 0, exit.x + width // 2, riser))
         lower_metal, upper_metal = sorted((exit.metal, "Metal5"), key=route.level)
         route.stack(top, lower_metal, upper_metal, _square(exit.x, riser, max(width, route.cut_need(lower_metal, upper_metal))))
-        width = min(width, kit.dbu(POWER_WIDTH))
+        width = min(width, track)
         route.rect(top, "Metal5.drawing", db.Box(exit.x - width // 2, riser, exit.x + width // 2, centre))
         route.stack(top, "Metal4", "Metal5", _square(exit.x, centre, max(width, route.cut_need("Metal4", "Metal5"))))
         reach[exit.net].append(exit.x)
@@ -325,13 +329,14 @@ def csa(layout, name="csa"):
         transistors(layout, INPUT_SINK, "n", "VSS", "csa_sink", "down", up=("IN",)),
         input_pair(layout),
     ]
+    # the mirror load and the driver sit under the pair, so N1 and N2 stay short
     lower = [
-        mirror_load(layout),
-        transistors(layout, DRIVER, "n", "VSS", "csa_driver", "up"),
+        capacitors(layout, [("KA", 1)], "VSS", "csa_ck", "up"),
+        capacitors(layout, [("PT", TAIL_FILTER_UNITS), ("KP", 1)], "VDD", "csa_ct", "up"),
         capacitors(layout, [("N2", MILLER_UNITS)], "Z", "csa_cc", "up"),
         nulling_resistor(layout),
-        capacitors(layout, [("PT", TAIL_FILTER_UNITS), ("KP", 1)], "VDD", "csa_ct", "up"),
-        capacitors(layout, [("KA", 1)], "VSS", "csa_ck", "up"),
+        transistors(layout, DRIVER, "n", "VSS", "csa_driver", "up"),
+        mirror_load(layout),
     ]
 
     # channel first, as its height sets the upper row

@@ -9,6 +9,8 @@ DEVICE_SPACE = 2.5
 EXIT_WIDTH = 0.3
 EXIT_OFFSET = 0.6
 BAR = 0.5
+WIDE_BAR = 1.0
+SUPPLY_EXIT = 1.0
 SOURCE_GAP = 0.3
 EDGE = 1.0
 
@@ -52,7 +54,7 @@ def place(cell, kind, device, x):
     cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(x, 0)))
     height = finger
     pad = route.via_size()
-    bar = kit.dbu(BAR)
+    bar = kit.dbu(BAR if device.ng < 4 else WIDE_BAR)
     source_left, drain_right = _exit_x(x + columns[0].left, x + columns[-1].right)
     half = kit.dbu(EXIT_WIDTH) // 2 // kit.GRID * kit.GRID
 
@@ -97,10 +99,10 @@ def _tie(cell, bar, x, ring_top, width):
     route.rect(cell, "Metal2.drawing", db.Box(x - half, ring_y, x + half, bar_y))
 
 
-def _exit(cell, metal, bar, x, edge, side, floor=None):
+def _exit(cell, metal, bar, x, edge, side, floor=None, width=None):
     """Stack from the bar up to Metal3 at x, no lower than floor, then a Metal3 line to the edge."""
-    half = kit.dbu(EXIT_WIDTH) // 2 // kit.GRID * kit.GRID
-    pad = route.via_size() // 2 // kit.GRID * kit.GRID + kit.GRID
+    half = (width or kit.dbu(EXIT_WIDTH)) // 2 // kit.GRID * kit.GRID
+    pad = max(route.via_size() // 2 // kit.GRID * kit.GRID + kit.GRID, half)
     grown = max(pad, (route.least_side("Metal2") + 2 * kit.GRID - 1) // (2 * kit.GRID) * kit.GRID)
     centre = bar.center().y // kit.GRID * kit.GRID
     if floor is not None and centre - grown < floor:
@@ -150,11 +152,15 @@ def mos_row(layout, kind, devices, ring_net, name, up=(), ring_side="down"):
         for terminal in ("s", "d", "g"):
             net = getattr(device, terminal)
             metal, bar, exit_x = placed[terminal]
-            if terminal == "s" and net == ring_net:
-                _tie(cell, bar, exit_x, ring_top, width)
-                continue
             side = "up" if net in up else "down"
             edge = top if side == "up" else bottom
+            if terminal == "s" and net == ring_net:
+                # the supply reaches the source directly, so the ring's thin strap carries no device current
+                _tie(cell, bar, exit_x, ring_top, width)
+                supply = kit.dbu(SUPPLY_EXIT)
+                _exit(cell, metal, bar, exit_x, edge, side, width=supply)
+                exits.append(Exit(net, exit_x, edge, side, width=supply))
+                continue
             # a narrow device puts its gate bar too close to the drain bar for a Metal2 pad
             floor = placed["d"][1].top + kit.dbu(kit.rule("Mn_b")) if terminal == "g" else None
             _exit(cell, metal, bar, exit_x, edge, side, floor)

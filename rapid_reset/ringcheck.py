@@ -177,8 +177,9 @@ def check_cell(cell, kinds=DEFAULT_KINDS):
     return results
 
 
-def check(path, kinds=DEFAULT_KINDS, out=sys.stdout):
+def check(path, kinds=DEFAULT_KINDS, out=None):
     """Prints one line per gate; returns the number of failures, counting a cell with no listed gate as one."""
+    out = out or sys.stdout
     try:
         layout, cell = read(path)
         results = check_cell(cell, kinds)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from rapid_reset import sizing, spice
+from rapid_reset import kit, sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "sizing"
@@ -418,3 +418,9 @@ def test_result_keeps_floats_as_floats(tmp_path):
     table = tomllib.loads(path.read_text())
     assert isinstance(table["sizes"]["rz_length_um"], float) and isinstance(table["sizes"]["pair_fingers"], int)
     assert table["figures"]["tt"]["supply_ma"] == 1e-7 and isinstance(table["run"]["minutes"], float)
+
+
+def test_finger_range_stays_inside_the_kit():
+    # a wider finger than the PCell draws gives a result that the layout cannot hold
+    _, high, _ = sizing.SPACE["pair_finger_um"]
+    assert high <= kit.length("pmosHV_maxW")

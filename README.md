@@ -1,6 +1,6 @@
 # rapid-reset
 
-rapid-reset is a Python library (`rapid_reset`) that draws IHP SG13G2 layout primitives for 3.3 V analog front ends with klayout.db and the kit's SG13_dev PCells. It is proven on one block, a charge-sensitive preamplifier on sg13_hv devices for a 5 pF silicon pad with a fast-reset range booster. This release holds the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array and the rppd string, checked by `signoff` on their test cells and on nine pairs across the pair generator's accepted range, and the project's own guard-ring rule (`make ringcheck`). The front end's charge amplifier exists as a schematic with its testbenches, and `signoff/frontend.toml` judges it on that schematic until it is laid out. The open items stand in `signoff/pending`.
+rapid-reset is a Python library (`rapid_reset`) that draws IHP SG13G2 layout primitives for 3.3 V analog front ends with klayout.db and the kit's SG13_dev PCells. It is proven on one block, a charge-sensitive preamplifier on sg13_hv devices for a 5 pF silicon pad with a fast-reset range booster. This release holds the guard ring, the differential pair (in one row or several), the common-centroid mirror, the cap_cmim unit array, the rppd string, device rows and via-stack routes, checked by `signoff` on their test cells and on nine pairs across the pair generator's accepted range, and the project's own guard-ring rule (`make ringcheck`). The front end's charge amplifier is laid out from these primitives (`rapid_reset/csa.py`), and `signoff/frontend.toml` signs it off on its netlist extracted with resistance and capacitance. The comparator, reset sink and bias block of the range booster are not built yet, and the open items stand in `signoff/pending`.
 
 ## On a fresh machine
 
@@ -20,7 +20,7 @@ Both first install the package and its test extra with pip into a virtual enviro
 | Python 3.11 or newer with venv; klayout, numpy, optuna and pytest come from PyPI into `build/venv` | the generators, post scripts, the sizing search and the tests |
 | the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | PCells, layer table, rule values, models |
 
-The input pair and the bias of the amplifier were sized by an Optuna search on its schematic, `build/venv/bin/python -m rapid_reset.sizing` (doc/sizing.rst). It takes about 18 minutes on eight cores, so it runs outside CI, and its committed result is in `sizing/`.
+The input pair and the bias of the amplifier were sized by an Optuna search on its schematic, `build/venv/bin/python -m rapid_reset.sizing` (doc/sizing.rst). It takes about 20 minutes on eight idle cores, so it runs outside CI, and its committed result is in `sizing/`. `make sizecheck` holds the input pair drawn in `build/gds/csa.gds` to that result, and `make picture` renders the amplifier's layout to `doc/csa_layout.png` for the datasheet (both after `make gds`).
 
 ## Layout
 
@@ -34,4 +34,4 @@ The input pair and the bias of the amplifier were sized by an Optuna search on i
 | `sizing/` | the sizing search's trials, result and worker scaling, written by `rapid_reset.sizing` (which says so in their first line) |
 | `doc/` | the reference manual (`library.rst`), the datasheet (`datasheet.rst`), the sizing study (`sizing.rst`) and the review table (`design_review.rst`) |
 
-CI runs `.ci/run`, which runs the tests, builds every layout and schematic, runs the guard-ring rule, `signoff run signoff/primitives.toml` and `signoff run signoff/frontend.toml`, prints `signoff/pending`, and fails when the ring rule or either signoff run fails. The front end ends in SIGNOFF OPEN while its pending rows stand, and that is not a sign-off.
+CI runs `.ci/run`, which runs the tests, builds every layout and schematic, runs the guard-ring rule and the pair size check, `signoff run signoff/primitives.toml` and `signoff run signoff/frontend.toml`, prints `signoff/pending`, and fails when either check or either signoff run fails. The front end ends in SIGNOFF OPEN while its pending rows stand, and that is not a sign-off.
