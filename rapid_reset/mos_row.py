@@ -86,7 +86,7 @@ def place(cell, kind, device, x):
 
 
 def _tie(cell, bar, x, ring_top, width):
-    """Metal2 strap from a source bar straight down onto the ring.
+    """Metal2 strap from the source bar's exit stack straight down onto the ring.
 
     A Metal1 strap would join the bar to the ring's own Metal1 inside the ring, and the ring rule
     reads that as a strap that is not closed."""
@@ -94,8 +94,7 @@ def _tie(cell, bar, x, ring_top, width):
     side = route.cut_need("Metal1", "Metal2")
     ring_y = (ring_top - width // 2) // kit.GRID * kit.GRID
     bar_y = bar.center().y // kit.GRID * kit.GRID
-    for y in (ring_y, bar_y):
-        route.stack(cell, "Metal1", "Metal2", db.Box(x - side // 2, y - side // 2, x + side // 2, y + side // 2))
+    route.stack(cell, "Metal1", "Metal2", db.Box(x - side // 2, ring_y - side // 2, x + side // 2, ring_y + side // 2))
     route.rect(cell, "Metal2.drawing", db.Box(x - half, ring_y, x + half, bar_y))
 
 
@@ -156,9 +155,9 @@ def mos_row(layout, kind, devices, ring_net, name, up=(), ring_side="down"):
             edge = top if side == "up" else bottom
             if terminal == "s" and net == ring_net:
                 # the supply reaches the source directly, so the ring's thin strap carries no device current
-                _tie(cell, bar, exit_x, ring_top, width)
                 supply = kit.dbu(SUPPLY_EXIT)
                 _exit(cell, metal, bar, exit_x, edge, side, width=supply)
+                _tie(cell, bar, exit_x, ring_top, width)
                 exits.append(Exit(net, exit_x, edge, side, width=supply))
                 continue
             # a narrow device puts its gate bar too close to the drain bar for a Metal2 pad
