@@ -1,16 +1,16 @@
 Datasheet
 =========
 
-The front end is a charge-sensitive preamplifier for a 5 pF silicon pad with the fast-reset range booster of "Design and Experimental Validation of an Integrated Multi-Channel Charge Amplifier for Solid-State Detectors with Innovative Spectroscopic Range Booster" (Section III). This edition contains the charge amplifier at transistor level, judged by ``signoff/frontend.toml`` on its schematic. The comparator, the reset sink, the bias block and every layout of the front end are not built yet, and they stand in ``signoff/pending``. Every figure below is a schematic figure at 3.3 V with 5 pF at IN and 5 pF at OUT, because no extracted netlist exists yet. Figures said to be made on the hand design come from the schematic before the sizing search (commit c7035fb) and have not been repeated on the sized schematic.
+The front end is a charge-sensitive preamplifier for a 5 pF silicon pad with the fast-reset range booster of "Design and Experimental Validation of an Integrated Multi-Channel Charge Amplifier for Solid-State Detectors with Innovative Spectroscopic Range Booster" (Section III). This edition contains the charge amplifier, laid out from the library's primitives and judged by ``signoff/frontend.toml`` on its netlist extracted with resistance and capacitance. The comparator, the reset sink and the bias block are not built yet, and their rows stay open on the pending list. Every figure is taken at 3.3 V with 5 pF at IN and 5 pF at OUT unless it says otherwise. The sections Figures and Layout set the extracted figures beside the schematic ones, and elsewhere an extracted figure is called so where it stands. Every other figure is a schematic figure and names its run. Figures said to be made on the hand design come from the schematic before the sizing search (commit c7035fb). Figures said to be made on the first sizing result come from the schematic set to the first run of that search (638/0.5 um a side in 44 fingers, a 145 uA tail a side, 130 uA in the second stage and six Cc units). Neither has been repeated on the present amplifier.
 
 Charge amplifier
 ----------------
 
-The amplifier (cell ``csa``, ``cells/csa.spice``) has two stages on sg13_hv devices. The first stage is a pmos differential pair in its own n-well, which is tied to the common source so body effect does not raise its threshold. IN drives the gate on the diode side of the nmos mirror load and VREF the other gate, so the path from IN to OUT inverts and a positive charge on IN makes OUT fall by Q/Cf. The second stage is an nmos common-source driver with a pmos current-source load. It is compensated by a 1.5 pF Miller capacitor of six 250 fF cap_cmim units in series with an rppd nulling resistor, and it drives the 5 pF load directly. The feedback capacitor Cf is four 250 fF cap_cmim units (12.855 um square) with their top plates on IN.
+The amplifier (cell ``csa``, ``cells/csa.spice``) has two stages on sg13_hv devices. The first stage is a pmos differential pair in its own n-well, which is tied to the common source so body effect does not raise its threshold. IN drives the gate on the diode side of the nmos mirror load and VREF the other gate, so the path from IN to OUT inverts and a positive charge on IN makes OUT fall by Q/Cf. The second stage is an nmos common-source driver with a pmos current-source load. It is compensated by a 1.75 pF Miller capacitor of seven 250 fF cap_cmim units in series with a 2/24 um rppd nulling resistor, and it drives the 5 pF load directly. The feedback capacitor Cf is four 250 fF cap_cmim units (12.855 um square) with their top plates on IN.
 
 The DC path is a Krummenacher transconductor. A pmos pair with a 1.1 nA tail compares OUT with VBASE. The drain on the VBASE side sources into IN, and an nmos mirror with its diode on the OUT side sinks from IN, so OUT rests at VBASE and IN at VREF. After a small charge the output returns with the time constant Cf/gm, about 70 us at a transconductance of 14 nS. A large step switches the pair fully, and the output then returns at the tail current over Cf, about 1.1 mV/us. The pair's wells are on VDD. A well on the common source follows OUT and couples a full-scale step into IN through the drain junction. In an ngspice probe of 2026-12-22 on the hand design with the wells moved to the common source, the gain at 1.5 pC was 2 % below the gain at 0.15 pC. The VBASE-side drain reaches IN through a small nmos (XMKE) with its gate on VBASE. It is in triode at rest, and it opens when IN rises past VBASE less a threshold, as it does in a reset, so no p+ diffusion sits on IN. A 250 fF capacitor on the mirror's gate and one on the gate of the Krummenacher's tail source low-pass the noise of the mirror diode, of the pair's OUT-side device and of the tail's reference, with poles near 9 kHz and 19 kHz (gm over 2 pi C of the diode at each node).
 
-The reference diode sinks 10 uA through the IBIAS pin. The tail of the input pair (29 units) and the second-stage load (13 units) are its mirrors, and two weak-inversion mirror steps divide it to about 108 nA and then to the Krummenacher tail. The tail mirror takes its gate through a filter of eight long pmos in triode (0.3/10 um, gates on VSS) and 2 pF to VDD. The mirror multiplies the noise at IBIAS 29 times, and the common source node couples it into IN through the input pair's gate capacitance, because VREF and not IN is held by a source. The filter keeps both the reference diode's noise and the noise of whatever drives IBIAS out of the shaping band. The bias block is not built, so the testbenches sink an ideal 10 uA from IBIAS and drive VREF and VBASE with ideal sources at 1.2/3.3 and 2.6/3.3 of VDD, the ratios of the planned rppd ladder.
+The reference diode sinks 10 uA through the IBIAS pin. The tail of the input pair (32 fingers, 320 uA or 160 uA a side) and the second-stage load (8 fingers, 80 uA) are its mirrors, and two weak-inversion mirror steps divide it to about 108 nA and then to the Krummenacher tail. The tail mirror takes its gate through a filter of eight long pmos in triode (0.3/10 um, gates on VSS) and 2 pF to VDD. The mirror multiplies the noise at IBIAS 32 times, and the common source node couples it into IN through the input pair's gate capacitance, because VREF and not IN is held by a source. The filter keeps both the reference diode's noise and the noise of whatever drives IBIAS out of the shaping band. The bias block is not built, so the testbenches sink an ideal 10 uA from IBIAS and drive VREF and VBASE with ideal sources at 1.2/3.3 and 2.6/3.3 of VDD, the ratios of the planned rppd ladder.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -49,32 +49,32 @@ The reference diode sinks 10 uA through the IBIAS pin. The tail of the input pai
      - Function
    * - XM1, XM2
      - sg13_hv_pmos
-     - 638/0.5 um (44)
-     - 145 uA each
-     - input pair, gm 2.3 mS at tt
+     - 840/0.5 um (84 of 10 um)
+     - 160 uA each
+     - input pair, gm 2.67 mS at tt
    * - XM3, XM4
      - sg13_hv_nmos
      - 40/6 um (4)
-     - 145 uA each
+     - 160 uA each
      - mirror load
    * - XM5
      - sg13_hv_nmos
      - 100/0.5 um (10)
-     - 130 uA
+     - 80 uA
      - second stage
    * - XM6, XMT, XMB
      - sg13_hv_pmos
-     - 130, 290 and 10 um, L 2 um
-     - 130, 290, 10 uA
+     - 80, 320 and 10 um, L 2 um (8, 32 and 1)
+     - 80, 320, 10 uA
      - second-stage load, tail, reference diode
    * - XMR1 to XMR8, XCT1 to XCT8
      - sg13_hv_pmos, cap_cmim
      - 0.3/10 um, 8 x 250 fF
      -
      - tail gate filter
-   * - XCC1 to XCC6, XRZ
+   * - XCC1 to XCC7, XRZ
      - cap_cmim, rppd
-     - 6 x 250 fF, 2/22 um
+     - 7 x 250 fF, 2/24 um
      -
      - Miller capacitor, nulling resistor
    * - XCF1 to XCF4
@@ -82,98 +82,255 @@ The reference diode sinks 10 uA through the IBIAS pin. The tail of the input pai
      - 4 x 250 fF
      -
      - feedback capacitor Cf
-   * - XMK1 to XMK5
-     - both
+   * - XMK1 to XMK5, XCP
+     - both, cap_cmim
      - see the schematic
      - 108 nA, 1.1 nA
-     - Krummenacher tail
-   * - XMKA to XMKD, XCK, XCP
+     - Krummenacher tail and its filter capacitor
+   * - XMKA to XMKD, XCK
      - both, cap_cmim
      - 10/1 um pair, 4/10 um mirror
      - 0.55 nA each
-     - Krummenacher pair, mirror and filter capacitors
+     - Krummenacher pair, mirror and filter capacitor
    * - XMKE
      - sg13_hv_nmos
      - 0.3/0.45 um
      - 0.55 nA
      - blocks the VBASE-side drain when IN rises in a reset
 
-The input pair's gm is the operating-point gm of XM1 from ngspice ``.op`` on the op testbench deck of the run of 20:50 UTC named below (probe of 2026-12-22, 21:09 UTC). The same probe gives 2.43 mS on the hand design.
+The input pair's gm is the operating-point gm of XM1 (``@n.xdut.xm1.nsg13_hv_pmos[gm]``) from ngspice ``.op`` on the op testbench deck that ``signoff sim signoff/frontend.toml op --schematic --corner tt`` writes, run with one thread (probe of 2026-12-23, 00:07 UTC). A probe of the same kind gave 2.43 mS on the hand design (2026-12-22, 21:09 UTC).
 
 Figures
 ~~~~~~~
 
-The run ``signoff run signoff/frontend.toml`` of 2026-12-22 at 20:50 UTC on the sized schematic gave the figures below, the loop margins included. tt is 27 C, slow_hot is ss at 85 C with wcs passives and fast_cold is ff at -40 C with bcs passives. The gain follows Cf over the cap corners (0.9 and 1.1 pF).
+The schematic figures come from ``signoff sim signoff/frontend.toml op pulse noise linearity loop bandwidth --schematic -j 2`` of 2026-12-22 at 23:53 UTC. The extracted figures come from ``signoff run signoff/frontend.toml``, started on 2026-12-23 at 00:00 UTC, with the same testbenches on the netlist extracted from the layout. tt is 27 C, slow_hot is ss at 85 C with wcs passives and fast_cold is ff at -40 C with bcs passives. The gain follows Cf over the cap corners (0.9 and 1.1 pF). The bandwidth testbench has no row and was run on the schematic only.
+
+Every required row of the specification that belongs to the amplifier was met on the extracted netlist at the three corners, and the stretch row of the 6 us ENC was missed. The rows of the comparator and the range booster stay open, so the run is not a sign-off of the front end.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 16 16 18
+   :widths: 22 11 11 11 11 11 11 12
 
    * - Figure
-     - tt
-     - slow_hot
-     - fast_cold
+     - tt, schematic
+     - tt, extracted
+     - slow_hot, schematic
+     - slow_hot, extracted
+     - fast_cold, schematic
+     - fast_cold, extracted
      - Limit
    * - supply current (mA)
-     - 0.4304
-     - 0.4303
-     - 0.4305
+     - 0.4106
+     - 0.4083
+     - 0.4105
+     - 0.4085
+     - 0.4107
+     - 0.4081
      - 0.6 for the whole front end
    * - OUT baseline (V)
      - 2.6009
+     - 2.6020
      - 2.6011
+     - 2.6022
      - 2.6008
+     - 2.6019
      -
    * - rise time at 0.15 and 1.5 pC (ns)
-     - 7.6, 11.7
-     - 8.9, 13.2
-     - 6.3, 10.3
+     - 7.5, 12.7
+     - 6.2, 11.8
+     - 9.0, 14.7
+     - 7.5, 13.6
+     - 6.2, 11.0
+     - 5.1, 10.2
      - 20
    * - charge gain at 0.15 and 1.5 pC (mV/fC)
-     - 0.9986, 0.9995
-     - 0.9083, 0.9090
+     - 0.9985, 0.9994
+     - 0.9804, 0.9812
+     - 0.9081, 0.9088
+     - 0.8931, 0.8937
      - 1.1087, 1.1098
+     - 1.0865, 1.0874
      - 0.85 to 1.15
    * - overshoot at 0.15 and 1.5 pC (%)
-     - 0.34, 0.06
+     - 0.11, 0.04
+     - 0.67, 0.03
+     - 0.09, 0.03
+     - 0.53, 0.02
      - 0.12, 0.05
-     - 0.75, 0.08
+     - 0.91, 0.04
      -
    * - INL, 0.1 to 1.5 pC in six steps (%)
-     - 0.0014
-     - 0.0021
-     - 0.0002
+     - 0.0010
+     - 0.0020
+     - 0.0024
+     - 0.0034
+     - 0.0009
+     - 0.0016
      - 0.5
    * - ENC at 1 us CR-RC (e- rms)
-     - 222
-     - 248
-     - 198
+     - 218
+     - 209
+     - 243
+     - 233
+     - 196
+     - 188
      - 300
    * - ENC at 6 us CR-RC (e- rms)
-     - 372
-     - 368
-     - 373
+     - 374
+     - 361
+     - 371
+     - 357
+     - 376
+     - 366
      - 150 (stretch, missed)
    * - phase margin (degrees)
-     - 66.5
-     - 68.2
-     - 64.4
+     - 62.1
+     - 56.2
+     - 63.9
+     - 58.6
+     - 60.0
+     - 53.7
      - none (printed only)
    * - crossover (MHz)
-     - 30.0
-     - 25.8
-     - 35.4
+     - 27.2
+     - 27.6
+     - 22.9
+     - 23.3
+     - 32.5
+     - 33.1
      - none (printed only)
    * - gain margin (dB)
-     - 37.0
-     - 50.7
-     - 33.4
+     - 38.1
+     - 24.1
+     - 50.3
+     - 26.0
+     - 32.9
+     - 22.3
      - none (printed only)
+   * - gain from ``.ac`` (mV/fC)
+     - 1.0007
+     - not run
+     - 0.9098
+     - not run
+     - 1.1116
+     - not run
+     -
+   * - -3 dB bandwidth (MHz)
+     - 44.7
+     - not run
+     - 37.5
+     - not run
+     - 53.8
+     - not run
+     -
+   * - peaking of the ``.ac`` response (dB)
+     - 0.38
+     - not run
+     - 0.26
+     - not run
+     - 0.46
+     - not run
+     -
+
+Layout
+~~~~~~
+
+The cell is drawn by ``rapid_reset.csa`` from the library's primitives (the reference manual, section Charge amplifier layout). Its blocks stand in two rows about a horizontal routing channel, inside a ptap ring on VSS. The upper row holds, from the left, the tail gate filter, the bias row, the Cf array, the two devices on IN (XMKD and XMKE) and the input pair, drawn in two rows in its own ntap ring on TAIL. The lower row holds XCK, the tail filter capacitors with XCP, the Cc array, the nulling resistor, the driver row (XM5, XMK2, XMK3, XMKC) and the mirror load, a common centroid of two 20/6 um units a device. The mirror load and the driver sit under the pair, so N1 and N2 stay short. In the bias row XMT and XM6 are each drawn as two halves that flank the reference diode XMB (16 and 16 fingers, 4 and 4), so a gradient along the row cancels to first order. This answers the design review, row C4, in part, as it is a centroid in one direction and not a common-centroid array, and LVS merges the halves.
+
+The channel holds one Metal4 track a net, 0.5 um wide and 2 um for VDD and VSS. From the bottom they run VSS, N1, VDD, N2, VREF, OUT, VBASE, Z, IBIAS, TAIL, PT, KP, KN, KT, KA, KB and PR1 to PR7, so N1, N2, OUT and Z each lie between quiet tracks. IN never enters the channel. One Metal4 line above the upper row joins the top-plate bar of Cf, the IN exits of the XMKD/XMKE row and the pair's gate trunk, and the layout test checks that no metal of another net lies over or under it, the rings excepted.
+
+.. image:: csa_layout.png
+   :width: 100%
+   :alt: Layout of the cell csa. The upper row holds the tail gate filter, the bias row, Cf, the devices on IN and the input pair, the lower row the capacitor arrays, the nulling resistor, the driver and the mirror load, with the Metal4 channel between them and the IN line along the top.
+
+The picture is made by ``make picture`` from ``build/gds/csa.gds``. The cell measures 486.3 by 187.3 um over every drawn layer, the outer ring's Metal1 included (read from the GDS with KLayout), which is the area of 91065 um2 that the sign-off run gives. DRC, LVS on device sizes and the extraction with resistance and capacitance passed in the run of 00:00 UTC, and the same run caught its four planted faults (``feedback_cap_doubled``, ``input_pair_halved_layout``, ``input_pair_halved`` and ``csa_ring_removed``).
+
+An earlier floorplan had the mirror load at the far left and the channel tracks ordered by name. Its long N1 and N2 tracks ran side by side with 25 fF between them, and its bias row took the supply through its own ring. Extracted, it gave phase margins of 52.7 to 57.5 degrees and a 0.15 pC overshoot of 3.9 % at tt (``signoff run signoff/frontend.toml`` of 22:57 UTC), and the present floorplan replaced it.
+
+The extraction moves the figures at tt as follows. The capacitances are the C lines of the extracted netlist summed by net, in a probe of 23:50 UTC on the layout one commit before the sign-off run, which differs from it only in the source ties' vias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Figure at tt
+     - Schematic
+     - Extracted
+     - Shift
+   * - ENC at 1 us (e- rms)
+     - 218.2
+     - 209.3
+     - -4.1 %
+   * - rise time at 0.15 pC (ns)
+     - 7.53
+     - 6.20
+     - -17.6 %
+   * - rise time at 1.5 pC (ns)
+     - 12.75
+     - 11.79
+     - -7.5 %
+   * - charge gain at 0.15 and 1.5 pC (mV/fC)
+     - 0.9985, 0.9994
+     - 0.9804, 0.9812
+     - -1.8 %
+   * - phase margin (degrees)
+     - 62.1
+     - 56.2
+     - -5.8 degrees
+   * - supply current (mA)
+     - 0.4106
+     - 0.4083
+     - -0.6 %
+
+The ENC falls because of the kit's model and not the layout. The extracted netlist holds each side of the pair as 84 one-finger instances, where the schematic holds one instance with ng=84, and the model gives the one-finger instances less noise. The schematic with the pair written finger by finger gives 207.2 e- at tt against 217.8 e- as written (pulse and spectrum at tt through ``rapid_reset.sizing.Bench``, a probe of 23:40 UTC). Against that schematic the extracted ENC is about 1 % higher, which is what the wiring adds.
+
+The phase margin falls by 5.8 degrees because of the wiring on the first stage. N2 carries 240 fF, of which 81 fF is to TAIL inside the pair, where the drain stripes run beside the tail stripe, and N1 carries 204 fF. This is in line with the probe on the first sizing result in the section Methods and checks, where 0.3 pF on the first-stage node and 0.5 pF on IN cost 5.7 degrees at fast_cold. With less margin the small step rises faster and overshoots more (0.67 % at 0.15 pC against 0.11 %). The gain margin falls from 38.1 to 24.1 dB, and the -180 degree crossing moves from 349 to 141 MHz. No probe has looked for the cause of that yet.
+
+The charge gain falls by 1.8 % because of parasitic capacitance beside Cf and on IN, which carries 154 fF of wiring. The supply current is 0.6 % lower. On the earlier floorplan the supply drop of 33 mV at the bias row left the tail mirror 2.2 % low (``.op`` on its extracted netlist, 23:35 UTC), and it drew 0.403 mA. The sources of the bias row are now fed straight from 2 um tracks, and the remaining 0.6 % has not been traced by a probe.
+
+``tests/test_postlayout.py`` extracts the layout and holds these shifts at tt: the ENC within 0 to +6 % of the schematic written finger by finger, and the rise times within -25 to +10 % and the gains within -3 to +0.2 % of the schematic.
+
+The design review, row R8, asks for the shifts of a halved input pair. The fault ``input_pair_halved`` draws the pair with 40 fingers of 10/0.5 um a side in the schematic and the layout, the nearest count to half that two rows can hold, with the tail unchanged. It was run extracted as ``signoff sim signoff/frontend.toml pulse noise loop op -j 3`` on a copy with the fault applied (2026-12-22, 23:53 UTC, layout one commit before the sign-off run). The full pair's figures are those of the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure, extracted
+     - tt, full
+     - tt, halved
+     - tt, shift
+     - slow_hot, full
+     - slow_hot, halved
+     - slow_hot, shift
+   * - ENC at 1 us (e- rms)
+     - 209.3
+     - 228.4
+     - +9.1 %
+     - 233.1
+     - 256.8
+     - +10.2 %
+   * - rise time at 0.15 pC (ns)
+     - 6.20
+     - 8.26
+     - +33.1 %
+     - 7.45
+     - 9.76
+     - +30.9 %
+   * - rise time at 1.5 pC (ns)
+     - 11.79
+     - 13.91
+     - +18.0 %
+     - 13.64
+     - 16.19
+     - +18.7 %
+
+The ENC moves by about the 10 % that row R8 expected, and the small-step rise time by about twice its 15 %. None of the rows that were run fails at tt or slow_hot. The fault ``input_pair_halved_layout`` halves the pair in the layout alone and draws the same layout, so its extracted circuit and figures are the same, and LVS refuses it in sign-off. At fast_cold the halved variant settled into a second DC operating point (OUT at 3.299 V, IN at 0.54 V, 0.050 mA, gain near zero), and its noise post script refused the run, so no shift is given there. The full amplifier settled normally at fast_cold in every run. That the halved variant has a second operating point is a matter for the power-up study (the design review, rows S1 and C2) and has not been studied further.
 
 Noise contributions
 ~~~~~~~~~~~~~~~~~~~
 
-The noise testbench writes the integrated share of every noise source at the 1 us shaper's output, and ``python3 -m rapid_reset.contributions LISTING FIGURES`` groups them by instance and scales them to electrons. The table comes from the run folders of the run of 20:50 UTC. The groups add in quadrature to within 0.7 % of the bench's ENC. The blocking device XMKE is counted with the Krummenacher.
+The noise testbench writes the integrated share of every noise source at the 1 us shaper's output, and ``python3 -m rapid_reset.contributions LISTING FIGURES`` groups them by instance and scales them to electrons. The table comes from the run folders of the schematic run of 23:53 UTC. The groups add in quadrature to 219.2, 244.2 and 196.8 e-, within 0.5 % of the testbench's ENC. The blocking device XMKE is counted with the Krummenacher.
 
 .. list-table::
    :header-rows: 1
@@ -184,44 +341,44 @@ The noise testbench writes the integrated share of every noise source at the 1 u
      - slow_hot
      - fast_cold
    * - input pair (XM1, XM2)
-     - 165.1
-     - 195.7
-     - 133.7
+     - 159.8
+     - 189.7
+     - 129.2
    * - mirror load (XM3, XM4)
-     - 70.8
-     - 84.5
-     - 55.9
+     - 64.7
+     - 77.4
+     - 50.9
    * - second stage (XM5, XM6, XCC, XRZ)
-     - 19.0
-     - 21.1
-     - 16.5
+     - 16.3
+     - 18.3
+     - 14.2
    * - Krummenacher (XMK, XCK, XCP)
      - 123.4
      - 120.5
      - 127.2
    * - reference diode, tail and tail filter (XMB, XMT, XMR, XCT)
-     - 44.1
-     - 43.0
-     - 46.5
+     - 52.9
+     - 52.5
+     - 55.3
    * - feedback capacitor series resistance
      - 0.1
      - 0.1
      - 0.1
 
-The Krummenacher share is mostly shot noise on IN. Its output pmos and the mirror's output device each carry 0.55 nA, and 2q times 1.1 nA gives 112 e- at 1 us from (e^2/8) Si tau. The halves of the tail's own noise and of the OUT-side device's noise that reach IN through the pair add the rest. The plan's figure of about 70 e- counted one branch only. Without the tail gate filter the reference diode alone gave 58 e- at tt and 71 e- at slow_hot, and a plain 10/2 um nmos mirror driving IBIAS raised the ENC at slow_hot from 254 to 289 e- (ngspice probes of 2026-12-22). On the hand design, with the filter, the same mirror left it at 248 e- (a probe of the same day). What remains of the bias group is mostly the thermal noise of the filter's own pmos, about 15 e- each at tt in the run of 20:50 UTC. An ideal 200 kOhm resistor with 2 pF, tried first in place of the filter, added more noise than it removed (240 e- at tt in a probe of the same day).
+The Krummenacher share is mostly shot noise on IN. Its output pmos and the mirror's output device each carry 0.55 nA, and 2q times 1.1 nA gives 112 e- at 1 us from (e^2/8) Si tau. The halves of the tail's own noise and of the OUT-side device's noise that reach IN through the pair add the rest. The plan's figure of about 70 e- counted one branch only. On the amplifier before the tail gate filter, the reference diode alone gave 58 e- at tt and 71 e- at slow_hot, and a plain 10/2 um nmos mirror driving IBIAS raised the ENC at slow_hot from 254 to 289 e- (ngspice probes of 2026-12-22). On the hand design, with the filter, the same mirror left it at 248 e- (a probe of the same day). What remains of the bias group is mostly the thermal noise of the filter's own pmos, about 18 e- each at tt in the run of 23:53 UTC (the same listing, device by device), with 15 e- from XMT. An ideal 200 kOhm resistor with 2 pF, tried first in place of the filter, added more noise than it removed (240 e- at tt in a probe of the same day on the amplifier before the filter).
 
 Methods and checks
 ~~~~~~~~~~~~~~~~~~
 
-The pulse testbench injects the charge as a 1 ns current pulse into IN at 50 ns, takes the step from OUT at 45 ns and at 351 ns, and takes the rise time between the first falling crossings of 10 % and 90 % of that step. The linearity testbench repeats the pulse for six charges and its post script ``rapid_reset.linearity`` fits the line. Its full form takes sixteen charges, and the run ``signoff sim signoff/frontend.toml linearity --schematic --corner tt,slow_hot,fast_cold --at points=16`` of 2026-12-22 at 20:57 UTC gave 0.0023, 0.0033 and 0.0003 % at tt, slow_hot and fast_cold. The noise testbench runs ``.noise`` from 1 Hz to 1 GHz at the outputs of two ideal CR-RC shapers (tshape and 6 us, noiseless resistors and unity buffers) and divides the rms by the shaper's peak for one electron, scaled from a 0.1 pC pulse in ``.tran``.
+The pulse testbench injects the charge as a 1 ns current pulse into IN at 50 ns, takes the step from OUT at 45 ns and at 351 ns, and takes the rise time between the first falling crossings of 10 % and 90 % of that step. The linearity testbench repeats the pulse for six charges and its post script ``rapid_reset.linearity`` fits the line. Its full form takes sixteen charges. On the first sizing result, the run ``signoff sim signoff/frontend.toml linearity --schematic --corner tt,slow_hot,fast_cold --at points=16`` of 2026-12-22 at 20:57 UTC gave 0.0023, 0.0033 and 0.0003 % at tt, slow_hot and fast_cold. The noise testbench runs ``.noise`` from 1 Hz to 1 GHz at the outputs of two ideal CR-RC shapers (tshape and 6 us, noiseless resistors and unity buffers) and divides the rms by the shaper's peak for one electron, scaled from a 0.1 pC pulse in ``.tran``.
 
-``rapid_reset.noise`` is the second ENC method. It weights the unshaped OUT spectrum of the same run by the CR-RC response and divides by the charge gain of the same run, and it fails the run when the two methods differ by more than 5 %. In the run of 20:50 UTC they differed by -0.11 to -0.18 % at 1 us and by -1.7 to -2.4 % at 6 us. The bench's figure is the larger because the Krummenacher decay lowers the shaped peak a little, which the ideal step of the second method does not have. Against the hand formula the module agrees within 0.01 % on an ideal amplifier in its unit tests, each noise source alone and together.
+``rapid_reset.noise`` is the second ENC method. It weights the unshaped OUT spectrum of the same run by the CR-RC response and divides by the charge gain of the same run, and it fails the run when the two methods differ by more than 5 %. In the schematic run of 23:53 UTC and the extracted run of 00:00 UTC they differed by -0.09 to -0.18 % at 1 us and by -1.6 to -2.4 % at 6 us. The testbench's figure is the larger because the Krummenacher decay lowers the shaped peak a little, which the ideal step of the second method does not have. Against the hand formula the module agrees within 0.01 % on an ideal amplifier in its unit tests, each noise source alone and together.
 
-The loop testbench breaks the wire from OUT to Cf and to the Krummenacher's gate in a copy of the netlist and takes the loop gain T from one voltage and one current injection at the break (Middlebrook's double injection), from 100 Hz to 10 GHz. The specification has no margin row, so its phase margin, crossover and gain margin are the project's own stretch rows without limits, printed in every run and gating nothing. In the run of 20:50 UTC the loop gain falls steadily through the crossover with one 0 dB crossing at every corner, and 1/\|1 + T\|, calculated from the loop gain that the run writes to ``loop_gain.txt``, peaks at 1.87 to 2.19 dB. Of the corners of the sizing search, the margin is least at ff and 85 C with bcs passives, 60.6 degrees at 3.3 V on the sized schematic with no added capacitance (the search's run of 21:22 UTC, in Sizing, section Result). On the hand design, extra capacitance lowered the margin there to 60.7 degrees at 3.0 V with 0.5 pF on IN and 0.3 pF on the first-stage node and to 58.0 degrees with 1 pF on OUT, 0.5 pF on IN and 0.2 pF on the first-stage node (signoff sim probes of 2026-12-22 on a copy of the loop testbench with those capacitors, listed in the design review, section Loop margins). The same cases on the sized schematic keep 56.5 and 55.1 degrees there, and 58.7 degrees at fast_cold with 0.5 pF on IN and 0.3 pF on the first-stage node (a probe of 21:00 UTC through ``rapid_reset.sizing.Bench`` with the same capacitors, in the design review, section Loop margins), because the smaller Cc leaves the second pole more exposed to capacitance on the first-stage node. A unit test holds the method to the formula of a two-pole loop within 0.5 degrees.
+The loop testbench breaks the wire from OUT to Cf and to the Krummenacher's gate in a copy of the netlist and takes the loop gain T from one voltage and one current injection at the break (Middlebrook's double injection), from 100 Hz to 10 GHz. The specification has no margin row, so its phase margin, crossover and gain margin are the project's own stretch rows without limits, printed in every run and gating nothing. In the schematic run of 23:53 UTC and the extracted run of 00:00 UTC the loop gain has one 0 dB crossing at every corner. 1/\|1 + T\|, calculated from the loop gain that each run writes to ``loop_gain.txt`` (a probe of 00:09 UTC), peaks at 2.2 to 2.6 dB on the schematic and at 3.0 to 3.5 dB after extraction. Of the crossings of the sizing search, the margin is least at ff and 85 C with bcs passives, 57.6 degrees at 3.3 V on the schematic with no added capacitance (the study "Sizing", section Result). On the hand design, extra capacitance lowered the margin there to 60.7 degrees at 3.0 V with 0.5 pF on IN and 0.3 pF on the first-stage node and to 58.0 degrees with 1 pF on OUT, 0.5 pF on IN and 0.2 pF on the first-stage node (signoff sim probes of 2026-12-22 on a copy of the loop testbench with those capacitors, listed in the design review, section Loop margins). On the first sizing result the same cases kept 56.5 and 55.1 degrees there, and 58.7 degrees at fast_cold with 0.5 pF on IN and 0.3 pF on the first-stage node, against 64.4 degrees without in the run ``signoff run signoff/frontend.toml`` of 20:50 UTC (a probe of 21:00 UTC through ``rapid_reset.sizing.Bench`` with the same capacitors, in the design review, section Loop margins), because its smaller Cc left the second pole more exposed to capacitance on the first-stage node. These cases have not been repeated on the present sizes, whose extracted margin is given in the section Figures. A unit test holds the method to the formula of a two-pole loop within 0.5 degrees.
 
 The recovery testbench injects 15 pC and stands in for the range booster with RST = 0.5 (1 + tanh((VTH - OUT)/10 mV)), where VTH moves from VSTART (0.6/3.3 of VDD) to VEND (2.55/3.3 of VDD) as RST, fed back through a 1 ns RC, rises. RST drives a 10 uA sink on IN through a second 1 ns RC. It prints the reset width, the overshoot of OUT after the reset and the delay to its peak, OUT 1 us after the reset, the drift peak after that, and the dip of IN, and it takes the detector leakage and added capacitance on IN and on the first-stage node as parameters. It has no row, so it runs with ``signoff sim signoff/frontend.toml recovery --schematic`` and not in ``signoff run``.
 
-The bandwidth testbench is a second simulation of gain and rise time. It has no row, so ``signoff run`` does not run it. In the run ``signoff sim signoff/frontend.toml bandwidth --schematic --corner tt,slow_hot,fast_cold`` of 2026-12-22 at 20:59 UTC its ``.ac`` response to a unit charge gave 1.0008, 0.9100 and 1.1116 mV/fC and a -3 dB bandwidth of 48.0, 40.9 and 57.2 MHz at tt, slow_hot and fast_cold. The single-pole estimate 0.35/f3dB gives 7.3, 8.6 and 6.1 ns, 3.4 to 3.7 % under the pulse testbench at 0.15 pC in the run of 20:50 UTC, and the response peaks by 0.26 to 0.46 dB. The nulling zero leaves a small doublet whose slow tail the single-pole estimate leaves out. The gain calculated as 1/Cf with the kit's 249.93 fF unit at tt is 1.0003 mV/fC. The pulse figure is 0.2 % lower, which is the Krummenacher decay over the 300 ns to the sample. The supply current adds up to the tail, the second stage and the reference (290, 130 and 10 uA).
+The bandwidth testbench is a second simulation of gain and rise time from the ``.ac`` response to a unit charge. It has no row, so ``signoff run`` does not run it. In the schematic run of 23:53 UTC the single-pole estimate 0.35/f3dB gives 7.8, 9.3 and 6.5 ns at tt, slow_hot and fast_cold, 4.1 to 4.5 % over the pulse testbench at 0.15 pC. The gain calculated as 1/Cf with the kit's 249.93 fF unit at tt is 1.0003 mV/fC. The pulse figure is 0.2 % lower, which is the Krummenacher decay over the 300 ns to the sample. The supply current adds up to the tail, the second stage and the reference (320, 80 and 10 uA).
 
 Large signals and resets
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -230,7 +387,7 @@ A charge beyond the linear range drives OUT to its floor, and the rest of the ch
 
 During a reset the Krummenacher tail node follows OUT down and recovers only at the tail current, so the DC feedback stays off for a time after the reset ends. That time was 12 to 19 us, and OUT then drifted above the baseline by up to 16 mV (after 15 pC) and 27 mV (after 2.5 pC) at tt and up to 50 mV at ff, 3.0 V, 85 C, decaying with the 70 us time constant (same probes on the amplifier before the tail gate filter, 300 us after the pulse). A second event in that time saw a residual charge of up to about 0.1 pC.
 
-The recovery testbench (section Methods and checks) was run on the sized schematic on 2026-12-22 at 21:00 UTC, with its defaults as ``signoff sim signoff/frontend.toml recovery --schematic --corner tt,slow_hot,fast_cold`` and with 0.5 nA leakage, 0.5 pF added on IN and 0.3 pF on the first-stage node as ``signoff sim signoff/frontend.toml recovery --schematic --corner slow_hot,fast_cold --at leak=0.5n --at cadd_in=0.5p --at cadd_n2=0.3p``. The reset was 1.50 us wide in every case. The overshoot is the highest OUT after the reset, and the drift peak is the highest OUT from 1 us after the reset to the end of the 400 us run, both taken from the baseline before the pulse.
+The recovery testbench (section Methods and checks) was run on the first sizing result on 2026-12-22 at 21:00 UTC, with its defaults as ``signoff sim signoff/frontend.toml recovery --schematic --corner tt,slow_hot,fast_cold`` and with 0.5 nA leakage, 0.5 pF added on IN and 0.3 pF on the first-stage node as ``signoff sim signoff/frontend.toml recovery --schematic --corner slow_hot,fast_cold --at leak=0.5n --at cadd_in=0.5p --at cadd_n2=0.3p``. The reset was 1.50 us wide in every case. The overshoot is the highest OUT after the reset, and the drift peak is the highest OUT from 1 us after the reset to the end of the 400 us run, both taken from the baseline before the pulse. These runs have not been repeated on the present sizes or on the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -272,25 +429,26 @@ The recovery testbench (section Methods and checks) was run on the sized schemat
      - 47.6
      - 55.7
 
-Without leakage OUT comes back from under the baseline and reaches it without overshoot or drift above it. With leakage and added capacitance it overshoots in a spike just after RST falls and is still above the baseline 1 us later. On the hand design the same testbench gave an overshoot of 15 to 22 mV at the three corners and, with leakage and added capacitance, 73 mV at slow_hot, 70 mV at fast_cold and 121 mV at ff, 3.6 V, 85 C, bcs, where OUT was still 85 mV above the baseline 1 us after the reset (signoff sim of 2026-12-22, 18:45 to 18:50 UTC). The ff, 3.6 V, 85 C row was run as ``signoff sim signoff/frontend.toml recovery --schematic --corner fast_cold --at vdd=3.6 --at temp=85`` with the same leakage and capacitance (21:07 UTC). An earlier review's figures of up to 110 mV and of 57 mV under the baseline at tt were made with an ideal switch, whose figures change with the run length, and are withdrawn (the design review, row B3).
+Without leakage OUT comes back from under the baseline and reaches it without overshoot or drift above it. With leakage and added capacitance it overshoots in a spike just after RST falls and is still above the baseline 1 us later. On the hand design the same testbench gave an overshoot of 15 to 22 mV at the three corners and, with leakage and added capacitance, 73 mV at slow_hot, 70 mV at fast_cold and 121 mV at ff, 3.6 V, 85 C, bcs, where OUT was still 85 mV above the baseline 1 us after the reset (signoff sim of 2026-12-22, 18:45 to 18:50 UTC). The ff, 3.6 V, 85 C row was run on the same schematic as ``signoff sim signoff/frontend.toml recovery --schematic --corner fast_cold --at vdd=3.6 --at temp=85`` with the same leakage and capacitance (21:07 UTC). An earlier review's figures of up to 110 mV and of 57 mV under the baseline at tt were made with an ideal switch, whose figures change with the run length, and are withdrawn (the design review, row B3).
 
 The Krummenacher can sink at most its tail current, so the mean signal current must stay under about 1 nA less the detector leakage. Probes of 2026-12-22 on the amplifier before XMKE and the longer nulling resistor found every second 1.5 pC event turned into a reset at 500 Hz with 0.5 nA leakage at ff, 3.0 V, 85 C, and every third one at 1 kHz with no leakage at tt. The specification sets no rate.
 
 Supply and power-up
 ~~~~~~~~~~~~~~~~~~~
 
-On the hand design, with 1 V of AC on VDD and VREF and VBASE held, OUT moved by 0.019 V at 160 kHz at tt and 0.017 V at slow_hot (ngspice probe of 2026-12-22), about four times more than with the tail gate on IBIAS. The tail gate filter holds PT against VDD with 2 pF, and on the hand design about 100 fF coupled it to VSS through the filter's gates and to TAIL through the tail's gate-drain capacitance. A review probe on the hand design with 1 uV/rtHz of white noise on VDD gave 245 e- at tt. Doubling the filter capacitance only brought the transfer to 0.014 V/V in a probe on the hand design, so the filter stays at 2 pF. The supply rejection is to be checked again on the sized schematic and after extraction.
+On the hand design, with 1 V of AC on VDD and VREF and VBASE held, OUT moved by 0.019 V at 160 kHz at tt and 0.017 V at slow_hot (ngspice probe of 2026-12-22), about four times more than with the tail gate on IBIAS. The tail gate filter holds PT against VDD with 2 pF, and on the hand design about 100 fF coupled it to VSS through the filter's gates and to TAIL through the tail's gate-drain capacitance. A review probe on the hand design with 1 uV/rtHz of white noise on VDD gave 245 e- at tt. Doubling the filter capacitance only brought the transfer to 0.014 V/V in a probe on the hand design, so the filter stays at 2 pF. The supply rejection is to be checked again on the present schematic and on the extracted netlist.
 
 At power-up on the hand design the tail current was up 26 to 49 us after a 1 us supply ramp, and OUT sat between 0.68 and 0.86 V for 7 to 16 us before it rose (ngspice probes of 2026-12-22). OUT reached the baseline 3.8 to 4.4 ms after the ramp, a time set by the Krummenacher tail charging IN. The reset must therefore be held off until the front end has settled, as the bias block's rules already require.
 
 Known limits
 ~~~~~~~~~~~~
 
-- The sizes of the input pair, the tail, the second-stage load, the Miller capacitor and the nulling resistor come from the Optuna search on the schematic that the sizing study, Sizing, describes.
-- The 6 us ENC misses its stretch row by a factor of 2.5, because the Krummenacher shot noise grows with the shaping time. A smaller tail would lower it and the detector leakage the amplifier can take.
+- The sizes of the input pair, the tail, the second-stage load, the Miller capacitor and the nulling resistor come from the Optuna search on the schematic that the study "Sizing" describes.
+- The 6 us ENC misses its stretch row by a factor of about 2.4 after extraction, because the Krummenacher shot noise grows with the shaping time. A smaller tail would lower it and the detector leakage the amplifier can take.
 - The small-signal decay is near 70 us, against about 200 us in the plan, because the tail is 1.1 nA and its pair runs in weak inversion.
 - VREF, VBASE and IBIAS are ideal in every testbench, so the noise of the planned ladder, the VREF filter and the bias reference is not in the figures.
-- The supply current scales with IBIAS. With a reference that follows UT/R, IBIAS rises by 1.31 times at ff, 3.6 V, 85 C with bcs resistors, and the amplifier alone then draws 578 uA (a probe of 2026-12-22 with IBIAS at 13.1 uA, before XMKE and the longer nulling resistor), which leaves too little of the 0.6 mA for the rest of the front end. The bias law must hold IBIAS within about 13 % there, or the mirror ratios must come down.
-- At 3.0 V the ladder places VSTART 1.818 V under VBASE. A 1.5 pC step with 0.5 nA leakage at ff, 85 C, bcs then ends 86 mV above VSTART, against the plan's 250 mV at 3.3 V (a probe of 2026-12-22 before XMKE and the longer nulling resistor).
-- The small-signal overshoot is largest at ff, 85 C with bcs passives. On the sized schematic it is 4.58 % at 0.15 pC and 3.3 V, against the search's 5 % limit (the search's run of 21:22 UTC, in Sizing, section Result). On the hand design it was 5.2 % with 0.3 pF added on the first-stage node and 0.5 pF on IN (ngspice probes of 2026-12-22), and that case has not been repeated on the sized schematic.
-- The figures are schematic figures. The rows of the specification stay pending until the amplifier is laid out and its extracted netlist meets them.
+- The supply current scales with IBIAS. With a reference that follows UT/R, IBIAS rises by 1.31 times at ff, 3.6 V, 85 C with bcs resistors. On the hand design the amplifier alone then drew 578 uA (a probe of 2026-12-22 with IBIAS at 13.1 uA, before XMKE and the longer nulling resistor), which left too little of the 0.6 mA for the rest of the front end, and the bias law had to hold IBIAS within about 13 % there. The present amplifier draws less (0.4106 mA on the schematic at tt), and its limit on the bias law has not been worked out again.
+- At 3.0 V the ladder places VSTART 1.818 V under VBASE. A 1.5 pC step with 0.5 nA leakage at ff, 85 C, bcs then ended 86 mV above VSTART, against the plan's 250 mV at 3.3 V (a probe of 2026-12-22 on the hand design before XMKE and the longer nulling resistor).
+- The small-signal overshoot is largest at ff, 85 C with bcs passives. On the present schematic it is 4.61 % at 0.15 pC and 3.3 V, against the search's 5 % limit (the study "Sizing", section Result). On the first sizing result it was 4.58 %, and on the hand design 5.2 % with 0.3 pF added on the first-stage node and 0.5 pF on IN (ngspice probes of 2026-12-22). Extraction raised the 0.15 pC overshoot at the three corners six to seven times (section Figures).
+- After extraction the phase margin is least at fast_cold, 53.7 degrees. The crossing at ff, 85 C with bcs passives (fast_hot in the study "Sizing") has not been run on the extracted netlist. The schematic gives 57.6 degrees there.
+- The amplifier's rows are met on the extracted netlist at tt, slow_hot and fast_cold. The comparator and range-booster rows stay open, and mismatch was not simulated.
