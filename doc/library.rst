@@ -399,7 +399,7 @@ Device rows
 
 ``mos_row.mos_row(layout, kind, devices, ring_net, name, up=(), ring_side="down")`` draws single devices that need no matching partner, side by side in one row inside one guard ring on ``ring_net``. Each entry of ``devices`` is a ``Device`` with its own width, length, finger count and nets, all of one polarity, and is drawn by the kit's PCell with that finger count. A contacted poly strap joins the gates above the diffusion on a Metal1 bar. The source columns run down to a Metal1 bar below the row, and the drain columns rise through Via1 to a Metal2 bar across the middle of the fingers. Where a finger is too narrow for a Via1 pad on its own (0.3 um), the drain pad is drawn taller to meet the Metal1 area rule, and the gate's via stack is lifted clear of the drain bar.
 
-Every terminal leaves the ring on a 0.3 um Metal3 line at a fixed x: the source left of the device, the drain right of it and the gate at the middle of its strap. The lines end 1 um beyond the ring, at the bottom edge, or at the top edge for the nets listed in ``up``. A source on ``ring_net`` is strapped down to the ring on Metal1 instead, and the ring itself leaves from its left side towards ``ring_side``. The function returns the cell, the device list and the exits, each a net with its x, its edge and the direction it leaves in. Devices are placed 2.5 um apart past their bars.
+Every terminal leaves the ring on a 0.3 um Metal3 line at a fixed x: the source left of the device, the drain right of it and the gate at the middle of its strap. The lines end 1 um beyond the ring, at the bottom edge, or at the top edge for the nets listed in ``up``. A source on ``ring_net`` leaves on a 1 um line instead, so the supply current never runs through the ring's thin strap, and a Metal2 strap also ties it down to the ring (a Metal1 strap would join the ring's own Metal1 inside the ring, which the ring rule reads as a strap that is not closed). The ring itself leaves from its left side towards ``ring_side``. Devices of four fingers or more get a 1 um source bar. The function returns the cell, the device list and the exits, each a net with its x, its edge and the direction it leaves in. Devices are placed 2.5 um apart past their bars.
 
 Charge amplifier layout
 -----------------------
@@ -434,26 +434,28 @@ Charge amplifier layout
    * - lower row, left to right
      -
      -
-   * - ``csa_load``
-     - common-centroid mirror, ptap ring on VSS
-     - XM3 and XM4 as two units each
-   * - ``csa_driver``
-     - device row, ptap ring on VSS
-     - XM5, XMK2, XMK3, XMKC
+   * - ``csa_ck``
+     - cap_cmim array
+     - XCK on KA, bottom plate on VSS
+   * - ``csa_ct``
+     - cap_cmim array
+     - XCT1 to XCT8 on PT and XCP on KP, bottom plates on VDD
    * - ``csa_cc``
      - cap_cmim array
      - Cc, top plates on N2
    * - ``csa_rz``
      - rppd PCell
      - XRZ, both heads leaving upwards on Metal3
-   * - ``csa_ct``
-     - cap_cmim array
-     - XCT1 to XCT8 on PT and XCP on KP, bottom plates on VDD
-   * - ``csa_ck``
-     - cap_cmim array
-     - XCK on KA, bottom plate on VSS
+   * - ``csa_driver``
+     - device row, ptap ring on VSS
+     - XM5, XMK2, XMK3, XMKC
+   * - ``csa_load``
+     - common-centroid mirror, ptap ring on VSS
+     - XM3 and XM4 as two units each
 
-The channel holds one Metal4 track per net, 0.5 um wide (1 um for VDD and VSS) at a 1 um pitch, between two 3 um bands. Each exit of the upper row drops on Metal3 to its track and each exit of the lower row rises on Metal5, through a via stack in the lower band that is staggered over three heights, so neighbouring stacks of the mirror's close trunks keep their spacing. The two rows therefore never meet on one level, and no net needs a second track. The tracks of the ports run to the left edge of the channel, where they carry the port labels on Metal4.pin. The VSS track is tied to the outer ring on its left side.
+The mirror load and the driver sit under the pair, so N1 and N2 stay short. XMT and XM6 are each drawn as two halves that flank the reference diode XMB in ``csa_bias``, so a gradient along the row cancels to first order.
+
+The channel holds one Metal4 track per net, 0.5 um wide (2 um for VDD and VSS) and 0.5 um apart, between two 3 um bands. From the bottom, VSS, N1, VDD, N2, VREF, OUT, VBASE and Z come first, so N1, N2, OUT and Z each run between quiet tracks, and the other nets follow. Each exit of the upper row drops on Metal3 to its track and each exit of the lower row rises on Metal5, through a via stack in the lower band that is staggered over three heights, so neighbouring stacks of the mirror's close trunks keep their spacing. The two rows therefore never meet on one level, and no net needs a second track. The tracks of the ports run to the left edge of the channel, where they carry the port labels on Metal4.pin. The VSS track is tied to the outer ring on its left side.
 
 IN never enters the channel. The Cf array is mirrored so that its top-plate bar faces ``csa_sink`` and the pair, and the three blocks send their IN exits upwards to one Metal4 line above the upper row. Nothing else is routed there, so IN is crossed by no wire of another net, only by the rings of the pair and of ``csa_sink`` where its lines leave them.
 

@@ -213,7 +213,7 @@ def test_missing_limits_refused(tmp_path):
 def test_loop_break_follows_the_configuration():
     deck, cell, net, instances = sizing.loop_break(ROOT / "signoff" / "frontend.toml")
     assert (deck, cell, net) == (Path("benches/loop.sp"), "csa", "OUT")
-    assert instances == ("XCF1", "XCF2", "XCF3", "XCF4", "XMKA")
+    assert instances == ("cap_cmim:IN:OUT", "sg13_hv_pmos:*:OUT:*:*")
 
 
 def test_loop_break_refused(tmp_path):
