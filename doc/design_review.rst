@@ -1,7 +1,13 @@
 Design review
 =============
 
-The table below holds the findings of the reviews of the plan. Each finding is a concrete case that breaks or erodes a row of the specification, and it is listed with its severity, the change made to the plan (or the reason for none) and the test or run that covers it. Rows R1 to R9 come from "Design review of the first plan", and rows S1 and S2 from the second review in "Cases from a second review of the plan". So far the library contains the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array, the rppd string and the guard-ring rule, signed off on their test cells with their testbenches. Of the front end only the charge amplifier is built, as a schematic judged with its testbenches. Rows A1 and up come from the review of the amplifier as designed, described in the section below the table. The covering tests that exist are tests/test_pending.py, tests/test_sizing.py, the two pair_ring_removed fault entries, the feedback_cap_doubled entry on the schematic, the loop testbench, and the runs named under R2, R3, R5, R6 and A4. The amplifier's input pair, tail, second-stage current, Cc and nulling resistor were set by the sizing search of 2026-12-22 (the study "Sizing"). Figures marked as the hand design were made on the schematic before that search. Every other row names the testbench or run that will cover it and the part that brings it, and nothing else is covered yet.
+The table below holds the findings of the reviews of the plan. Each finding is a concrete case that breaks or erodes a row of the specification, and it is listed with its severity, the change made to the plan (or the reason for none) and the test or run that covers it. Rows R1 to R9 come from "Design review of the first plan", and rows S1 and S2 from the second review in "Cases from a second review of the plan". Rows A1 and up come from the review of the amplifier as designed, described in the section below the table.
+
+The library contains the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array, the rppd string and the guard-ring rule, signed off on their test cells with their testbenches. Of the front end only the charge amplifier is built. It is laid out from the library's primitives (the reference manual, section Charge amplifier layout) and judged on its netlist extracted with resistance and capacitance. In the run signoff run signoff/frontend.toml of 2026-12-23 (00:00 UTC), called the extracted run below, DRC, LVS on device sizes and extraction pass, and every row of the specification that the amplifier can meet alone is met at tt, slow_hot and fast_cold. The stretch row enc_long_shaping stays missed (row A3), and the run stays open on the rows of the comparator and the range booster.
+
+The covering tests that exist are tests/test_pending.py, tests/test_sizing.py, tests/test_csa_layout.py, tests/test_postlayout.py, the check that holds the drawn input pair to the sizing result (make sizecheck), the two pair_ring_removed fault entries of the primitives, the four fault entries of the front end (feedback_cap_doubled, input_pair_halved_layout, input_pair_halved and csa_ring_removed), the loop testbench, which now breaks the extracted netlist by instance patterns (model and nets) rather than by instance names, and the runs named under R2, R3, R5, R6 and A4.
+
+The amplifier's input pair, tail, second-stage current, Cc and nulling resistor were set by the rerun of the sizing search of 2026-12-22 (23:17 UTC), with fingers held to the kit's 10 um (the study "Sizing", section Result). Its schematic figures come from signoff sim of the same testbenches on the schematic at 23:53 UTC, called the schematic run below. Figures marked as the first sizing result belong to the search of 21:22 UTC, which chose 638/0.5 um a side in 44 fingers that the layout cannot draw, and to the run signoff run signoff/frontend.toml of 20:50 UTC on that result. Figures marked as the hand design were made on the schematic before either search. Every other row names the testbench or run that will cover it and the pending row that holds it, and nothing else is covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -16,32 +22,32 @@ The table below holds the findings of the reviews of the plan. Each finding is a
      - The start threshold lay 100 mV beyond the 1.5 pC linear range, while Cf spans 0.9 to 1.1 pF over the cap corners. At fast_cold a 1.5 pC step reaches 1.67 V and starts a reset, and at slow_hot a 1.5 pC point of the reset sweep gives no pulse. charge_gain and inl fail at fast_cold, reset_width_inl fails at slow_hot, and loop overshoot decides tt.
      - Fails rows
      - VBASE is placed at 2.6 V and VSTART at VBASE - 2.0 V, which keeps a 1.5 pC step with 5 % overshoot 250 mV clear at fast_cold. The reset sweep runs from 2.5 pC, above the charge that fires at every corner (1.1 pF times 2.0 V, 2.2 pC), up to 15 pC. The comparator function must sense 0.6 V and 2.55 V. Note that the ladder scales with VDD, so at 3.6 V the gap is 2.18 V and Cf 1.1 pF fires at 2.4 pC, still under 2.5 pC. The 3.0 V side is case S2.
-     - Pulse and linearity testbenches at 1.5 pC and the reset testbench from 2.5 pC, at tt, slow_hot and fast_cold, and the crossings study at 3.0 V. These come with the charge amplifier, the range booster and the crossings study (pending as frontend:spec:charge_gain, frontend:spec:inl, frontend:spec:reset_width_inl and todo:study:crossings).
+     - Pulse and linearity testbenches at 1.5 pC and the reset testbench from 2.5 pC, at tt, slow_hot and fast_cold, and the crossings study at 3.0 V. The pulse and linearity testbenches exist, and in the extracted run the 1.5 pC step gave 0.981, 0.894 and 1.087 mV/fC and the INL was at most 0.0034 %. The reset testbench and the crossings study come with the range booster (pending as frontend:spec:reset_width_inl and todo:study:crossings).
    * - R2
      - The 10 nA tail of the Krummenacher transconductor puts about 5 nA of shot noise on IN. At 1 us CR-RC this term alone is 180 to 280 e-, and the noise budget had no current term. enc fails at tt and slow_hot, and a hand check without the term would disagree with the testbench by a factor of 1.4.
      - Fails a row
      - The tail is cut to about 1 nA, worth about 70 e-. Detector leakage is allowed up to 0.5 nA and the small-signal decay is near 200 us. The hand formula and noise.py include the current term (e^2/8) Si tau.
-     - Noise testbench at tt, slow_hot and fast_cold, and a unit test of noise.py against the hand formula with its current term. Both exist. In the run signoff run signoff/frontend.toml of 2026-12-22 (16:50 UTC, the hand design) the ENC on the schematic was 222, 248 and 198 e- at tt, slow_hot and fast_cold, and noise.py on the same runs' spectra differed by -0.15, -0.11 and -0.18 %. The unit test tests/test_noise.py agrees with the hand formula within 0.01 % for each source alone and together. The Krummenacher share is 123 e- at tt rather than 70 e-, because the mirror's output device adds its own shot noise to that of the output branch (the datasheet, section Noise contributions). After the sizing, the run of 20:50 UTC gave 221.6, 247.9 and 197.6 e-, with a Krummenacher share of 123 e- at tt. The extracted figure comes with the amplifier layout (pending as frontend:spec:enc).
+     - Noise testbench at tt, slow_hot and fast_cold, and a unit test of noise.py against the hand formula with its current term. Both exist. In the run signoff run signoff/frontend.toml of 2026-12-22 (16:50 UTC, the hand design) the ENC on the schematic was 222, 248 and 198 e- at tt, slow_hot and fast_cold, and noise.py on the same runs' spectra differed by -0.15, -0.11 and -0.18 %. The unit test tests/test_noise.py agrees with the hand formula within 0.01 % for each source alone and together. The Krummenacher share is 123 e- at tt rather than 70 e-, because the mirror's output device adds its own shot noise to that of the output branch (the datasheet, section Noise contributions). The first sizing result gave 221.6, 247.9 and 197.6 e- in the run of 20:50 UTC, with a Krummenacher share of 123 e- at tt. The present sizing gives 218.2, 243.2 and 195.9 e- in the schematic run, where noise.py again differs by -0.15, -0.11 and -0.18 %, and 209.3, 233.1 and 187.9 e- in the extracted run. The extracted ENC is lower because the kit's model gives the pair's 84 one-finger instances a side less noise than one instance of 84 fingers. Written finger by finger, the schematic gave 207.2 against 217.8 e- at tt (a probe of 23:40 UTC through rapid_reset.sizing.Bench), so the wiring adds about 1 %. tests/test_postlayout.py holds the extracted ENC at tt to 0 to +6 % of that finger-by-finger schematic.
    * - R3
      - The budget took gm1 = 2.6 mS for a 600/1 um pmos at 120 uA. The kit gives 1.6 mS at tt and 1.4 mS at slow_hot, so the input pair alone contributes 215 to 250 e- and the GBW drops to 128 MHz.
      - Erodes margin
      - Budgets use the simulated transconductance. The search may raise the tail to 160 uA a side and shorten L to 0.5 um. The pair is placed in its own n-well tied to its sources, so body effect does not raise its threshold.
-     - The sizing run python -m rapid_reset.sizing search of 2026-12-22 (21:22 UTC), with its trials in sizing/trials.csv. It searched the tail up to 160 uA a side and L down to 0.5 um, and it chose 145 uA a side at L = 0.5 um with 638 um a side, because the supply constraint ties the tail to the second-stage current that the rise time and the overshoot need (the study "Sizing", section Result). Its ENC from the simulated spectrum agreed with the noise testbench of the run signoff run signoff/frontend.toml of 20:50 UTC within 0.2 % at tt, slow_hot and fast_cold, and tests/test_sizing.py holds the two within 2 % at tt and slow_hot. The pair's own n-well comes with the layout (pending as todo:cell:csa), and the extracted figure with it (frontend:spec:enc).
+     - The sizing search python -m rapid_reset.sizing search, with its trials in sizing/trials.csv. It searches the tail up to 160 uA a side and L down to 0.5 um. The first sizing result (21:22 UTC) was 145 uA a side at L = 0.5 um with 638 um a side in 44 fingers of 14.5 um, wider than the kit's pmosHV can draw. The rerun of 23:17 UTC, with fingers held to 10 um, chose 160 uA a side at L = 0.5 um with 840 um a side in 84 fingers, at the bounds of the tail and the length (the study "Sizing", section Result). Its ENC of 217.8, 242.9 and 195.5 e- at tt, slow_hot and fast_cold lies within 0.22 % of the noise testbench in the schematic run, and tests/test_sizing.py holds the two within 2 % at tt and slow_hot. The layout draws the pair in its own n-well inside an ntap ring on TAIL, to which the sources are tied. LVS passes on it in the extracted run, and make ringcheck checks the ring (row R8). The extracted ENC is row R2.
    * - R4
      - An RC filter on VREF with a 1 kHz corner still lets its falling tail into the shaping band, about 70 to 110 e- for 20 to 45 pF. An rppd and cmim filter quiet enough would take 60 % of the block area.
      - Fails a row
      - VREF is filtered through an hv MOS pseudo-resistor of gigaohms into about 10 pF, with the corner near 1 Hz and a share below 10 e-. Note that a 1 Hz corner with 10 pF needs about 16 Gohm. At 3 Gohm the corner moves to about 5 Hz and the share to about 11 e-, which is still small in the ENC sum.
-     - Noise testbench and the contribution listing from .noise in the datasheet. These come with the charge amplifier cell and its VREF filter, and the listing with the datasheet (pending as frontend:spec:enc and todo:study:datasheet).
+     - Noise testbench and the contribution listing from .noise in the datasheet. The noise testbench exists and runs on the extracted amplifier with an ideal VREF, and the datasheet lists the amplifier's own contributions (section Noise contributions). The VREF filter is not part of the amplifier cell and is not built, and no pending row names it alone. Its share in the listing comes with the datasheet (pending as todo:study:datasheet).
    * - R5
      - The second pole was budgeted as gm2/CL. With about 0.9 pF on the first-stage node and Cc at 2 pF it lies near 34 MHz, which gives about 46 degrees of phase margin and 20 % overshoot at the crossover then planned. That overshoot is enough to start a reset on a full-scale step.
      - Erodes margin
      - The search requires at least 60 degrees of phase margin at slow_hot and at most 5 % overshoot of a 1.5 pC step at fast_cold, and rise time is taken from simulation rather than the single-pole rule. Note that a two-pole loop at exactly 60 degrees overshoots about 9 %, so the overshoot limit needs about 65 degrees where it applies.
-     - The sizing constraints and the overshoot figure of the pulse testbench. The sizing run of 2026-12-22 (21:22 UTC) required at least 60 degrees at slow_hot and at most 5 % for 1.5 pC at fast_cold, and its result gives 68.2 degrees and 0.08 %, with 66.5 and 64.4 degrees at tt and fast_cold in the run signoff run signoff/frontend.toml of 20:50 UTC. Its 1.5 pC step overshoots by 0.06, 0.05 and 0.08 % and its 0.15 pC step by 0.34, 0.12 and 0.75 % at tt, slow_hot and fast_cold (the sizing run's characterisation of its result). For the hand design, the pulse testbench in the run of 16:50 UTC gave a 1.5 pC step that overshot by 0.12, 0.10 and 0.15 % at tt, slow_hot and fast_cold and a 0.15 pC step by 0.93, 0.77 and 1.14 %, on the schematic. The larger overshoot at the fast and hot crossings is row A4. The bandwidth testbench showed 0.26 to 0.46 dB of peaking on the same day. The loop testbench measures the phase margin by double injection at every corner in every run, and in the run of 18:26 UTC it gave 67.3, 68.6 and 65.8 degrees at tt, slow_hot and fast_cold for the hand design. Its rows are the project's own stretch rows without limits, because the specification has no margin row.
+     - The sizing constraints and the overshoot figure of the pulse testbench. The rerun of the sizing search (23:17 UTC) requires at least 60 degrees at slow_hot and at most 5 % for 1.5 pC at fast_cold, and its result gives 63.9 degrees and 0.05 %. In the schematic run the phase margin is 62.1, 63.9 and 60.0 degrees at tt, slow_hot and fast_cold, the 1.5 pC step overshoots by 0.04, 0.03 and 0.05 % and the 0.15 pC step by 0.11, 0.09 and 0.12 %, and the bandwidth testbench shows 0.26 to 0.46 dB of peaking. In the extracted run the margin is 56.2, 58.6 and 53.7 degrees, under the search's 60 degrees at every corner, and the steps overshoot by 0.03, 0.02 and 0.04 % at 1.5 pC and by 0.67, 0.53 and 0.91 % at 0.15 pC (section Loop margins). The first sizing result gave 68.2 degrees at slow_hot and 0.08 % in its search and 66.5 and 64.4 degrees at tt and fast_cold in the run of 20:50 UTC, with overshoots of 0.06, 0.05 and 0.08 % at 1.5 pC and 0.34, 0.12 and 0.75 % at 0.15 pC. For the hand design, the pulse testbench in the run of 16:50 UTC gave a 1.5 pC step that overshot by 0.12, 0.10 and 0.15 % at tt, slow_hot and fast_cold and a 0.15 pC step by 0.93, 0.77 and 1.14 %, on the schematic, and the loop testbench in the run of 18:26 UTC gave 67.3, 68.6 and 65.8 degrees. The larger overshoot at the fast and hot crossings is row A4. The loop testbench measures the phase margin by double injection at every corner in every run. Its rows are the project's own stretch rows without limits, because the specification has no margin row.
    * - R6
      - A bias current that follows UT/R rises 1.31 times at ff, 85 C with bcs resistors and takes the supply to about 0.62 mA. No CI corner sees this, because slow_hot uses wcs resistors and fast_cold is cold.
      - Fails a row at a crossing
      - The budget is 520 uA at tt, and the search holds the supply current to 0.57 mA at ff, 85 C with bcs passives. The crossings study names that case, and ss, -40 C with wcs passives for rise time. Note that 520 uA times 1.31 is about 0.68 mA. The 0.57 mA bound allows a rise of under 10 % from tt, so the bias law must be chosen to meet it.
-     - The sizing run of 2026-12-22 (21:22 UTC) held the amplifier's supply current at tt to 0.44 mA and its rise time at slow_cold (ss, -40 C, wcs passives) to 16 ns. Its result draws 0.4304 mA at tt and 0.4308 mA at ff, 85 C with bcs passives, and rises in at most 10.9 ns at slow_cold, with the ideal 10 uA IBIAS of the testbenches. The supply bound at fast_hot_high and fast_hot_low depends on the bias law, so it comes with the bias block and the crossings study (pending as todo:cell:bias and todo:study:crossings). The 3.6 V case is the one to watch, because the ladder current rises with supply.
+     - The sizing search holds the amplifier's supply current at tt to 0.44 mA and its rise time at slow_cold (ss, -40 C, wcs passives) to 16 ns. The rerun's result (23:17 UTC) draws 0.4106 mA at tt and 0.4110 mA at ff, 85 C with bcs passives, and rises in at most 12.1 ns at slow_cold, with the ideal 10 uA IBIAS of the testbenches. After extraction it draws 0.4083 mA at tt (extracted run). The first sizing result drew 0.4304 and 0.4308 mA and rose in at most 10.9 ns at slow_cold. The supply bound at fast_hot_high and fast_hot_low depends on the bias law, so it comes with the bias block and the crossings study (pending as todo:cell:bias and todo:study:crossings). The 3.6 V case is the one to watch, because the ladder current rises with supply.
    * - R7
      - The wildcard pending rows frontend:* and primitives:* would turn a crashed testbench or a lost figure into SIGNOFF OPEN, so CI would stay green after a row already met is missed.
      - Blocks the gate
@@ -51,7 +57,7 @@ The table below holds the findings of the reviews of the plan. Each finding is a
      - Halving the input pair at the same tail moves ENC by about 10 % and the 0.15 pC rise time by about 15 %, so no row fails. A shorted reset sink lowers the supply current, which a max-only supply row cannot catch.
      - Fault escapes
      - The halved pair gets two entries. Halved in the layout generator alone, it is caught by LVS on device sizes. Halved in both views, it is caught by the sizing-consistency check, which holds the drawn input pair to the committed sizing result. The ENC and rise-time shifts of both go in the datasheet. The shorted sink names charge_gain alone.
-     - The four [[fault]] entries, each added with its part (feedback array, input pair with the sizing result, first ringed cell, reset sink). Of these the ring entries of the differential pair exist, in signoff/primitives.toml: pair_ring_removed is caught by the ring rule (make ringcheck) and pair_ring_removed_lvs by LVS. Both were caught in the run signoff run signoff/primitives.toml of 2026-12-22. The schematic half of the doubled feedback capacitor exists in signoff/frontend.toml as feedback_cap_doubled, and the run signoff run signoff/frontend.toml of 2026-12-22 caught it on charge_gain at 0.45 to 0.56 mV/fC. Its layout half, the front end's ring entry and the rest stand on the pending list under todo:fault.
+     - The [[fault]] entries, each added with its part. The ring entries of the differential pair are in signoff/primitives.toml. pair_ring_removed is caught by the ring rule (make ringcheck) and pair_ring_removed_lvs by LVS, and both were caught in the run signoff run signoff/primitives.toml of 2026-12-22. The amplifier's four entries are in signoff/frontend.toml. feedback_cap_doubled draws eight Cf units in both views, so LVS passes and charge_gain is to catch it (the schematic half alone was caught at 0.45 to 0.56 mV/fC in the run of 2026-12-22). input_pair_halved_layout draws 40 fingers of 10 um a side in the generator alone, for LVS to catch. input_pair_halved draws 40 fingers in both views with the tail unchanged, for make sizecheck to catch. csa_ring_removed leaves out the ring of the input pair, for make ringcheck on csa to catch. In the extracted run the faults step passed 4 of 4 entries, so each was caught as its entry names. The shorted sink's entry comes with the reset sink (pending as todo:fault:reset_sink_shorted). With the pair halved in both views, signoff sim of the extracted netlist (23:53 UTC, on the layout of the commit before the extracted run, which differs only in the Via1 cuts of a source tie) moved the ENC by +9.1 % at tt and +10.2 % at slow_hot and the 0.15 pC rise time by +33 % and +31 % against the extracted run. The layout-only entry draws the same layout, so its extracted figures are the same. At fast_cold the halved amplifier settled into a second operating point, with OUT at 3.299 V, IN at 0.54 V, 0.050 mA from the supply and a gain near zero, and the noise testbench's post script refused the run, so it gives no shift there, and its rise_time and charge_gain rows missed. No figure of the full amplifier has shown that state. That a second operating point exists is a case for the power-up testbench of rows S1 and C2. The rise-time shift at tt and slow_hot is about twice the 15 % of the failing case. The shifts are not in the datasheet yet (pending as todo:study:datasheet).
    * - R9
      - The end threshold was read while OUT climbs at IRES/Cf, about 10 V/us. Each nanosecond of comparator delay then adds 10 mV, and the delay mismatch enters the spread.
      - Erodes margin
@@ -73,7 +79,7 @@ The table below holds the findings of the reviews of the plan. Each finding is a
      - An nmos (XMKE, 0.3/0.45 um, gate on VBASE) now sits between that drain and IN. It is in triode at rest and opens in a reset. The same probe then gave 0.03 % at ff, 3.0 V, 85 C and 0.02 to 0.05 % at tt, slow_hot, fast_cold and ff, 3.0 V, 27 C, with the ENC unchanged, and 0.01 to 0.05 % on the amplifier as it stands (with the tail gate filter of B1). Its gate capacitance couples VBASE into IN, and the VBASE to OUT transfer at 160 kHz rose from 0.0075 to 0.0076 on the schematic.
      - tests/test_csa.py, which fails when a pmos diffusion sits on IN. It exists, and it failed with XMKB's drain put back on IN. The reset testbench at the three corners and the crossings study come with the range booster (pending as frontend:spec:reset_width_inl and todo:study:crossings).
    * - A2
-     - The amplifier's currents mirror IBIAS 32 and 11 times. With a reference that follows UT/R, IBIAS rises 1.31 times at ff, 3.6 V, 85 C with bcs resistors, and the amplifier alone then draws 578 uA, which leaves 22 uA of the 0.6 mA for about 80 uA of comparators, sink and ladder.
+     - The amplifier's currents mirror IBIAS 32 and 11 times in the hand design. With a reference that follows UT/R, IBIAS rises 1.31 times at ff, 3.6 V, 85 C with bcs resistors, and the amplifier alone then draws 578 uA, which leaves 22 uA of the 0.6 mA for about 80 uA of comparators, sink and ladder. The present sizing mirrors 32 and 8 times. Projected from its 0.41 mA at tt in the schematic run, it would draw about 0.54 mA there (0.41 mA times 1.31), which still leaves less than the 80 uA that the rest needs.
      - Fails a row at a crossing (projected, the bias block is not built)
      - No change to the amplifier. The bias law must hold IBIAS within about 13 % of its tt value at that crossing, or the mirror ratios must come down. The supply row counts as met only with the real bias block in the testbenches.
      - The crossings study at fast_hot_high with the bias block (pending as todo:cell:bias and todo:study:crossings).
@@ -85,8 +91,8 @@ The table below holds the findings of the reviews of the plan. Each finding is a
    * - A4
      - The worst small-signal overshoot is at ff, 85 C with bcs passives, 6.0 % at 0.15 pC on the schematic and 7.4 % with the added capacitance, while the plan's check (1.5 pC at fast_cold) shows 0.6 %. The review also gave a phase margin over 100 degrees and a loop gain that comes back to -3.5 to -4 dB at 50 to 80 MHz near -235 degrees, with a sensitivity peak of 3.2 to 3.6 dB. None of these loop figures holds. The loop testbench (double injection between OUT and the feedback, section Loop margins below) run on this design's schematic on 2026-12-22 gave 63.9, 65.1 and 62.4 degrees at tt, slow_hot and fast_cold, with crossovers of 23.2, 19.7 and 27.7 MHz and gain margins of 47.6, 55.4 and 42.6 dB. Its loop gain falls steadily from 1 to 300 MHz, to -7.0 to -11.3 dB at 50 MHz and -13.4 to -17.8 dB at 80 MHz, and its sensitivity peak is 1.9 to 2.2 dB.
      - Erodes margin
-     - The nulling resistor was lengthened from 2/14 to 2/18 um, which cut the 0.15 pC overshoot at ff, 85 C, bcs to 3.3 % (4.4 % with the added capacitance). The tail gate filter of B1 then slowed the loop by about 0.5 ns, and the resistor went back to 2/16 um. The hand design overshot 4.0 % there (5.2 % with the added capacitance), and its worst rise time was 16.5 ns (slow_hot, 1.5 pC). The sizing search holds the 0.15 pC overshoot at ff, 85 C, bcs, 3.3 V to 5 % as a constraint of its own, and its result overshoots 4.58 % there on the schematic, 5.12 % with 0.3 pF added on OUT, with a worst rise time of 13.2 ns.
-     - The pulse testbench at the three corners exists and prints overshoot_pct, and the loop testbench prints the phase margin, crossover and gain margin (67.3, 68.6 and 65.8 degrees, 23.6, 20.1 and 28.1 MHz, and 45.2, 53.4 and 40.4 dB at tt, slow_hot and fast_cold in the run signoff run signoff/frontend.toml of 2026-12-22, 18:26 UTC). With 0.5 pF added on IN and 0.3 pF on the first-stage node the margin is 60.7 degrees at ff, 3.0 V, 85 C, bcs and at least 63.6 degrees at the three corners, and with 1 pF on OUT, 0.5 pF on IN and 0.2 pF on the first-stage node it is 62.0 degrees at tt and 58.0 degrees at ff, 3.0 V, 85 C, bcs (section Loop margins below). These are figures of the hand design. The sized amplifier has less margin with the same added capacitance, 58.7 degrees at fast_cold and 56.5 degrees at ff, 3.0 V, 85 C, bcs (section Loop margins). The 3.3 V fast and hot case is covered on the schematic by the sizing constraint, and the 3.0 and 3.6 V cases come with the crossings study (pending as todo:study:crossings).
+     - The nulling resistor was lengthened from 2/14 to 2/18 um, which cut the 0.15 pC overshoot at ff, 85 C, bcs to 3.3 % (4.4 % with the added capacitance). The tail gate filter of B1 then slowed the loop by about 0.5 ns, and the resistor went back to 2/16 um. The hand design overshot 4.0 % there (5.2 % with the added capacitance), and its worst rise time was 16.5 ns (slow_hot, 1.5 pC). The sizing search holds the 0.15 pC overshoot at ff, 85 C, bcs, 3.3 V to 5 % as a constraint of its own. The first sizing result overshot 4.58 % there on the schematic and 5.12 % with 0.3 pF added on OUT, with a worst rise time of 13.2 ns. The rerun's result overshoots 4.61 % there on the schematic, with a worst rise time of 14.7 ns (slow_hot, 1.5 pC).
+     - The pulse testbench at the three corners exists and prints overshoot_pct, and the loop testbench prints the phase margin, crossover and gain margin (67.3, 68.6 and 65.8 degrees, 23.6, 20.1 and 28.1 MHz, and 45.2, 53.4 and 40.4 dB at tt, slow_hot and fast_cold in the run signoff run signoff/frontend.toml of 2026-12-22, 18:26 UTC). With 0.5 pF added on IN and 0.3 pF on the first-stage node the margin is 60.7 degrees at ff, 3.0 V, 85 C, bcs and at least 63.6 degrees at the three corners, and with 1 pF on OUT, 0.5 pF on IN and 0.2 pF on the first-stage node it is 62.0 degrees at tt and 58.0 degrees at ff, 3.0 V, 85 C, bcs (section Loop margins below). These are figures of the hand design. The first sizing result had less margin with the same added capacitance, 58.7 degrees at fast_cold and 56.5 degrees at ff, 3.0 V, 85 C, bcs. The present sizing gives 62.1, 63.9 and 60.0 degrees at tt, slow_hot and fast_cold in the schematic run, and 56.2, 58.6 and 53.7 degrees in the extracted run, where the 0.15 pC step overshoots by 0.67, 0.53 and 0.91 % (section Loop margins). The 3.3 V fast and hot case is covered on the schematic by the sizing constraint. The sign-off run does not take the extracted netlist to ff, 85 C, bcs, so that case after extraction and the 3.0 and 3.6 V cases come with the crossings study (pending as todo:study:crossings).
    * - A5
      - At 3.0 V the ladder places VSTART 1.818 V under VBASE. A 1.5 pC step with 0.5 nA leakage at ff, 85 C, bcs ends 86 mV above VSTART. With VSTART moved to 0.5 V as case S2 allows, a 2.5 pC charge at ss, 85 C, wcs, 3.6 V brings OUT only to 0.560 V and fires no reset, and 2.6 pC does.
      - Erodes margin; the second case is at a point inside the specification's ranges that the crossing list does not hold
@@ -115,7 +121,7 @@ The table below holds the findings of the reviews of the plan. Each finding is a
    * - B3
      - After a 15 pC reset OUT overshoots the baseline in a spike 11 to 19 ns after RST falls, and then drifts above it (row A6). The review first gave 110 mV at ff, 3.6 V, 85 C, 84 mV at fast_cold and 78 mV at slow_hot with 0.5 nA leakage and the added capacitance, and 57 mV under the baseline at tt with no leakage. Those figures came from a bare ideal switch as the comparator, whose results change with the run length alone, and they are withdrawn. With a smooth trigger and sink (the recovery testbench, method below) the same cases give 121, 70 and 73 mV, with OUT still 85, 46 and 54 mV above the baseline 1 us after the reset, and at tt with no leakage 17 mV of overshoot and 2.7 mV of undershoot. Without leakage or added capacitance the spike is 15 to 22 mV at the three corners, and at ss, 3.0 V, -40 C, wcs OUT stays under the baseline, leaving the reset 12 mV low and returning in about 300 us.
      - Note
-     - None in the amplifier. The datasheet gives these figures, and the reset sink's switch-off is to be designed with them in view. The recovery testbench replaces the comparator by RST = 0.5 (1 + tanh((VTH - OUT)/10 mV)), where VTH moves from VSTART to VEND as RST, fed back through a 1 ns RC, rises, and draws 10 uA from IN times RST through a second 1 ns RC. A pulse source with no load limits the time step to 0.25 ns around the end of the reset, because a longer step can jump to the trigger's released state and end the reset early. The figures come from signoff sim on the hand design's schematic of 2026-12-22 (18:45 to 18:50 UTC). On the sized schematic the same testbench gave 73.4, 27.6 and 48.8 mV for the three cases with leakage and added capacitance, with OUT 47.6, 12.8 and 36.2 mV above the baseline 1 us after the reset, and no overshoot without them (signoff sim of 21:00 to 21:07 UTC, in the datasheet, section Large signals and resets). At twice the run length and at twice the time points they moved by 0.15 mV or less, and a run with 0.05 ns steps agreed within 0.5 mV. A bare ideal switch in place of the trigger at ss, 3.0 V, -40 C gave -157 to +16 mV 1 us after the reset and 0 to 25 mV of overshoot, changing with the run length and with how the sink was driven. It did not reproduce the RST peak of 1.36 that the second simulation saw. The reset testbench that comes with the range booster must not use a bare ideal switch for RST.
+     - None in the amplifier. The datasheet gives these figures, and the reset sink's switch-off is to be designed with them in view. The recovery testbench replaces the comparator by RST = 0.5 (1 + tanh((VTH - OUT)/10 mV)), where VTH moves from VSTART to VEND as RST, fed back through a 1 ns RC, rises, and draws 10 uA from IN times RST through a second 1 ns RC. A pulse source with no load limits the time step to 0.25 ns around the end of the reset, because a longer step can jump to the trigger's released state and end the reset early. The figures come from signoff sim on the hand design's schematic of 2026-12-22 (18:45 to 18:50 UTC). On the schematic of the first sizing result the same testbench gave 73.4, 27.6 and 48.8 mV for the three cases with leakage and added capacitance, with OUT 47.6, 12.8 and 36.2 mV above the baseline 1 us after the reset, and no overshoot without them (signoff sim of 21:00 to 21:07 UTC, in the datasheet, section Large signals and resets). At twice the run length and at twice the time points they moved by 0.15 mV or less, and a run with 0.05 ns steps agreed within 0.5 mV. A bare ideal switch in place of the trigger at ss, 3.0 V, -40 C gave -157 to +16 mV 1 us after the reset and 0 to 25 mV of overshoot, changing with the run length and with how the sink was driven. It did not reproduce the RST peak of 1.36 that the second simulation saw. The reset testbench that comes with the range booster must not use a bare ideal switch for RST.
      - The recovery testbench (benches/recovery.sp), which signoff sim runs and signoff run does not, because it has no row. The reset testbench with the real comparator and sink comes with the range booster (pending as todo:cell:sink).
    * - B4
      - At 15 pC IN peaks at 3.19 V at ff, 3.0 V, 85 C, 3.30 V at ss, 27 C, bcs and 3.26 V at tt, because the input capacitance falls once the input pair turns off. A pmos or a transmission gate on IN would then conduct into its well.
@@ -139,9 +145,9 @@ The table below holds the findings of the reviews of the plan. Each finding is a
      - Noise testbench and the contribution listing, which exist.
    * - C4
      - The mirror primitive ties every unit gate to its input branch, so XMB, XMT and XM6 can no longer be one common-centroid mirror with XMT's gate on PT. Drawn apart, the 320 uA tail loses gradient matching to the reference, and each 1 % of tail error is 3.2 uA of supply current.
-     - Note (no layout yet)
+     - Note
      - The amplifier layout must give the mirror a gate net per group, or place XMT as its own common-centroid array beside the reference.
-     - The amplifier layout and its LVS (pending as todo:cell:csa).
+     - The amplifier layout and its LVS. The layout draws XMB, XMT and XM6 in one device row (csa_bias), where every device has its own gate net, so XMT's gate stays on PT. XMT (32 fingers) and XM6 (8 fingers) are each split into two halves of 16 and 4 fingers that flank XMB, in the order XM6, XMT, XMB, XMT, XM6. A gradient along the row therefore cancels to first order. This is a centroid in one axis, not a two-dimensional common-centroid array, and the mirror primitive still ties every unit gate to its input. LVS merges the halves and passes in the extracted run, where the amplifier draws 0.4083 mA at tt against 0.4106 mA in the schematic run. On an earlier floorplan, where the bias row took its supply through its ring, an .op probe on the extracted netlist (23:35 UTC) found 9.78 uA in each XMT finger against XMB's 10 uA. The tail's mismatch to the reference has not been simulated. That run and a two-dimensional array for XMT are still open, and no pending row holds them.
 
 Held in the first review
 ------------------------
@@ -164,7 +170,7 @@ Loop margins
 
 The reviews above gave a phase margin over 100 degrees (A4) and of at least 106 degrees (B), and a gain margin of at least 14 dB (B) and 12.9 dB (C). No method was written beside these figures and no probe deck was kept, so what they measured can't be found. A voltage injection alone at the break of the loop testbench gives 70 to 74 degrees on the hand design, so that error alone does not explain them. A second simulation that shares no deck or script with the project, a Middlebrook double injection broken once in the wire from OUT to Cf and the Krummenacher gate and once at XM1's gate, gave 65.8 to 68.6 degrees at the three corners instead.
 
-The loop testbench (``benches/loop.sp`` with ``rapid_reset.loopgain``) copies the netlist with the OUT terminals of XCF1 to XCF4 and XMKA moved to a new port, joins the two sides through a 0 V source and a 0 A current source, and takes T = (Tv Ti - 1)/(Tv + Ti + 2) from one voltage and one current injection from 100 Hz to 10 GHz. The phase margin is the least over the 0 dB crossings and the gain margin the least over the -180 degree crossings, down to where the loop gain falls below -80 dB. A unit test runs the same method in ngspice on a two-pole loop whose break is far from ideal and holds its margin within 0.5 degrees of the formula. At the three corners the testbench agrees with the second simulation within 0.05 degrees, 0.05 MHz and 0.4 dB.
+The loop testbench (``benches/loop.sp`` with ``rapid_reset.loopgain``) copies the netlist with the OUT terminals of the Cf units and XMKA moved to a new port, joins the two sides through a 0 V source and a 0 A current source, and takes T = (Tv Ti - 1)/(Tv + Ti + 2) from one voltage and one current injection from 100 Hz to 10 GHz. The phase margin is the least over the 0 dB crossings and the gain margin the least over the -180 degree crossings, down to where the loop gain falls below -80 dB. The command names these instances by pattern, every cap_cmim from IN to OUT and every sg13_hv_pmos with its gate on OUT, so the same break holds in the extracted netlist, whose devices are renumbered and whose nets are split into pieces. A unit test runs the same method in ngspice on a two-pole loop whose break is far from ideal and holds its margin within 0.5 degrees of the formula. At the three corners the testbench agrees with the second simulation within 0.05 degrees, 0.05 MHz and 0.4 dB.
 
 The table below is the hand design's. Its first three rows come from the run signoff run signoff/frontend.toml of 2026-12-22 (18:26 UTC). The other rows are probes of the same day with signoff sim on a copy of the testbench that adds a capacitor on the first-stage node (xdut.n2) and raises cdet and cload by the added capacitance on IN and OUT. The 0.5 pF on IN and 0.3 pF on the first-stage node are the added capacitance of reviews A to C, and the 1 pF on OUT, 0.5 pF on IN and 0.2 pF on the first-stage node are those of the second simulation.
 
@@ -227,13 +233,13 @@ The table below is the hand design's. Its first three rows come from the run sig
 
 For the hand design the loop is slowest and least damped at ff and 85 C, where the 0.15 pC overshoot is also largest (row A4), and the margin falls below the plan's 60 degrees there only with the extra 1 pF on OUT. The sensitivity peak, the largest of 1/\|1 + T\|, is 1.65 to 1.91 dB at the three corners.
 
-The sizing search then cut Cc from 2 to 1.5 pF, took 30 uA from the tail and gave 20 uA to the second stage, which raised the crossover by 5.7 to 7.3 MHz at the three corners. The same cases on the sized amplifier are below. The first three rows come from the run signoff run signoff/frontend.toml of 2026-12-22 (20:50 UTC), and the others from a probe at 20:57 UTC that ran the loop testbench through ``rapid_reset.sizing.Bench`` with the corner's supply set, cdet and cload raised, and a copy of the deck with a capacitor from xdut.n2 to ground. Its first three rows agree with the run within 0.05 degrees.
+The first sizing result (21:22 UTC) cut Cc from 2 to 1.5 pF, took 30 uA from the tail and gave 20 uA to the second stage, which raised the crossover by 5.7 to 7.3 MHz at the three corners. The same cases on that result are below. Every probe with added capacitance in this section belongs to the hand design or to the first sizing result. The first three rows come from the run signoff run signoff/frontend.toml of 2026-12-22 (20:50 UTC), and the others from a probe at 20:57 UTC that ran the loop testbench through ``rapid_reset.sizing.Bench`` with the corner's supply set, cdet and cload raised, and a copy of the deck with a capacitor from xdut.n2 to ground. Its first three rows agree with the run within 0.05 degrees.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Case, sized amplifier
+   * - Case, first sizing result
      - Phase margin (degrees)
      - Crossover (MHz)
      - Gain margin (dB)
@@ -286,5 +292,44 @@ The sizing search then cut Cc from 2 to 1.5 pF, took 30 uA from the tail and gav
      - 21.1
      - 39.4
 
-With Cc at 1.5 pF the added capacitance on the first-stage node moves the second pole further than before. At tt, slow_hot and fast_cold the sized amplifier loses 5.1 to 6.8 degrees to the added capacitance, against 1.9 to 5.3 degrees for the hand design, and it falls below 60 degrees at fast_cold and at ff, 85 C. The sizing constraints hold the schematic alone. The amplifier layout must therefore keep the first-stage node and IN small, and its extracted loop margins are to be compared with this table (pending as todo:cell:csa).
+With Cc at 1.5 pF the added capacitance on the first-stage node moves the second pole further than before. At tt, slow_hot and fast_cold the first sizing result loses 5.1 to 6.8 degrees to the added capacitance, against 1.9 to 5.3 degrees for the hand design, and it falls below 60 degrees at fast_cold and at ff, 85 C. The sizing constraints hold the schematic alone, so the amplifier layout had to keep the first-stage node and IN small.
+
+The present sizing (23:17 UTC) has seven Cc units (1.75 pF), 160 uA a side in the tail and 80 uA in the second stage. It was not probed with added capacitance. Its margins in the schematic run (23:53 UTC) and in the extracted run (2026-12-23, 00:00 UTC) are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Case, present sizing
+     - Phase margin (degrees)
+     - Crossover (MHz)
+     - Gain margin (dB)
+   * - tt, schematic
+     - 62.1
+     - 27.2
+     - 38.1
+   * - tt, extracted
+     - 56.2
+     - 27.6
+     - 24.1
+   * - slow_hot, schematic
+     - 63.9
+     - 22.9
+     - 50.3
+   * - slow_hot, extracted
+     - 58.6
+     - 23.3
+     - 26.0
+   * - fast_cold, schematic
+     - 60.0
+     - 32.5
+     - 32.9
+   * - fast_cold, extracted
+     - 53.7
+     - 33.1
+     - 22.3
+
+Extraction costs 5.3 to 6.4 degrees of phase margin and 10.7 to 24.3 dB of gain margin, and it moves the crossover by 0.6 MHz or less. The cause is the wiring on the first-stage node. A probe of 23:50 UTC summed the C lines of the extracted netlist to 240 fF on N2, 81 fF of it to TAIL inside the pair, where the drain stripes run beside the tail stripe, and 204 fF on N1. The loss is in line with the probes of the first sizing result above, where 0.3 pF on N2 and 0.5 pF on IN cost 5.1 to 5.7 degrees. The extracted margin lies under the search's 60 degrees at every corner, while the 0.15 pC step overshoots by at most 0.91 % and the 1.5 pC step by at most 0.04 % (row R5). The sign-off run does not take the extracted netlist to ff, 85 C, bcs, where the present sizing keeps 57.6 degrees on the schematic (the study "Sizing", section Result).
+
+An extracted run on an earlier floorplan (22:57 UTC), with the mirror load at the far left and the channel tracks in name order, gave 52.7 to 57.5 degrees and a 0.15 pC overshoot of 3.9 % at tt. There the long N1 and N2 tracks ran side by side with 25 fF between them. The mirror load and the driver were then placed under the pair, and N1, N2, OUT and Z were each placed between quiet tracks.
 
