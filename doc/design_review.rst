@@ -37,7 +37,7 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - An RC filter on VREF with a 1 kHz corner still lets its falling tail into the shaping band, about 70 to 110 e- for 20 to 45 pF. An rppd and cmim filter quiet enough would take 60 % of the block area.
      - Fails a row
      - VREF is filtered through an hv MOS pseudo-resistor of gigaohms into about 10 pF, with the corner near 1 Hz and a share below 10 e-. Note that a 1 Hz corner with 10 pF needs about 16 Gohm. At 3 Gohm the corner moves to about 5 Hz and the share to about 11 e-, which is still small in the ENC sum.
-     - Noise testbench and the contribution listing from .noise in the datasheet. The noise testbench exists and runs on the extracted amplifier with an ideal VREF, and the datasheet lists the amplifier's own contributions (section Noise contributions). The VREF filter is not part of the amplifier cell and is not built, and no pending row names it alone. Its share in the listing comes with the datasheet (pending as todo:study:datasheet).
+     - Noise testbench and the contribution listing from .noise in the datasheet. The noise testbench exists and runs on the extracted amplifier with an ideal VREF, and the datasheet lists the amplifier's own contributions (section Noise contributions). The VREF filter is not part of the amplifier cell and is not built. It belongs to the bias block and the ladder, and its share in the listing comes with that block (pending as todo:cell:bias).
    * - R5
      - The second pole was budgeted as gm2/CL. With about 0.9 pF on the first-stage node and Cc at 2 pF it lies near 34 MHz, which gives about 46 degrees of phase margin and 20 % overshoot at the crossover then planned. That overshoot is enough to start a reset on a full-scale step.
      - Erodes margin
@@ -57,7 +57,7 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - Halving the input pair at the same tail moves ENC by about 10 % and the 0.15 pC rise time by about 15 %, so no row fails. A shorted reset sink lowers the supply current, which a max-only supply row cannot catch.
      - Fault escapes
      - The halved pair gets two entries. Halved in the layout generator alone, it is caught by LVS on device sizes. Halved in both views, it is caught by the sizing-consistency check, which holds the drawn input pair to the committed sizing result. The ENC and rise-time shifts of both go in the datasheet. The shorted sink names charge_gain alone.
-     - The [[fault]] entries, each added with its part. The ring entries of the differential pair are in signoff/primitives.toml. pair_ring_removed is caught by the ring rule (make ringcheck) and pair_ring_removed_lvs by LVS, and both were caught in the run signoff run signoff/primitives.toml of 2026-12-22. The amplifier's four entries are in signoff/frontend.toml. feedback_cap_doubled draws eight Cf units in both views, so LVS passes and charge_gain is to catch it (the schematic half alone was caught at 0.45 to 0.56 mV/fC in the run of 2026-12-22). input_pair_halved_layout draws 40 fingers of 10 um a side in the generator alone, for LVS to catch. input_pair_halved draws 40 fingers in both views with the tail unchanged, for make sizecheck to catch. csa_ring_removed leaves out the ring of the input pair, for make ringcheck on csa to catch. In the extracted run the faults step passed 4 of 4 entries, so each was caught as its entry names. The shorted sink's entry comes with the reset sink (pending as todo:fault:reset_sink_shorted). With the pair halved in both views, signoff sim of the extracted netlist (23:53 UTC, on the layout of the commit before the extracted run, which differs only in the Via1 cuts of a source tie) moved the ENC by +9.1 % at tt and +10.2 % at slow_hot and the 0.15 pC rise time by +33 % and +31 % against the extracted run. The layout-only entry draws the same layout, so its extracted figures are the same. At fast_cold the halved amplifier settled into a second operating point, with OUT at 3.299 V, IN at 0.54 V, 0.050 mA from the supply and a gain near zero, and the noise testbench's post script refused the run, so it gives no shift there, and its rise_time and charge_gain rows missed. No figure of the full amplifier has shown that state. That a second operating point exists is a case for the power-up testbench of rows S1 and C2. The rise-time shift at tt and slow_hot is about twice the 15 % of the failing case. The shifts are not in the datasheet yet (pending as todo:study:datasheet).
+     - The [[fault]] entries, each added with its part. The ring entries of the differential pair are in signoff/primitives.toml. pair_ring_removed is caught by the ring rule (make ringcheck) and pair_ring_removed_lvs by LVS, and both were caught in the run signoff run signoff/primitives.toml of 2026-12-22. The amplifier's four entries are in signoff/frontend.toml. feedback_cap_doubled draws eight Cf units in both views, so LVS passes and charge_gain is to catch it (the schematic half alone was caught at 0.45 to 0.56 mV/fC in the run of 2026-12-22). input_pair_halved_layout draws 40 fingers of 10 um a side in the generator alone, for LVS to catch. input_pair_halved draws 40 fingers in both views with the tail unchanged, for make sizecheck to catch. csa_ring_removed leaves out the ring of the input pair, for make ringcheck on csa to catch. In the extracted run the faults step passed 4 of 4 entries, so each was caught as its entry names. The shorted sink's entry comes with the reset sink (pending as todo:fault:reset_sink_shorted). With the pair halved in both views, signoff sim of the extracted netlist (23:53 UTC, on the layout of the commit before the extracted run, which differs only in the Via1 cuts of a source tie) moved the ENC by +9.1 % at tt and +10.2 % at slow_hot and the 0.15 pC rise time by +33 % and +31 % against the extracted run. The layout-only entry draws the same layout, so its extracted figures are the same. At fast_cold the halved amplifier settled into a second operating point, with OUT at 3.299 V, IN at 0.54 V, 0.050 mA from the supply and a gain near zero, and the noise testbench's post script refused the run, so it gives no shift there, and its rise_time and charge_gain rows missed. No figure of the full amplifier has shown that state. That a second operating point exists is a case for the power-up testbench of rows S1 and C2. The rise-time shift at tt and slow_hot is about twice the 15 % of the failing case. The datasheet gives these shifts (section Layout).
    * - R9
      - The end threshold was read while OUT climbs at IRES/Cf, about 10 V/us. Each nanosecond of comparator delay then adds 10 mV, and the delay mismatch enters the spread.
      - Erodes margin

@@ -505,9 +505,9 @@ Each side must consist of fingers of one width and one length. Both sides are co
 
 ``python -m rapid_reset.sizecheck GDS RESULT [--cell NAME]`` checks the cell named like the file by default, or the only top cell. It prints one line per side and quantity, then ``sizecheck: PASS`` or ``sizecheck: FAIL``, and exits 1 on a failure. The check also fails, with one line that names the file, when the result is missing, is not valid TOML or lacks one of the four keys or a number for it, when the GDS is missing or cannot be read, when the cell has no net labelled ``IN`` or ``VREF`` or no sg13_hv_pmos gate on one of them, when ``IN`` and ``VREF`` are one net, and when the two sides differ.
 
-``make sizecheck`` runs the check on ``build/gds/csa.gds`` against ``sizing/result.toml``. It does not build the layout, so ``make gds`` must run first, and until the amplifier has a layout generator the target fails on the missing file.
+``make sizecheck`` runs the check on ``build/gds/csa.gds`` against ``sizing/result.toml``. It does not build the layout, so ``make gds`` must run first, and a layout that was not built fails as a missing file.
 
-Note that the committed result asks for fingers of 14.5 um, and the kit's pmosHV is limited to 10 um per finger. ``diff_pair`` refuses that width, so ``tests/test_sizecheck.py`` lifts the limit while it draws its test pairs, and its test that draws the result within the kit's limit is marked as an expected failure. A pair that splits each finger into rows will be extracted as more, narrower gates and will not match the result as written.
+The tests draw their pairs in one row at the committed sizes (84 fingers of 10/0.5 um a side), and ``tests/test_csa_layout.py`` runs the check on the amplifier's own layout. A multi-row pair keeps its fingers whole, so the check counts the same fingers in any number of rows.
 
 Test cells
 ----------
