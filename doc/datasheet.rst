@@ -378,6 +378,8 @@ The loop testbench breaks the wire from OUT to Cf and to the Krummenacher's gate
 
 The recovery testbench injects 15 pC and stands in for the range booster with RST = 0.5 (1 + tanh((VTH - OUT)/10 mV)), where VTH moves from VSTART (0.6/3.3 of VDD) to VEND (2.55/3.3 of VDD) as RST, fed back through a 1 ns RC, rises. RST drives a 10 uA sink on IN through a second 1 ns RC. It prints the reset width, the overshoot of OUT after the reset and the delay to its peak, OUT 1 us after the reset, the drift peak after that, and the dip of IN, and it takes the detector leakage and added capacitance on IN and on the first-stage node as parameters. It has no row, so it runs with ``signoff sim signoff/frontend.toml recovery --schematic`` and not in ``signoff run``.
 
+Every simulation of the front-end configuration runs with ngspice's ``rshunt`` option at 1e15 ohm, 1 fS from every node to ground. Without it, Newton's method failed on one extraction of the amplifier at fast_cold (the CI run of 2026-12-23, 00:13 UTC, whose node names differed from the sign-off run's), ngspice fell back to its transient start, and the noise testbench's first analysis settled with OUT at 3.298 V and IN at 0.57 V, which gave an ENC of 24 e-. The noise post script refused that run. With the option the same netlist converged directly and gave 187.9 e-, the figure of the sign-off run. The shunt draws 3.3 fA at most from a node, against the 1.1 nA of the Krummenacher tail. The sign-off run repeated with the option (2026-12-23, 00:43 UTC) gave the extracted figures of the tables above to their last digit, apart from the 0.15 pC overshoot (0.66 against 0.67 % at tt, 0.89 against 0.91 % at fast_cold) and the phase margins, which rose by 0.01 degrees.
+
 The bandwidth testbench is a second simulation of gain and rise time from the ``.ac`` response to a unit charge. It has no row, so ``signoff run`` does not run it. In the schematic run of 23:53 UTC the single-pole estimate 0.35/f3dB gives 7.8, 9.3 and 6.5 ns at tt, slow_hot and fast_cold, 4.1 to 4.5 % over the pulse testbench at 0.15 pC. The gain calculated as 1/Cf with the kit's 249.93 fF unit at tt is 1.0003 mV/fC. The pulse figure is 0.2 % lower, which is the Krummenacher decay over the 300 ns to the sample. The supply current adds up to the tail, the second stage and the reference (320, 80 and 10 uA).
 
 Large signals and resets

@@ -137,7 +137,7 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - At power-up the tail reaches 160 uA 26 to 49 us after a 1 us supply ramp, against 0.4 us with the gate on IBIAS. Until then OUT sits at 0.68 to 0.86 V for 7 to 16 us, 79 mV above VSTART at fast_cold. No reset fired in any run, and with 10 us to 1 ms ramps OUT never fell below VSTART once VDD was up.
      - Erodes margin
      - None in the amplifier. Case S1 already holds RST low until VREF has settled, which takes far longer than the tail.
-     - The supply-ramp testbench of the bias block (pending as todo:cell:bias).
+     - The supply-ramp testbench of the bias block (pending as todo:cell:bias). A second DC state, with OUT at VDD and IN near 0.57 V, was reached by ngspice's transient start on the extracted amplifier at fast_cold (the CI run of 2026-12-23, 00:13 UTC) and by the halved pair of row R8, so whether a supply ramp can leave the amplifier there is a case for that testbench. The front-end configuration now runs with a 1 fS shunt on every node, which lets Newton's method find the intended state (the datasheet, section Methods and checks).
    * - C3
      - The eight filter pmos add their own thermal noise, 40 e- at tt, 39 e- at slow_hot, 43 e- at fast_cold and 59 e- at ff, 3.6 V, 85 C, and they raise the 6 us ENC from 362 to 370 e- with an ideal IBIAS. With a 10/2 um nmos mirror on IBIAS and the added capacitance the ENC is 234 e- at tt, 262 e- at slow_hot and 256 e- at ff, 3.6 V, 85 C.
      - Note
