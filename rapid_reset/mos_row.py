@@ -118,8 +118,8 @@ def mos_row(layout, kind, devices, ring_net, name, up=(), ring_side="down"):
     """Devices of one polarity side by side in one guard ring on ring_net; returns (cell, devices, exits).
 
     Every terminal leaves the ring on a Metal3 line at the bottom edge, or at the top edge for
-    the nets in up; a source on ring_net is strapped to the ring instead, and the ring leaves
-    from its left side towards ring_side."""
+    the nets in up. A source on ring_net leaves on a wider line and is also tied to the ring,
+    and the ring leaves from its left side towards ring_side."""
     model = MODELS[kind]
     cell = layout.create_cell(name)
     terminals = []
