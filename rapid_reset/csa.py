@@ -112,10 +112,8 @@ def _trunk_exit(cell, box, edge):
 
 def _ring_tie(cell, x, ring_box, width):
     """Stack from a Metal3 trunk down onto the ring's Metal1 where it crosses."""
-    side = max(route.cut_need("Metal1", "Metal3"), width)
-    side += -side % (2 * kit.GRID)
     y = ring_box.center().y // kit.GRID * kit.GRID
-    route.stack(cell, "Metal1", "Metal3", db.Box(x - side // 2, y - side // 2, x + side // 2, y + side // 2))
+    route.stack(cell, "Metal1", "Metal3", _square(x, y, max(route.cut_need("Metal1", "Metal3"), width)))
 
 
 def input_pair(layout):
@@ -249,7 +247,7 @@ def _track_order(exits):
     return [net for net in TRACKS if net in nets] + [net for net in nets if net not in TRACKS]
 
 
-def tracks(exits):
+def track_plan(exits):
     """{net: (centre, width)} of the channel tracks, bottom up, and the channel height."""
     band = kit.dbu(BAND)
     space = kit.dbu(TRACK_SPACE)
@@ -266,16 +264,15 @@ def channel(top, upper, lower, left):
     """Metal4 tracks between the rows, Metal3 drops from the upper row and Metal5 risers from the lower one.
 
     lower exits sit on y = 0 and upper exits on the channel top. Returns {net: track box}."""
-    tracks_, height = tracks(upper + lower)
+    tracks, height = track_plan(upper + lower)
     band = kit.dbu(BAND)
-    nets = list(tracks_)
 
     # drops and risers
-    reach = {net: [] for net in nets}
+    reach = {net: [] for net in tracks}
     for exit in upper:
         if exit.net == "IN":
             continue
-        centre, track = tracks_[exit.net]
+        centre, track = tracks[exit.net]
         width = min(exit.width, track)
         route.rect(top, "Metal3.drawing", db.Box(exit.x - width // 2, centre, exit.x + width // 2, height))
         route.stack(top, "Metal3", "Metal4", _square(exit.x, centre, max(width, route.cut_need("Metal3", "Metal4"))))
@@ -285,7 +282,7 @@ def channel(top, upper, lower, left):
     for number, exit in enumerate(sorted(lower, key=lambda exit: exit.x)):
         if exit.net == "IN":
             raise ValueError("IN may not enter the channel")
-        centre, track = tracks_[exit.net]
+        centre, track = tracks[exit.net]
         width = exit.width if exit.metal == "TopMetal1" else min(exit.width, track)
         width -= width % (2 * kit.GRID)
         riser = pitch * (number % rows) + pitch // 2 // kit.GRID * kit.GRID
@@ -298,7 +295,7 @@ def channel(top, upper, lower, left):
         reach[exit.net].append(exit.x)
 
     boxes = {}
-    for net, (centre, width) in tracks_.items():
+    for net, (centre, width) in tracks.items():
         start = left if net in PORTS else min(reach[net])
         boxes[net] = route.rect(top, "Metal4.drawing", db.Box(start - width, centre - width // 2, max(reach[net]) + width, centre + width // 2))
     return boxes
@@ -345,7 +342,7 @@ def csa(layout, name="csa"):
     gap = kit.dbu(GAP)
     devices, labels = [], []
     placed_upper, placed_lower, outlines = [], [], []
-    _, height = tracks(probe + rising)
+    _, height = track_plan(probe + rising)
 
     for row, side, y, store in ((lower, "up", 0, placed_lower), (upper, "down", height, placed_upper)):
         x = 0

@@ -188,34 +188,45 @@ def _stripes(cell, row, y, height, single):
     for net, (low, high) in stripe_y.items():
         centres = [centre for centre, owner in column_x if single or owner == net]
         box = db.Box(min(centres) - pad // 2, y + low, max(centres) + pad // 2, y + high)
-        if single:
-            route.pin(cell, "Metal2", box, net)
-        else:
-            route.rect(cell, "Metal2.drawing", box)
-        stripes[net] = box
+        stripes[net] = _row_metal(cell, "Metal2", box, net, single)
     return stripes
+
+
+def _row_metal(cell, metal, box, net, single):
+    """A single row labels its stripes and straps as the pins; stacked rows leave that to the trunks."""
+    if single:
+        route.pin(cell, metal, box, net)
+    else:
+        route.rect(cell, f"{metal}.drawing", box)
+    return box
+
+
+def poly_strap(cell, x, gates, edge, y1, y2):
+    """Contacted poly strap over the cut row y1..y2, each gate carried to it from the diffusion edge; returns its x span."""
+    cut = kit.dbu(kit.rule("Cnt_a"))
+    poly_enclosure = kit.dbu(kit.rule("Cnt_d"))
+    x1 = x + gates[0].left
+    x2 = x + gates[-1].right
+    route.rect(cell, "GatPoly.drawing", db.Box(x1, y1 - poly_enclosure, x2, y2 + poly_enclosure))
+    near = y1 if y1 > edge else y2
+    for gate in gates:
+        route.rect(cell, "GatPoly.drawing", db.Box(x + gate.left, min(edge, near), x + gate.right, max(edge, near)))
+    route.cut_array(cell, "Cont.drawing", db.Box(x1 + poly_enclosure, y1, x2 - poly_enclosure, y2), cut, kit.dbu(kit.rule("Cnt_b1")))
+    return x1, x2
 
 
 def _gate_straps(cell, row, y, height, single):
     """Poly straps, A contacted above the row, B below, dummies above and tied to the tail; returns the Metal1 straps by net."""
-    metal_space = kit.dbu(kit.rule("M1_e"))
     enclosure = kit.dbu(kit.rule("M1_c1"))
-    poly_enclosure = kit.dbu(kit.rule("Cnt_d"))
     cut = kit.dbu(kit.rule("Cnt_a"))
-    low_cut = metal_space + enclosure
+    low_cut = kit.dbu(kit.rule("M1_e")) + enclosure
     top = y + height
     cut_y = {"top": (top + low_cut, top + low_cut + cut), "bottom": (y - low_cut - cut, y - low_cut)}
     buses = {"G1": [], "G2": []}
     for slot in row:
         where = "bottom" if slot.side == "B" else "top"
         y1, y2 = cut_y[where]
-        x1 = slot.x + slot.gates[0].left
-        x2 = slot.x + slot.gates[-1].right
-        route.rect(cell, "GatPoly.drawing", db.Box(x1, y1 - poly_enclosure, x2, y2 + poly_enclosure))
-        for gate in slot.gates:
-            reach = (top, y1) if where == "top" else (y2, y)
-            route.rect(cell, "GatPoly.drawing", db.Box(slot.x + gate.left, reach[0], slot.x + gate.right, reach[1]))
-        route.cut_array(cell, "Cont.drawing", db.Box(x1 + poly_enclosure, y1, x2 - poly_enclosure, y2), cut, kit.dbu(kit.rule("Cnt_b1")))
+        x1, x2 = poly_strap(cell, slot.x, slot.gates, top if where == "top" else y, y1, y2)
         if slot.side == "dummy":
             outer = slot.columns[0] if slot.x == 0 else slot.columns[-1]
             ox1, ox2 = slot.x + outer.left, slot.x + outer.right
@@ -229,12 +240,7 @@ def _gate_straps(cell, row, y, height, single):
     straps = {}
     for net, bus in buses.items():
         _, _, y1, y2 = bus[0]
-        box = db.Box(gate_left, y1, gate_right, y2)
-        if single:
-            route.pin(cell, "Metal1", box, net)
-        else:
-            route.rect(cell, "Metal1.drawing", box)
-        straps[net] = box
+        straps[net] = _row_metal(cell, "Metal1", db.Box(gate_left, y1, gate_right, y2), net, single)
     return straps
 
 

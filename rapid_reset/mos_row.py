@@ -25,18 +25,11 @@ class Exit(NamedTuple):
 
 
 def _gate_strap(cell, x, height, gates):
-    """Contacted poly strap over the fingers' tops with its Metal1 bar; returns the bar."""
-    cut = kit.dbu(kit.rule("Cnt_a"))
-    poly_enclosure = kit.dbu(kit.rule("Cnt_d"))
+    """The pair's contacted poly strap over the fingers' tops, with its Metal1 bar; returns the bar."""
     enclosure = kit.dbu(kit.rule("M1_c1"))
     y1 = height + kit.dbu(kit.rule("M1_e")) + enclosure
-    y2 = y1 + cut
-    x1 = x + gates[0].left
-    x2 = x + gates[-1].right
-    route.rect(cell, "GatPoly.drawing", db.Box(x1, y1 - poly_enclosure, x2, y2 + poly_enclosure))
-    for gate in gates:
-        route.rect(cell, "GatPoly.drawing", db.Box(x + gate.left, height, x + gate.right, y1))
-    route.cut_array(cell, "Cont.drawing", db.Box(x1 + poly_enclosure, y1, x2 - poly_enclosure, y2), cut, kit.dbu(kit.rule("Cnt_b1")))
+    y2 = y1 + kit.dbu(kit.rule("Cnt_a"))
+    x1, x2 = diff_pair.poly_strap(cell, x, gates, height, y1, y2)
     return route.rect(cell, "Metal1.drawing", db.Box(x1, y1 - enclosure, x2, y2 + enclosure))
 
 

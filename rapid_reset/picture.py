@@ -2,7 +2,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
 from . import kit
@@ -13,15 +12,14 @@ def render(gds, image, width=1600, height=800):
     gds = Path(gds)
     if not gds.is_file():
         raise FileNotFoundError(f"{gds}: no such GDS file")
-    layout = db.Layout()
+    view = lay.LayoutView()
     try:
-        layout.read(str(gds))
+        view.load_layout(str(gds), True)
     except RuntimeError as error:
         raise ValueError(f"{gds}: cannot read GDS ({str(error).splitlines()[0]})")
-    if len(layout.top_cells()) != 1:
-        raise ValueError(f"{gds}: {len(layout.top_cells())} top cells, expected 1")
-    view = lay.LayoutView()
-    view.load_layout(str(gds), True)
+    tops = view.active_cellview().layout().top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"{gds}: {len(tops)} top cells, expected 1")
     view.load_layer_props(str(kit.klayout_dir() / "tech" / f"{kit.TECHNOLOGY}.lyp"))
     view.max_hier()
     view.zoom_fit()

@@ -98,20 +98,24 @@ class MetalNet(NamedTuple):
     shapes: dict
 
 
-def extract(cell):
-    """Flat netlist of Metal1 to TopMetal1 joined through their cuts; returns the extractor and the metal regions."""
+def chain(cell, names):
+    """Flat netlist of the drawn layers, each joined to the next; returns the extractor and the regions by name."""
     layout = cell.layout()
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    metals = {metal: extractor.make_layer(kit.layer(layout, f"{metal}.drawing"), metal) for metal in route.LEVELS}
-    for metal in route.LEVELS:
-        extractor.connect(metals[metal])
-    for lower, upper, name in zip(route.LEVELS, route.LEVELS[1:], route.CUTS):
-        cut = extractor.make_layer(kit.layer(layout, f"{name}.drawing"), name)
-        extractor.connect(cut)
-        extractor.connect(metals[lower], cut)
-        extractor.connect(cut, metals[upper])
+    layers = {name: extractor.make_polygon_layer(kit.layer(layout, name), name) for name in names}
+    for name in names:
+        extractor.connect(layers[name])
+    for lower, upper in zip(names, names[1:]):
+        extractor.connect(layers[lower], layers[upper])
     extractor.extract_netlist()
-    return extractor, metals
+    return extractor, layers
+
+
+def extract(cell):
+    """Flat netlist of Metal1 to TopMetal1 joined through their cuts; returns the extractor and the metal regions."""
+    names = [name for pair in zip(route.LEVELS, route.CUTS + ("",)) for name in pair if name]
+    extractor, layers = chain(cell, [f"{name}.drawing" for name in names])
+    return extractor, {metal: layers[f"{metal}.drawing"] for metal in route.LEVELS}
 
 
 def net_at(extractor, metals, metal, point):
@@ -154,15 +158,7 @@ CONDUCTORS = ("GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing
 
 
 def trace(cell):
-    layout = cell.layout()
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    layers = {name: extractor.make_polygon_layer(kit.layer(layout, name), name) for name in CONDUCTORS}
-    for name in CONDUCTORS:
-        extractor.connect(layers[name])
-    for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
-        extractor.connect(layers[lower], layers[upper])
-    extractor.extract_netlist()
-    return extractor, layers
+    return chain(cell, CONDUCTORS)
 
 
 def labelled_net(cell, traced, metal, net):
