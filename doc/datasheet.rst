@@ -325,7 +325,7 @@ The design review, row R8, asks for the shifts of a halved input pair. The fault
      - 16.19
      - +18.7 %
 
-The ENC moves by about the 10 % that row R8 expected, and the small-step rise time by about twice its 15 %. None of the rows that were run fails at tt or slow_hot. The fault ``input_pair_halved_layout`` halves the pair in the layout alone and draws the same layout, so its extracted circuit and figures are the same, and LVS refuses it in sign-off. At fast_cold the halved variant settled into a second DC operating point (OUT at 3.299 V, IN at 0.54 V, 0.050 mA, gain near zero), and its noise post script refused the run, so no shift is given there. The full amplifier settled normally at fast_cold in every run. That the halved variant has a second operating point is a matter for the power-up study (the design review, rows S1 and C2) and has not been studied further.
+The ENC moves by about the 10 % that row R8 expected, and the small-step rise time by about twice its 15 %. None of the rows that were run fails at tt or slow_hot. The fault ``input_pair_halved_layout`` halves the pair in the layout alone and draws the same layout, so its extracted circuit and figures are the same, and LVS refuses it in sign-off. At fast_cold ngspice's transient start stopped the halved variant with OUT at 3.299 V and IN at 0.54 V (0.050 mA, gain near zero), and its noise post script refused the run, so no shift is given there. That point lies on the slow recovery from power-up (section Supply and power-up) and is not a DC solution. The IN sweep testbench (section Methods and checks) found one zero on a copy with the fault applied at fast_cold, at 1.1975 V, with at least 1.133 nA at every step away from it on the schematic and 1.135 nA extracted (``signoff sim signoff/frontend.toml insweep --corner fast_cold``, with and without ``--schematic``, 2026-12-23, 03:13 UTC).
 
 Noise contributions
 ~~~~~~~~~~~~~~~~~~~
@@ -378,7 +378,41 @@ The loop testbench breaks the wire from OUT to Cf and to the Krummenacher's gate
 
 The recovery testbench injects 15 pC and stands in for the range booster with RST = 0.5 (1 + tanh((VTH - OUT)/10 mV)), where VTH moves from VSTART (0.6/3.3 of VDD) to VEND (2.55/3.3 of VDD) as RST, fed back through a 1 ns RC, rises. RST drives a 10 uA sink on IN through a second 1 ns RC. It prints the reset width, the overshoot of OUT after the reset and the delay to its peak, OUT 1 us after the reset, the drift peak after that, and the dip of IN, and it takes the detector leakage and added capacitance on IN and on the first-stage node as parameters. It has no row, so it runs with ``signoff sim signoff/frontend.toml recovery --schematic`` and not in ``signoff run``.
 
-Every simulation of the front-end configuration runs with ngspice's ``rshunt`` option at 1e15 ohm, 1 fS from every node to ground. Without it, Newton's method failed on one extraction of the amplifier at fast_cold (the CI run of 2026-12-23, 00:13 UTC, whose node names differed from the sign-off run's), ngspice fell back to its transient start, and the noise testbench's first analysis settled with OUT at 3.298 V and IN at 0.57 V, which gave an ENC of 24 e-. The noise post script refused that run. With the option the same netlist converged directly and gave 187.9 e-, the figure of the sign-off run. The shunt draws 3.3 fA at most from a node, against the 1.1 nA of the Krummenacher tail. The sign-off run repeated with the option (2026-12-23, 00:43 UTC) gave the extracted figures of the tables above to their last digit, apart from the 0.15 pC overshoot (0.66 against 0.67 % at tt, 0.89 against 0.91 % at fast_cold) and the phase margins, which rose by 0.01 degrees.
+The IN sweep testbench shows that the amplifier has one DC state. It drives IN from a voltage source in place of the detector capacitor, sweeps it with ``.dc`` from 0 V to VDD in 5 mV steps and writes the current that the amplifier drives into IN against the IN voltage. Its post script ``rapid_reset.insweep`` finds every sign change of the current by linear interpolation and prints the number of zeros, the zero's voltage, the least current over the steps that do not bracket the zero, and whether the current flows into IN at every step below the zero and out of IN at every step above it. A second zero is a second DC state, and the post script then fails the run and lists the zeros. The testbench has no row, so ``signoff run`` does not run it. The figures below come from ``signoff sim signoff/frontend.toml insweep --corner tt,slow_hot,fast_cold`` and ``signoff sim signoff/frontend.toml insweep --corner slow_hot --at temp=-40``, each with and without ``--schematic``, between 03:13 and 03:14 UTC on 2026-12-23, the extracted ones on the netlist of the present layout. The case ss, -40 C is the slow_hot corner (ss, wcs passives) at -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 22 22
+
+   * - Case
+     - Zeros
+     - Zero (V)
+     - Least current, schematic (nA)
+     - Least current, extracted (nA)
+   * - tt
+     - 1
+     - 1.1975
+     - 1.115
+     - 1.115
+   * - slow_hot
+     - 1
+     - 1.1975
+     - 1.091
+     - 1.090
+   * - fast_cold
+     - 1
+     - 1.1975
+     - 1.133
+     - 1.135
+   * - ss, -40 C
+     - 1
+     - 1.1975
+     - 1.158
+     - 1.151
+
+In every case the current flowed into IN below the zero and out of IN above it, on both views. The current switches fully within one 5 mV step, so the zero is given only to that step, between 1.195 and 1.200 V. The operating point puts IN at 1.1969 V at tt, 1.1961 V at slow_hot, 1.1974 V at fast_cold and 1.1975 V at ss, -40 C (``.op`` on the schematic through a copy of the op testbench that prints the inner nodes and device currents, run the same way as the power-up probe in the section Supply and power-up, at 03:11 UTC). IN rests 3.1 mV under VREF at tt because of the first stage's systematic offset. The mirror diode sits at 1.287 V for 160 uA while the driver needs 0.650 V on N2 for its 80 uA with OUT at the baseline, and 0.638 V over the first-stage gain gm/(gds2 + gds4) of 165 gives 3.9 mV. Away from the zero the Krummenacher pair is switched fully, so the current is its tail. XMK5 carries 1.117 nA at tt in the same probe, against the least current of 1.115 nA. A second simulation, which shares no deck with the project, found the same single zero at these four cases, on the schematic and the extracted netlist.
+
+Every simulation of the front-end configuration runs with ngspice's ``rshunt`` option at 1e15 ohm, 1 fS from every node to ground. Without it, Newton's method failed on one extraction of the amplifier at fast_cold (the CI run of 2026-12-23, 00:13 UTC, whose node names differed from the sign-off run's), ngspice fell back to its transient start, and the noise testbench's first analysis stopped on the slow recovery from power-up (section Supply and power-up) with OUT at 3.298 V and IN at 0.57 V, which gave an ENC of 24 e-. The noise post script refused that run. That point is not a DC solution, as the IN sweep above shows, but a transient start that stops there reports it as the operating point. The shunt stays, because Newton's method still needs a start near the baseline, and on that netlist the testbenches' ``.nodeset`` alone was not enough. With the option the same netlist converged directly and gave 187.9 e-, the figure of the sign-off run. The shunt draws 3.3 fA at most from a node, against the 1.1 nA of the Krummenacher tail. The sign-off run repeated with the option (2026-12-23, 00:43 UTC) gave the extracted figures of the tables above to their last digit, apart from the 0.15 pC overshoot (0.66 against 0.67 % at tt, 0.89 against 0.91 % at fast_cold) and the phase margins, which rose by 0.01 degrees.
 
 The bandwidth testbench is a second simulation of gain and rise time from the ``.ac`` response to a unit charge. It has no row, so ``signoff run`` does not run it. In the schematic run of 23:53 UTC the single-pole estimate 0.35/f3dB gives 7.8, 9.3 and 6.5 ns at tt, slow_hot and fast_cold, 4.1 to 4.5 % over the pulse testbench at 0.15 pC. The gain calculated as 1/Cf with the kit's 249.93 fF unit at tt is 1.0003 mV/fC. The pulse figure is 0.2 % lower, which is the Krummenacher decay over the 300 ns to the sample. The supply current adds up to the tail, the second stage and the reference (320, 80 and 10 uA).
 
@@ -441,6 +475,30 @@ Supply and power-up
 On the hand design, with 1 V of AC on VDD and VREF and VBASE held, OUT moved by 0.019 V at 160 kHz at tt and 0.017 V at slow_hot (ngspice probe of 2026-12-22), about four times more than with the tail gate on IBIAS. The tail gate filter holds PT against VDD with 2 pF, and on the hand design about 100 fF coupled it to VSS through the filter's gates and to TAIL through the tail's gate-drain capacitance. A review probe on the hand design with 1 uV/rtHz of white noise on VDD gave 245 e- at tt. Doubling the filter capacitance only brought the transfer to 0.014 V/V in a probe on the hand design, so the filter stays at 2 pF. The supply rejection is to be checked again on the present schematic and on the extracted netlist.
 
 At power-up on the hand design the tail current was up 26 to 49 us after a 1 us supply ramp, and OUT sat between 0.68 and 0.86 V for 7 to 16 us before it rose (ngspice probes of 2026-12-22). OUT reached the baseline 3.8 to 4.4 ms after the ramp, a time set by the Krummenacher tail charging IN. The reset must therefore be held off until the front end has settled, as the bias block's rules already require.
+
+On the present schematic the slow recovery was probed with a transient copy of the op testbench. VDD rises from 0 V in 10 us, VREF and VBASE follow it by their ratios (1.2/3.3 and 2.6/3.3), IBIAS sinks 10 uA times VDD over its final value, and IN carries the 5 pF detector capacitor. The run lasts 5 ms. It was made with ``signoff sim RAMP.toml ramp --schematic --corner tt`` and ``signoff sim RAMP.toml ramp --schematic --corner slow_hot --at temp=-40 --at vdd=3.0`` (2026-12-23, 03:11 UTC), where RAMP.toml is a scratch configuration that holds the front end's library, ``[spice]`` options and cell with this deck as its only testbench. As VDD comes up OUT rises to the supply while IN is still below VREF, and Cf lifts IN with it. Only the Krummenacher tail then charges IN towards VREF, and OUT leaves the supply once IN reaches VREF. OUT falls below its final level by 35 mV at tt and 48 mV at ss, -40 C before it settles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Case
+     - IN 20 us after the ramp (V)
+     - OUT 20 us after the ramp (V)
+     - OUT first within 10 mV of its level at 5 ms (ms after the ramp)
+     - OUT within 10 mV from then on (ms after the ramp)
+   * - tt, 3.3 V
+     - 0.640
+     - 3.300
+     - 3.76
+     - 3.99
+   * - ss, -40 C, 3.0 V, wcs passives
+     - 0.632
+     - 3.000
+     - 3.39
+     - 3.69
+
+This is a slow recovery and not a second DC state (section Methods and checks, the IN sweep). A second simulation, which shares no deck with the project, found IN at 0.63 to 0.83 V and OUT at its baseline 3.4 to 3.8 ms after ramps of 1, 10 and 100 us to 3.0, 3.3 and 3.6 V. The fix of the power-up belongs to the bias block, which brings the supply-ramp testbench.
 
 Known limits
 ~~~~~~~~~~~~

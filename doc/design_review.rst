@@ -5,7 +5,7 @@ The table below holds the findings of the reviews of the plan. Each finding is a
 
 The library contains the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array, the rppd string and the guard-ring rule, signed off on their test cells with their testbenches. Of the front end only the charge amplifier is built. It is laid out from the library's primitives (the reference manual, section Charge amplifier layout) and judged on its netlist extracted with resistance and capacitance. In the run signoff run signoff/frontend.toml of 2026-12-23 (00:00 UTC), called the extracted run below, DRC, LVS on device sizes and extraction pass, and every row of the specification that the amplifier can meet alone is met at tt, slow_hot and fast_cold. The stretch row enc_long_shaping stays missed (row A3), and the run stays open on the rows of the comparator and the range booster.
 
-The covering tests that exist are tests/test_pending.py, tests/test_sizing.py, tests/test_csa_layout.py, tests/test_postlayout.py, the check that holds the drawn input pair to the sizing result (make sizecheck), the two pair_ring_removed fault entries of the primitives, the four fault entries of the front end (feedback_cap_doubled, input_pair_halved_layout, input_pair_halved and csa_ring_removed), the loop testbench, which now breaks the extracted netlist by instance patterns (model and nets) rather than by instance names, and the runs named under R2, R3, R5, R6 and A4.
+The covering tests that exist are tests/test_pending.py, tests/test_sizing.py, tests/test_csa_layout.py, tests/test_postlayout.py, the check that holds the drawn input pair to the sizing result (make sizecheck), the two pair_ring_removed fault entries of the primitives, the four fault entries of the front end (feedback_cap_doubled, input_pair_halved_layout, input_pair_halved and csa_ring_removed), the loop testbench, which now breaks the extracted netlist by instance patterns (model and nets) rather than by instance names, the IN sweep testbench with tests/test_insweep.py for its post script, and the runs named under R2, R3, R5, R6, A4 and C2.
 
 The amplifier's input pair, tail, second-stage current, Cc and nulling resistor were set by the rerun of the sizing search of 2026-12-22 (23:17 UTC), with fingers held to the kit's 10 um (the study "Sizing", section Result). Its schematic figures come from signoff sim of the same testbenches on the schematic at 23:53 UTC, called the schematic run below. Figures marked as the first sizing result belong to the search of 21:22 UTC, which chose 638/0.5 um a side in 44 fingers that the layout cannot draw, and to the run signoff run signoff/frontend.toml of 20:50 UTC on that result. Figures marked as the hand design were made on the schematic before either search. Every other row names the testbench or run that will cover it and the pending row that holds it, and nothing else is covered yet.
 
@@ -57,7 +57,7 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - Halving the input pair at the same tail moves ENC by about 10 % and the 0.15 pC rise time by about 15 %, so no row fails. A shorted reset sink lowers the supply current, which a max-only supply row cannot catch.
      - Fault escapes
      - The halved pair gets two entries. Halved in the layout generator alone, it is caught by LVS on device sizes. Halved in both views, it is caught by the sizing-consistency check, which holds the drawn input pair to the committed sizing result. The ENC and rise-time shifts of both go in the datasheet. The shorted sink names charge_gain alone.
-     - The [[fault]] entries, each added with its part. The ring entries of the differential pair are in signoff/primitives.toml. pair_ring_removed is caught by the ring rule (make ringcheck) and pair_ring_removed_lvs by LVS, and both were caught in the run signoff run signoff/primitives.toml of 2026-12-22. The amplifier's four entries are in signoff/frontend.toml. feedback_cap_doubled draws eight Cf units in both views, so LVS passes and charge_gain is to catch it (the schematic half alone was caught at 0.45 to 0.56 mV/fC in the run of 2026-12-22). input_pair_halved_layout draws 40 fingers of 10 um a side in the generator alone, for LVS to catch. input_pair_halved draws 40 fingers in both views with the tail unchanged, for make sizecheck to catch. csa_ring_removed leaves out the ring of the input pair, for make ringcheck on csa to catch. In the extracted run the faults step passed 4 of 4 entries, so each was caught as its entry names. The shorted sink's entry comes with the reset sink (pending as todo:fault:reset_sink_shorted). With the pair halved in both views, signoff sim of the extracted netlist (23:53 UTC, on the layout of the commit before the extracted run, which differs only in the Via1 cuts of a source tie) moved the ENC by +9.1 % at tt and +10.2 % at slow_hot and the 0.15 pC rise time by +33 % and +31 % against the extracted run. The layout-only entry draws the same layout, so its extracted figures are the same. At fast_cold the halved amplifier settled into a second operating point, with OUT at 3.299 V, IN at 0.54 V, 0.050 mA from the supply and a gain near zero, and the noise testbench's post script refused the run, so it gives no shift there, and its rise_time and charge_gain rows missed. No figure of the full amplifier has shown that state. That a second operating point exists is a case for the power-up testbench of rows S1 and C2. The rise-time shift at tt and slow_hot is about twice the 15 % of the failing case. The datasheet gives these shifts (section Layout).
+     - The [[fault]] entries, each added with its part. The ring entries of the differential pair are in signoff/primitives.toml. pair_ring_removed is caught by the ring rule (make ringcheck) and pair_ring_removed_lvs by LVS, and both were caught in the run signoff run signoff/primitives.toml of 2026-12-22. The amplifier's four entries are in signoff/frontend.toml. feedback_cap_doubled draws eight Cf units in both views, so LVS passes and charge_gain is to catch it (the schematic half alone was caught at 0.45 to 0.56 mV/fC in the run of 2026-12-22). input_pair_halved_layout draws 40 fingers of 10 um a side in the generator alone, for LVS to catch. input_pair_halved draws 40 fingers in both views with the tail unchanged, for make sizecheck to catch. csa_ring_removed leaves out the ring of the input pair, for make ringcheck on csa to catch. In the extracted run the faults step passed 4 of 4 entries, so each was caught as its entry names. The shorted sink's entry comes with the reset sink (pending as todo:fault:reset_sink_shorted). With the pair halved in both views, signoff sim of the extracted netlist (23:53 UTC, on the layout of the commit before the extracted run, which differs only in the Via1 cuts of a source tie) moved the ENC by +9.1 % at tt and +10.2 % at slow_hot and the 0.15 pC rise time by +33 % and +31 % against the extracted run. The layout-only entry draws the same layout, so its extracted figures are the same. At fast_cold ngspice's transient start stopped the halved amplifier with OUT at 3.299 V, IN at 0.54 V, 0.050 mA from the supply and a gain near zero, and the noise testbench's post script refused the run, so it gives no shift there, and its rise_time and charge_gain rows missed. That point lies on the slow recovery from power-up of row C2 and is not a DC solution. The IN sweep testbench on a copy with the fault applied found one zero at fast_cold, on the schematic and on the extracted netlist (signoff sim of 2026-12-23, 03:13 UTC). The rise-time shift at tt and slow_hot is about twice the 15 % of the failing case. The datasheet gives these shifts (section Layout).
    * - R9
      - The end threshold was read while OUT climbs at IRES/Cf, about 10 V/us. Each nanosecond of comparator delay then adds 10 mV, and the delay mismatch enters the spread.
      - Erodes margin
@@ -137,7 +137,7 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - At power-up the tail reaches 160 uA 26 to 49 us after a 1 us supply ramp, against 0.4 us with the gate on IBIAS. Until then OUT sits at 0.68 to 0.86 V for 7 to 16 us, 79 mV above VSTART at fast_cold. No reset fired in any run, and with 10 us to 1 ms ramps OUT never fell below VSTART once VDD was up.
      - Erodes margin
      - None in the amplifier. Case S1 already holds RST low until VREF has settled, which takes far longer than the tail.
-     - The supply-ramp testbench of the bias block (pending as todo:cell:bias). A second DC state, with OUT at VDD and IN near 0.57 V, was reached by ngspice's transient start on the extracted amplifier at fast_cold (the CI run of 2026-12-23, 00:13 UTC) and by the halved pair of row R8, so whether a supply ramp can leave the amplifier there is a case for that testbench. The front-end configuration now runs with a 1 fS shunt on every node, which lets Newton's method find the intended state (the datasheet, section Methods and checks).
+     - The supply-ramp testbench of the bias block (pending as todo:cell:bias), which also brings the fix of the power-up. The amplifier has one DC state. The IN sweep testbench (benches/insweep.sp) holds IN with a source and sweeps it from 0 V to VDD in 5 mV steps. In signoff sim signoff/frontend.toml insweep at tt, slow_hot and fast_cold and at ss, -40 C (slow_hot with --at temp=-40), on the schematic and on the extracted netlist (2026-12-23, 03:13 UTC), the current driven into IN changed sign once, between 1.195 and 1.200 V, and was at least 1.09 nA at every other step, into IN below the zero and out of IN above it (the datasheet, section Methods and checks). What a supply ramp leaves is a slow recovery. OUT rises to VDD while IN is still below VREF, and Cf lifts IN with it. Only the Krummenacher tail of 1.1 nA then charges IN. With VDD ramped from 0 V in 10 us and VREF, VBASE and IBIAS following it, 20 us after the ramp OUT was at VDD and IN at 0.640 V at tt and at 0.632 V at ss, -40 C, 3.0 V. OUT first came within 10 mV of its final level 3.76 and 3.39 ms after the ramp (ngspice probes on the schematic of 03:11 UTC, described in the datasheet, section Supply and power-up). The state with OUT at VDD and IN near 0.57 V that ngspice's transient start reached on one extraction at fast_cold (the CI run of 2026-12-23, 00:13 UTC), and the one reached with the halved pair of row R8, were points on this recovery and not DC solutions. The sweep on a copy with the pair halved also finds one zero at fast_cold. A second simulation, which shares no deck with the project, found the same single zero at the same four cases, and after ramps of 1, 10 and 100 us to 3.0, 3.3 and 3.6 V found IN at 0.63 to 0.83 V and OUT at its baseline 3.4 to 3.8 ms after the ramp. The 1 fS shunt on every node stays in the front-end configuration. Newton's method still needs a start near the baseline, and where it fails, ngspice's transient start stops on the recovery and reports that point as the operating point.
    * - C3
      - The eight filter pmos add their own thermal noise, 40 e- at tt, 39 e- at slow_hot, 43 e- at fast_cold and 59 e- at ff, 3.6 V, 85 C, and they raise the 6 us ENC from 362 to 370 e- with an ideal IBIAS. With a 10/2 um nmos mirror on IBIAS and the added capacitance the ENC is 234 e- at tt, 262 e- at slow_hot and 256 e- at ff, 3.6 V, 85 C.
      - Note

@@ -26,6 +26,8 @@ The kit's loader writes each preprocessed PCell module to one fixed file name in
      - the layer index of a name from the kit's layer table, such as ``Metal1.drawing``
    * - ``rule(name)``, ``length(name)``
      - a rule value from the kit's technology parameters, and a device limit such as ``nmosHV_minL`` in micrometres
+   * - ``drc_rule(name)``
+     - a value of the kit's DRC deck, such as ``LU_a`` (um) or ``Mim_gR`` (um2), merged from its two rule files in the order the deck merges them, where the defaults of the deck win over the PCell library's values
    * - ``dbu(um)``
      - micrometres in database units, rounded up to the 5 nm grid
 
@@ -53,6 +55,8 @@ Guard ring
    * - ``net``
      - 
      - the label of the ring
+
+An ntap ring is the only n-well tie of the pmos devices inside it, so it is held to the kit's latch-up rule LU.a, which allows at most 20 um (``LU_a``) from any P+ diffusion in an n-well to an n-well tie. Before the ring is drawn, ``guard_ring.tie_reach`` takes every P+ diffusion (Activ under pSD) inside the box and finds how far its farthest point lies from the nearest side of the box, where the ring's diffusion begins. A ring whose reach exceeds the kit's value raises ``ValueError`` naming LU.a and the reach. The measure counts this ring as the only tie, so an inner tie drawn by the caller is not credited. The mirror, the pair in one row or several and the device rows draw their ntap rings this way, and a refused ring removes the generator's cell and the PCell variants that only it used. On a 1:4 pmos mirror of 10 um fingers and a four-row pmos pair the refusal falls within one 5 nm step of the kit's DRC, which passes the largest drawn size and reports LU.a on the next one (``tests/test_mirror.py`` and ``tests/test_diff_pair.py``, with the check taken out for the second run). A ptap ring is not held to a reach. The kit's LU.b check for N+ diffusion only asks that part of each diffusion lies within 20 um of a substrate tie, and the 1:4 nmos mirror of 20/10 um units passed the kit's DRC in a probe run of 2026-12-23 (``run_drc.py`` on that cell alone), although its central units lie 28.3 um from the ring.
 
 A width under the minimum raises ``ValueError`` naming ``width``. A box with a side under 0.70 um raises ``ValueError`` naming ``box`` and that smallest side. The side columns of contacts sit one contact space clear of the corner rows, so the inner side must hold one contact, two contact spaces and two diffusion enclosures (``Cnt_a + 2 (Cnt_c + Cnt_b1)`` in the kit's rules). The hole must also be no narrower than the Activ and Metal1 spaces, which are smaller in SG13G2. Rings of 0.7 um and 1.3 um a side, 0.3, 0.6 and 1.0 um wide, of both kinds, passed the kit's DRC in a probe run outside CI on 2026-12-22 (``signoff run --only drc`` on 18 ring cells). The ring cells are not in CI because a ring alone has no devices to compare in LVS.
 
@@ -142,6 +146,8 @@ Each row has its own three Metal2 stripes and its own two gate straps, drawn as 
 - ``D1``, ``D2`` and ``S`` lie right of the array in that order. Every stripe is extended on Metal2 to its trunk and joined to it by Via2.
 
 Only the G1 stubs pass under the G2 trunk, and no metal of another net crosses the G1 trunk on Metal2, Metal3 or Metal4. This matters because G1 becomes the amplifier input (``IN``). The thick oxide, the pSD of the pmos pair and the ring enclose the whole array with its trunks, and the pmos pair sits in one n-well.
+
+A pmos pair in rows is held to the latch-up reach of its ntap ring (section Guard ring), which limits how many rows of wide fingers one ring can hold. Four rows of 16 units and 1 um length are drawn up to 550.4 um a side (8.6 um fingers, 19.98 um of reach) and refused at 553.6 um (20.08 um). The amplifier's input pair reaches 11.46 um.
 
 ``rows`` must be 1 or an even number, and ``fingers`` must be a multiple of ``2 * rows``, so that ``k`` is even and at least 2. Any other value raises ``ValueError`` naming ``rows`` and the multiple of fingers that would fit. The single row keeps its rule of a multiple of 4 fingers, and its geometry, pins and device list are the same as before ``rows`` was added. The device list holds the same two-finger units and shorted dummies in row order, two dummies a row.
 
@@ -239,6 +245,8 @@ Every unit is placed by translation alone, so all units have the same orientatio
      - 
      - label of the ring, ``VSS`` or ``W`` by default
 
+The pmos mirror is held to the latch-up reach of its ntap ring (section Guard ring). Its rows are stacked inside one ring, so the reach grows by 1.25 um per um of ``w`` in the 1:4 mirror, whose five rows include the two dummy rows. The 1:4 pmos mirror is drawn up to ``w = 13.3`` um (19.995 um of reach) at any length, and the 1:4 of 20/10 um units, which would need 28.37 um, is refused. The generator draws no ties inside the array.
+
 A ratio list with two or more odd counts, such as ``[1, 3]``, cannot be placed point-symmetrically and raises ``ValueError`` naming ``ratios``. Doubling every count places it. A finger outside the kit's ``minW`` and ``maxW``, or too narrow for the stripes of the busiest row (1.47 um for three stripes), raises ``ValueError`` naming ``w=``, and a length outside the PCell range names ``l=``.
 
 .. list-table:: Ports
@@ -270,7 +278,7 @@ Cap_cmim unit array
 
 Every unit has the same plate wiring. Its top plate is contacted by one TopVia2 onto the TopMetal2 track of its group, and its bottom plate by a Via4 stack onto a Metal4 track. One track of each group crosses every row over the plates, and the units of the groups differ only in which track their via lands on. The tracks end in TopMetal1 buses (top nets) and Metal5 buses (bottom nets) outside the array. With ``bottom`` set, every bottom plate is on that net, and with ``bottom=None`` each group gets its own bottom net ``NET_BOT``. A ring of dummy units surrounds the array (``dummy_ring``). Their bottom plates form one Metal5 band and each top plate is shorted to it by a TopMetal1 stub, so LVS drops them. The band is on ``dummy_net``, which defaults to the common bottom net, or to ``VSS`` when the bottom nets are separate.
 
-The side is snapped to the nearest 5 nm and the device list gives the drawn size. A side under the kit's ``cmim_minLW`` (1.14 um), a unit over ``cmim_maxC`` (8 pF, about 72.97 um a side) or a top plate too small to hold the track contacts of all groups (2.4, 6.18 and 9.96 um for one, two and three groups) raises ``ValueError`` naming ``side``. A malformed group list or more than one odd count names ``groups``. The generator reads the MIM back from the PCell and raises ``KitError`` if the kit drew another size.
+The side is snapped to the nearest 5 nm and the device list gives the drawn size. An array whose MIM area, dummies included, exceeds the kit's recommended total for a chip (MIM.gR, 174,800 um2 from ``Mim_gR``) raises ``ValueError`` with both areas. Sixteen units and twenty dummies of 69.68 um hold 174,793 um2 and pass the kit's DRC, and 69.685 um is refused. The same array drawn with the check taken out fails MIM.gR in the kit's DRC (``tests/test_cap_array.py``). Note that the check sees one array, while the rule counts every MIM on the chip. Signoff's DRC merges the cells of a configuration into one layout, so the arrays of all cells that a configuration lists must stay under the total together. A side under the kit's ``cmim_minLW`` (1.14 um), a unit over ``cmim_maxC`` (8 pF, about 72.97 um a side) or a top plate too small to hold the track contacts of all groups (2.4, 6.18 and 9.96 um for one, two and three groups) raises ``ValueError`` naming ``side``. A malformed group list or more than one odd count names ``groups``. The generator reads the MIM back from the PCell and raises ``KitError`` if the kit drew another size.
 
 Note that each group's track crosses every row, so its wiring capacitance does not scale with its unit count. Groups of equal count see equal wiring, and the 4 + 4 test cell is exact. For 2 + 6 the wiring to the bottom plate moves the ratio by about -0.6 % with the dummies on the bottom net and by about -0.16 % with them on ``VSS``. These two figures were calculated from the capacitances in extracted netlists of probe cells outside CI, and no testbench ran them. An array of unequal groups that must hold 0.5 % needs wiring that scales with the count, which this release does not draw.
 
@@ -399,7 +407,7 @@ Device rows
 
 ``mos_row.mos_row(layout, kind, devices, ring_net, name, up=(), ring_side="down")`` draws single devices that need no matching partner, side by side in one row inside one guard ring on ``ring_net``. Each entry of ``devices`` is a ``Device`` with its own width, length, finger count and nets, all of one polarity, and is drawn by the kit's PCell with that finger count. A contacted poly strap joins the gates above the diffusion on a Metal1 bar. The source columns run down to a Metal1 bar below the row, and the drain columns rise through Via1 to a Metal2 bar across the middle of the fingers. Where a finger is too narrow for a Via1 pad on its own (0.3 um), the drain pad is drawn taller to meet the Metal1 area rule, and the gate's via stack is lifted clear of the drain bar.
 
-Every terminal leaves the ring on a 0.3 um Metal3 line at a fixed x: the source left of the device, the drain right of it and the gate at the middle of its strap. The lines end 1 um beyond the ring, at the bottom edge, or at the top edge for the nets listed in ``up``. A source on ``ring_net`` leaves on a 1 um line instead, so the supply current never runs through the ring's thin strap, and a Metal2 strap also ties it down to the ring (a Metal1 strap would join the ring's own Metal1 inside the ring, which the ring rule reads as a strap that is not closed). The ring itself leaves from its left side towards ``ring_side``. Devices of four fingers or more get a 1 um source bar. The function returns the cell, the device list and the exits, each a net with its x, its edge and the direction it leaves in. Devices are placed 2.5 um apart past their bars.
+Every terminal leaves the ring on a 0.3 um Metal3 line at a fixed x: the source left of the device, the drain right of it and the gate at the middle of its strap. The lines end 1 um beyond the ring, at the bottom edge, or at the top edge for the nets listed in ``up``. A source on ``ring_net`` leaves on a 1 um line instead, so the supply current never runs through the ring's thin strap, and a Metal2 strap also ties it down to the ring (a Metal1 strap would join the ring's own Metal1 inside the ring, which the ring rule reads as a strap that is not closed). The ring itself leaves from its left side towards ``ring_side``. Devices of four fingers or more get a 1 um source bar. The function returns the cell, the device list and the exits, each a net with its x, its edge and the direction it leaves in. Devices are placed 2.5 um apart past their bars. A pmos row is held to the latch-up reach of its ntap ring (section Guard ring). A single row of fingers at most 10 um wide lies far inside it, and a unit test lowers the kit's value to show that the row is checked.
 
 Charge amplifier layout
 -----------------------

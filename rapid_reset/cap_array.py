@@ -120,6 +120,16 @@ def placement(groups):
     return rows, columns, grid
 
 
+def check_area(size, rows, columns, dummy_ring):
+    """Refuses an array whose MIM area, dummies included, is over the kit's total for a chip (MIM.gR)."""
+    units = (rows + 2) * (columns + 2) if dummy_ring else rows * columns
+    area = units * (size / 1000) ** 2
+    limit = kit.drc_rule("Mim_gR")
+    if area > limit:
+        raise ValueError(f"{units} units of {size / 1000:g} um draw {area:.6g} um2 of MIM, over the {limit:g} um2 "
+                         f"that the kit allows on a whole chip (MIM.gR)")
+
+
 def unit(layout, side):
     """The kit's cmim PCell for one side x side unit; returns (cell, top plate box)."""
     cell = kit.pcell(layout, PCELL, w=kit.microns(side), l=kit.microns(side), model=MODEL)
@@ -160,6 +170,7 @@ def cap_array(layout, side, groups, dummy_ring=True, bottom="BOT", dummy_net=Non
         dummy_net = bottom if bottom is not None else "VSS"
     check_net("dummy_net", dummy_net, tops)
     rows, columns, grid = placement(groups)
+    check_area(size, rows, columns, dummy_ring)
 
     cell_name = name or "cap_array"
     unit_cell, plate = unit(layout, size)

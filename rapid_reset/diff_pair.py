@@ -287,7 +287,7 @@ def _trunks(cell, stripes, straps):
 def _wells(cell, kind, bulk):
     """One thick-oxide, implant and well region over the whole array and one ring around it."""
     inner = enclose(cell, kind)
-    guard_ring.draw(cell, "p" if kind == "n" else "n", inner, guard_ring.minimum_width() * 2, bulk)
+    guard_ring.draw_around(cell, "p" if kind == "n" else "n", inner, guard_ring.minimum_width() * 2, bulk)
 
 
 def _letters(number):

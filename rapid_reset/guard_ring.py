@@ -16,6 +16,37 @@ def minimum_box():
     return max(kit.dbu(column), kit.dbu(kit.rule("Act_b")), kit.dbu(kit.rule("M1_b")))
 
 
+def _farthest(low, high, start, end):
+    """Largest distance from [start, end] to the nearer of low and high."""
+    middle = (low + high) / 2
+    if start <= middle <= end:
+        return (high - low) / 2
+    return max(min(start - low, high - start), min(end - low, high - end))
+
+
+def tie_reach(cell, inner):
+    """Farthest that any P+ diffusion inside the box inner lies from its nearest side, in database units."""
+    layout = cell.layout()
+    active = db.Region(cell.begin_shapes_rec(kit.layer(layout, "Activ.drawing")))
+    implant = db.Region(cell.begin_shapes_rec(kit.layer(layout, "pSD.drawing")))
+    farthest = 0
+    for polygon in (active & implant & db.Region(inner)).each():
+        for piece in polygon.decompose_convex():
+            box = piece.bbox()
+            farthest = max(farthest, min(_farthest(inner.left, inner.right, box.left, box.right),
+                                         _farthest(inner.bottom, inner.top, box.bottom, box.top)))
+    return int(farthest)
+
+
+def check_reach(cell, inner):
+    """Refuses an ntap ring that leaves P+ diffusion inside it beyond the kit's latch-up reach (LU.a)."""
+    limit = kit.drc_rule("LU_a")
+    reach = tie_reach(cell, inner) / 1000
+    if reach > limit:
+        raise ValueError(f"P+ diffusion lies up to {reach:g} um inside the ntap ring, beyond the {limit:g} um "
+                         f"that the kit allows from P+ in an n-well to its tie (LU.a); draw fewer rows or narrower units")
+
+
 def sides(inner, width):
     outer = inner.enlarged(width, width)
     return [
@@ -27,7 +58,10 @@ def sides(inner, width):
 
 
 def draw(cell, kind, inner, width, net):
-    """Draws a closed tap ring around the box inner (database units) and labels it; returns the outer box."""
+    """Draws a closed tap ring around the box inner (database units) and labels it; returns the outer box.
+
+    An ntap ring is taken as the only tie of the P+ diffusion inside it, and is refused when that
+    diffusion reaches beyond the kit's latch-up distance."""
     if kind not in KINDS:
         raise ValueError(f"kind must be 'p' or 'n', not {kind!r}")
     if width < minimum_width():
@@ -35,6 +69,8 @@ def draw(cell, kind, inner, width, net):
     if min(inner.width(), inner.height()) < minimum_box():
         raise ValueError(f"box {inner.width() / 1000:g} x {inner.height() / 1000:g} um is too small: "
                          f"each side must be at least {minimum_box() / 1000:g} um to hold the ring's contacts")
+    if kind == "n":
+        check_reach(cell, inner)
     outer = inner.enlarged(width, width)
     enclosure = kit.dbu(kit.rule("Cnt_c"))
     space = kit.dbu(kit.rule("Cnt_b1"))
@@ -58,6 +94,15 @@ def draw(cell, kind, inner, width, net):
     label = sides(inner, width)[0]
     route.pin(cell, "Metal1", db.Box(label.left, label.bottom, label.left + width, label.top), net)
     return outer
+
+
+def draw_around(cell, kind, inner, width, net):
+    """draw() for a generator's own cell; a refused ring removes the cell and the sub-cells only it uses."""
+    try:
+        return draw(cell, kind, inner, width, net)
+    except ValueError:
+        cell.layout().prune_cell(cell.cell_index(), -1)
+        raise
 
 
 def guard_ring(layout, kind, box, width, net, name=None):

@@ -81,6 +81,31 @@ def rules(kit=KIT):
     return json.loads(path.read_text())["techParams"]
 
 
+@cache
+def drc_rules(kit=KIT):
+    """Rule values of the kit's DRC deck, merged as the deck merges them."""
+    folder = klayout_dir(kit)
+    values = {}
+    # the deck merges its defaults over the PCell library's values, so the defaults win
+    for path in (folder / "python" / "sg13g2_pycell_lib" / f"{TECHNOLOGY}_tech_mod.json",
+                 folder / "tech" / "drc" / "rule_decks" / f"{TECHNOLOGY}_tech_default.json"):
+        if not path.is_file():
+            raise KitError(f"DRC rule values {path} are missing")
+        try:
+            values.update(json.loads(path.read_text())["drc_rules"])
+        except (ValueError, KeyError, TypeError) as error:
+            raise KitError(f"DRC rule values {path} cannot be read ({error})")
+    return values
+
+
+def drc_rule(name, kit=KIT):
+    """A value of the kit's DRC deck, such as LU_a (um) or Mim_gR (um2)."""
+    value = drc_rules(kit).get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise KitError(f"rule {name} is not in the {kit} DRC rule values")
+    return float(value)
+
+
 def rule(name, kit=KIT):
     value = rules(kit).get(name)
     if not isinstance(value, (int, float)):

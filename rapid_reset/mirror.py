@@ -273,5 +273,5 @@ def mirror(layout, kind, ratios, w, l, dummies=True, name=None, ring_net=None):
 
     # one thick-oxide and implant region, then the ring
     inner = diff_pair.enclose(cell, kind)
-    guard_ring.draw(cell, "p" if kind == "n" else "n", inner, guard_ring.minimum_width() * 2, bulk)
+    guard_ring.draw_around(cell, "p" if kind == "n" else "n", inner, guard_ring.minimum_width() * 2, bulk)
     return cell, devices

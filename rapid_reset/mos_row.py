@@ -126,7 +126,7 @@ def mos_row(layout, kind, devices, ring_net, name, up=(), ring_side="down"):
         x = max(box.right for _, box, _ in placed.values()) + space
 
     inner = diff_pair.enclose(cell, kind)
-    outer = guard_ring.draw(cell, "p" if kind == "n" else "n", inner, guard_ring.minimum_width() * 2, ring_net)
+    outer = guard_ring.draw_around(cell, "p" if kind == "n" else "n", inner, guard_ring.minimum_width() * 2, ring_net)
     bottom, top = outer.bottom - kit.dbu(EDGE), outer.top + kit.dbu(EDGE)
     ring_top = inner.bottom
 

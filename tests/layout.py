@@ -1,6 +1,11 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
 from typing import NamedTuple
 
 import klayout.db as db
+import klayout.rdb as rdb
 
 from rapid_reset import kit, route
 
@@ -18,6 +23,14 @@ def labels(cell, metal):
 
 def gates(cell):
     return region(cell, "GatPoly.drawing") & region(cell, "Activ.drawing")
+
+
+def ring_hole(cell):
+    """Inner box of the one closed diffusion ring in the top cell."""
+    active = region(cell, "Activ.drawing", recursive=False)
+    rings = [polygon for polygon in active.each() if polygon.holes() == 1]
+    assert len(rings) == 1, f"{len(rings)} closed diffusion rings in {cell.name}"
+    return db.Polygon(list(rings[0].each_point_hole(0))).bbox()
 
 
 def ring_problems(cell, net):
@@ -235,3 +248,25 @@ def cut_trunk(cell, net):
     remaining = db.Region(cell.shapes(index)) - db.Region(db.Box(trunk.left - 10, lowest, trunk.right + 10, lowest + kit.GRID))
     cell.shapes(index).clear()
     cell.shapes(index).insert(remaining)
+
+
+def drc_items(gds, top, folder):
+    """Rule names and marker counts of the kit's DRC runner, main and extra decks, density left out."""
+    runner = Path(os.environ.get("PDK_ROOT", "")) / kit.KIT / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    assert runner.is_file(), f"DRC runner {runner} is missing"
+    run = subprocess.run([sys.executable, str(runner), f"--path={gds}", f"--topcell={top}", f"--run_dir={folder}",
+                          "--no_density"], capture_output=True, text=True)
+    reports = list(Path(folder).glob("*_full.lyrdb"))
+    assert len(reports) == 1, run.stdout[-2000:] + run.stderr[-2000:]
+    database = rdb.ReportDatabase("")
+    database.load(str(reports[0]))
+    categories = list(database.each_category())
+    assert len(categories) > 100, f"only {len(categories)} rules in {reports[0]}"
+    return run.returncode, {category.name(): category.num_items() for category in categories if category.num_items()}
+
+
+def cell_drc_items(cell, folder):
+    """drc_items() of one cell, written to its own GDS in folder."""
+    gds = Path(folder) / f"{cell.name}.gds"
+    cell.write(str(gds))
+    return drc_items(gds, cell.name, Path(folder) / "drc")

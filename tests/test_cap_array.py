@@ -4,7 +4,7 @@ import re
 import klayout.db as db
 import pytest
 
-from layout import centroid, region, widen_pcells
+from layout import cell_drc_items, centroid, region, widen_pcells
 from schematic import subcircuit, um
 from rapid_reset import cap_array, cells, kit
 from rapid_reset.devices import Capacitor
@@ -326,3 +326,42 @@ def test_unit_capacitance_follows_the_kit_formula():
     effective = SIDE + 0.01
     assert cap_array.unit_capacitance(SIDE) == pytest.approx(effective ** 2 * 1.5e-15 + 4 * effective * 40e-18)
     assert math.isclose(cap_array.kit_value("cmim_maxC"), 8e-12)
+
+
+# total MIM area: 16 units and 20 dummies of side 69.68 um hold 174,793 um2, under the kit's 174,800
+
+def test_mim_just_under_the_chip_total_passes_kit_drc(tmp_path):
+    assert kit.drc_rule("Mim_gR") == 174800
+    cell, devices = draw(69.68, (("A", 8), ("B", 8)), name="cap_array_largest")
+    assert len(devices) == 36
+    assert cell_drc_items(cell, tmp_path) == (0, {})
+
+
+@pytest.mark.parametrize("side, groups, options, words", [
+    (69.685, (("A", 8), ("B", 8)), {}, "36 units of 69.685 um draw 174816 um2 of MIM, over the 174800 um2"),
+    (70.0, (("A", 8), ("B", 8)), {}, "36 units of 70 um draw 176400 um2 of MIM, over the 174800 um2"),
+    (70.0, (("A", 18), ("B", 18)), dict(dummy_ring=False), "36 units of 70 um draw 176400 um2"),
+])
+def test_mim_over_the_chip_total_is_refused(side, groups, options, words):
+    LAYOUTS.append(kit.new_layout())
+    with pytest.raises(ValueError, match=re.escape(words) + r".*\(MIM\.gR\)"):
+        cap_array.cap_array(LAYOUTS[-1], side, list(groups), **options)
+    assert list(LAYOUTS[-1].each_cell()) == []
+
+
+def test_mim_total_counts_the_dummies_only_when_drawn():
+    _, devices = draw(70.0, (("A", 16), ("B", 16)), dummy_ring=False)
+    assert len(devices) == 32
+
+
+def test_mim_just_over_the_chip_total_fails_kit_drc(tmp_path, monkeypatch):
+    monkeypatch.setattr(cap_array, "check_area", lambda *arguments: None)
+    cell, _ = draw(69.685, (("A", 8), ("B", 8)), name="cap_array_over")
+    code, items = cell_drc_items(cell, tmp_path)
+    assert code != 0 and set(items) == {"MIM.gR"}
+
+
+def test_missing_chip_total_is_a_kit_error(monkeypatch):
+    monkeypatch.setattr(kit, "drc_rules", lambda kit=None: {"LU_a": 20.0})
+    with pytest.raises(kit.KitError, match="Mim_gR"):
+        draw()

@@ -5,10 +5,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from layout import (centroid, crossing_problems, cut_ring_gap, cut_trunk, gates, labels, net_channels, reach_problems,
+from layout import (cell_drc_items, centroid, crossing_problems, cut_ring_gap, cut_trunk, gates, labels, net_channels, reach_problems,
                     ring_problems, side_gates, widen_pcells)
 from schematic import mos_comparable, mos_devices
-from rapid_reset import cells, csa, diff_pair, kit
+from rapid_reset import cells, csa, diff_pair, guard_ring, kit
 from rapid_reset.devices import merged
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -269,3 +269,24 @@ def test_shape_over_the_input_trunk_is_found(metal):
     cell.shapes(kit.layer(layout, f"{metal}.drawing")).insert(db.Box(position.x - 1000, position.y, position.x + 1000, position.y + 300))
     assert crossing_problems(cell, "G1") == [f"1 {metal} shapes of other nets cross the G1 trunk"]
     assert crossing_problems(cell, "G3") == ["no Metal3 label G3"]
+
+
+# latch-up reach: four rows of 16 pmos units, 2 um deeper per um of finger
+
+def test_rows_just_inside_the_reach_pass_kit_drc(tmp_path):
+    cell, _ = draw("p", w=550.4, l=1.0, fingers=64, rows=4, name="pair_p_reach")
+    assert cell_drc_items(cell, tmp_path) == (0, {})
+
+
+def test_rows_just_past_the_reach_are_refused_by_name():
+    LAYOUTS.append(kit.new_layout())
+    with pytest.raises(ValueError, match=r"P\+ diffusion lies up to 20.08 um inside the ntap ring.*\(LU\.a\)"):
+        diff_pair.diff_pair(LAYOUTS[-1], "p", w=553.6, l=1.0, fingers=64, rows=4)
+    assert list(LAYOUTS[-1].each_cell()) == []
+
+
+def test_rows_just_past_the_reach_fail_kit_drc(tmp_path, monkeypatch):
+    monkeypatch.setattr(guard_ring, "check_reach", lambda cell, inner: None)
+    cell, _ = draw("p", w=553.6, l=1.0, fingers=64, rows=4, name="pair_p_far")
+    code, items = cell_drc_items(cell, tmp_path)
+    assert code != 0 and set(items) == {"LU.a"}

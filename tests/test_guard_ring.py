@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from layout import ring_problems
@@ -44,3 +45,58 @@ def test_smallest_box_draws_closed(kind, width):
     LAYOUTS.append(kit.new_layout())
     cell, _ = guard_ring.guard_ring(LAYOUTS[-1], kind, (0, 0, 0.7, 0.7), width, "TIE")
     assert ring_problems(cell, "TIE") == []
+
+
+# latch-up reach
+
+def diffusion(boxes, inner=(0, 0, 60, 60)):
+    """A cell with P+ diffusion boxes (um) inside the box inner; returns (cell, inner in database units)."""
+    LAYOUTS.append(kit.new_layout())
+    cell = LAYOUTS[-1].create_cell("pplus")
+    for box in boxes:
+        drawn = db.Box(*(kit.dbu(value) for value in box))
+        for name in ("Activ.drawing", "pSD.drawing"):
+            cell.shapes(kit.layer(cell.layout(), name)).insert(drawn)
+    return cell, db.Box(*(kit.dbu(value) for value in inner))
+
+
+@pytest.mark.parametrize("boxes", [[(5, 5, 6, 6), (19, 25, 20, 26)], [(19, 25, 20, 26), (5, 5, 6, 6)]])
+def test_reach_is_the_farthest_diffusion(boxes):
+    cell, inner = diffusion(boxes)
+    assert guard_ring.tie_reach(cell, inner) == 20000
+
+
+@pytest.mark.parametrize("box, reach", [((28, 2, 32, 3), 3000), ((2, 28, 3, 32), 3000), ((50, 29, 51, 31), 10000),
+                                        ((29, 50, 31, 51), 10000)])
+def test_reach_takes_the_nearest_side(box, reach):
+    cell, inner = diffusion([box])
+    assert guard_ring.tie_reach(cell, inner) == reach
+
+
+def test_reach_ignores_n_diffusion():
+    cell, inner = diffusion([])
+    cell.shapes(kit.layer(cell.layout(), "Activ.drawing")).insert(db.Box(29000, 29000, 31000, 31000))
+    assert guard_ring.tie_reach(cell, inner) == 0
+
+
+@pytest.mark.parametrize("edge, refused", [(19.995, False), (20.005, True)])
+def test_reach_just_inside_and_past_the_kit_limit(edge, refused):
+    assert kit.drc_rule("LU_a") == 20
+    cell, inner = diffusion([(18, 18, edge, edge)])
+    if refused:
+        with pytest.raises(ValueError, match=r"20\.005 um inside the ntap ring, beyond the 20 um .*\(LU\.a\)"):
+            guard_ring.draw(cell, "n", inner, 600, "W")
+    else:
+        guard_ring.draw(cell, "n", inner, 600, "W")
+
+
+def test_ptap_ring_is_not_held_to_the_reach():
+    cell, inner = diffusion([(29, 29, 31, 31)])
+    guard_ring.draw(cell, "p", inner, 600, "VSS")
+
+
+def test_missing_reach_rule_is_a_kit_error(monkeypatch):
+    monkeypatch.setattr(kit, "drc_rules", lambda kit=None: {"Mim_gR": 174800.0})
+    cell, inner = diffusion([(29, 29, 31, 31)])
+    with pytest.raises(kit.KitError, match="LU_a"):
+        guard_ring.draw(cell, "n", inner, 600, "W")

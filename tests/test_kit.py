@@ -74,3 +74,46 @@ def test_library_loads_in_parallel_processes():
     runs = [subprocess.Popen([sys.executable, "-c", load], cwd=ROOT, stderr=subprocess.PIPE, text=True) for _ in range(6)]
     errors = [run.communicate()[1] for run in runs]
     assert [run.returncode for run in runs] == [0] * 6, "\n".join(errors)
+
+
+def test_drc_rule_values():
+    assert kit.drc_rule("LU_a") == pytest.approx(20.0)
+    assert kit.drc_rule("Mim_gR") == pytest.approx(174800.0)
+    with pytest.raises(kit.KitError, match="Nope_a"):
+        kit.drc_rule("Nope_a")
+
+
+def drc_files(root, library, default):
+    folder = root / "ihp-sg13g2" / "libs.tech" / "klayout"
+    (folder / "python" / "sg13g2_pycell_lib").mkdir(parents=True)
+    (folder / "tech" / "drc" / "rule_decks").mkdir(parents=True)
+    if library is not None:
+        (folder / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json").write_text(library)
+    if default is not None:
+        (folder / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json").write_text(default)
+
+
+def test_drc_defaults_override_the_library_values(monkeypatch, tmp_path):
+    # the deck merges its defaults over the library's, so the defaults win where both give a rule
+    drc_files(tmp_path, '{"drc_rules": {"LU_a": 15.0, "LU_b": 17.0}}', '{"drc_rules": {"LU_a": 20.0}}')
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert kit.drc_rules.__wrapped__() == {"LU_a": 20.0, "LU_b": 17.0}
+
+
+@pytest.mark.parametrize("library, default, words", [
+    ('{"drc_rules": {}}', None, "sg13g2_tech_default.json are missing"),
+    (None, '{"drc_rules": {}}', "sg13g2_tech_mod.json are missing"),
+    ('{"drc_rules": {}}', '{"drc_rules": {"LU_a": 2', "sg13g2_tech_default.json cannot be read"),
+    ('{"techParams": {}}', '{"drc_rules": {}}', "sg13g2_tech_mod.json cannot be read"),
+])
+def test_missing_or_garbled_drc_values_are_kit_errors(monkeypatch, tmp_path, library, default, words):
+    drc_files(tmp_path, library, default)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match=words):
+        kit.drc_rules.__wrapped__()
+
+
+def test_drc_rule_that_is_not_a_number(monkeypatch):
+    monkeypatch.setattr(kit, "drc_rules", lambda kit=None: {"LU_a": "20"})
+    with pytest.raises(kit.KitError, match="LU_a"):
+        kit.drc_rule("LU_a")

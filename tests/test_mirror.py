@@ -5,9 +5,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from layout import centroid, cut_ring_gap, gates, labels, region, ring_problems
+from layout import cell_drc_items, centroid, cut_ring_gap, gates, labels, region, ring_hole, ring_problems
 from schematic import mos_comparable, mos_devices
-from rapid_reset import cells, kit, mirror
+from rapid_reset import cells, guard_ring, kit, mirror
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -294,3 +294,31 @@ def test_without_dummies_only_units_are_drawn():
     (x, y), _ = centroid(drain_channels(cell, "D2"))
     (middle_x, middle_y), _ = centroid(gates(cell))
     assert math.hypot(x - middle_x, y - middle_y) <= kit.GRID
+
+
+# latch-up reach of the ntap ring: a 1:4 pmos mirror of 10 um units is 1.25 um deeper per um of w
+
+def test_mirror_just_inside_the_reach_passes_kit_drc(tmp_path):
+    cell, _ = draw("p", w=13.3, l=10.0, name="mirror_p_reach")
+    assert 19900 < guard_ring.tie_reach(cell, ring_hole(cell)) <= 20000
+    assert cell_drc_items(cell, tmp_path) == (0, {})
+
+
+@pytest.mark.parametrize("w, reach", [(13.35, "20.057"), (20.0, "28.37")])
+def test_mirror_past_the_reach_is_refused_by_name(w, reach):
+    LAYOUTS.append(kit.new_layout())
+    with pytest.raises(ValueError, match=rf"P\+ diffusion lies up to {reach} um inside the ntap ring, beyond the 20 um .*\(LU\.a\)"):
+        mirror.mirror(LAYOUTS[-1], "p", [1, 4], w, 10.0, name="mirror_p_far")
+    assert LAYOUTS[-1].cell("mirror_p_far") is None
+    assert list(LAYOUTS[-1].each_cell()) == []
+
+
+def test_mirror_just_past_the_reach_fails_kit_drc(tmp_path, monkeypatch):
+    monkeypatch.setattr(guard_ring, "check_reach", lambda cell, inner: None)
+    cell, _ = draw("p", w=13.35, l=10.0, name="mirror_p_far")
+    code, items = cell_drc_items(cell, tmp_path)
+    assert code != 0 and set(items) == {"LU.a"}
+
+
+def test_nmos_mirror_is_not_held_to_the_reach():
+    draw("n", w=20.0, l=10.0)

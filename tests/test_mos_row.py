@@ -1,8 +1,8 @@
 import klayout.db as db
 import pytest
 
-from layout import metal_nets
-from rapid_reset import kit, mos_row, ringcheck
+from layout import metal_nets, ring_hole
+from rapid_reset import guard_ring, kit, mos_row, ringcheck
 from rapid_reset.devices import Device
 
 LAYOUTS = []
@@ -62,3 +62,15 @@ def test_ring_encloses_every_gate(tmp_path):
 def test_other_polarity_refused():
     with pytest.raises(ValueError, match="XN is sg13_hv_nmos, not sg13_hv_pmos"):
         draw([Device("XN", N, 2.0, 1.0, 1, "A", "B", "VSS", "VSS")])
+
+
+def test_row_is_held_to_the_reach(monkeypatch):
+    # one row of fingers at most 10 um wide stays far inside the kit's 20 um, so the limit is lowered
+    cell, _, _ = draw()
+    assert guard_ring.tie_reach(cell, ring_hole(cell)) < 10000
+    rules = dict(kit.drc_rules(), LU_a=1.0)
+    monkeypatch.setattr(kit, "drc_rules", lambda kit=None: rules)
+    LAYOUTS.append(kit.new_layout())
+    with pytest.raises(ValueError, match=r"beyond the 1 um .*\(LU\.a\)"):
+        mos_row.mos_row(LAYOUTS[-1], "p", ROW, "VDD", "row")
+    assert list(LAYOUTS[-1].each_cell()) == []

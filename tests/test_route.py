@@ -1,12 +1,6 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import klayout.db as db
-import klayout.rdb as rdb
 import pytest
-from layout import connected, metal_nets, region, shorted_labels
+from layout import connected, drc_items, metal_nets, region, shorted_labels
 
 from rapid_reset import kit, route
 
@@ -183,21 +177,6 @@ def test_missing_rule_is_a_kit_error(monkeypatch):
     with pytest.raises(kit.KitError, match="Mn_a"):
         route.width("Metal3")
     assert route.width("Metal1") == 160
-
-
-def drc_items(gds, top, folder):
-    """Rule names and marker counts of the kit's DRC runner, main and extra decks, density left out."""
-    runner = Path(os.environ.get("PDK_ROOT", "")) / kit.KIT / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-    assert runner.is_file(), f"DRC runner {runner} is missing"
-    run = subprocess.run([sys.executable, str(runner), f"--path={gds}", f"--topcell={top}", f"--run_dir={folder}",
-                          "--no_density"], capture_output=True, text=True)
-    reports = list(Path(folder).glob("*_full.lyrdb"))
-    assert len(reports) == 1, run.stdout[-2000:] + run.stderr[-2000:]
-    database = rdb.ReportDatabase("")
-    database.load(str(reports[0]))
-    categories = list(database.each_category())
-    assert len(categories) > 100, f"only {len(categories)} rules in {reports[0]}"
-    return run.returncode, {category.name(): category.num_items() for category in categories if category.num_items()}
 
 
 def test_routes_pass_kit_drc(layout, tmp_path):

@@ -28,7 +28,7 @@ The input pair and the bias of the amplifier were sized by an Optuna search on i
 |---|---|
 | `rapid_reset/` | the generators (`python -m rapid_reset build [CELL ...]` writes `build/gds/CELL.gds`) |
 | `cells/` | schematics, one subcircuit per signed-off cell, hand-written or written by `cells/write_pairs.py` (which says so in their first line) |
-| `benches/` | ngspice decks; their post scripts are `rapid_reset.noise` (the second ENC method) and `rapid_reset.linearity` (the INL fit), and `rapid_reset.loopgain` runs the loop testbench (phase and gain margin by double injection) |
+| `benches/` | ngspice decks; their post scripts are `rapid_reset.noise` (the second ENC method), `rapid_reset.linearity` (the INL fit) and `rapid_reset.insweep` (the zeros of the current into IN over a DC sweep of IN), and `rapid_reset.loopgain` runs the loop testbench (phase and gain margin by double injection) |
 | `signoff/` | configurations, the locked limits, and `pending` |
 | `tests/` | pytest, with `faults/` for deliberate test bugs |
 | `sizing/` | the sizing search's trials, result and worker scaling, written by `rapid_reset.sizing` (which says so in their first line) |
