@@ -82,10 +82,7 @@ def main(argv=None):
     try:
         voltage, current = read_sweep(path)
     except ValueError as error:
-        message = str(error)
-        if not message.startswith(str(path)):
-            message = f"{path}: {message}"
-        print(f"insweep: {message}", file=sys.stderr)
+        print(f"insweep: {error}", file=sys.stderr)
         return 2
 
     found = zeros(voltage, current)

@@ -25,10 +25,15 @@ def gates(cell):
     return region(cell, "GatPoly.drawing") & region(cell, "Activ.drawing")
 
 
+def closed_rings(cell):
+    """Diffusion polygons of the top cell that enclose one hole."""
+    active = region(cell, "Activ.drawing", recursive=False)
+    return [polygon for polygon in active.each() if polygon.holes() == 1]
+
+
 def ring_hole(cell):
     """Inner box of the one closed diffusion ring in the top cell."""
-    active = region(cell, "Activ.drawing", recursive=False)
-    rings = [polygon for polygon in active.each() if polygon.holes() == 1]
+    rings = closed_rings(cell)
     assert len(rings) == 1, f"{len(rings)} closed diffusion rings in {cell.name}"
     return db.Polygon(list(rings[0].each_point_hole(0))).bbox()
 
@@ -36,8 +41,7 @@ def ring_hole(cell):
 def ring_problems(cell, net):
     """Reasons why the cell has no closed, labelled tap ring around every gate; empty when it has one."""
     problems = []
-    active = region(cell, "Activ.drawing", recursive=False)
-    rings = [polygon for polygon in active.each() if polygon.holes() == 1]
+    rings = closed_rings(cell)
     if len(rings) != 1:
         return [f"{len(rings)} closed diffusion rings in the top cell, expected 1"]
     ring = rings[0]
