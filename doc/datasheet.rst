@@ -1,7 +1,7 @@
 Datasheet
 =========
 
-The front end is a charge-sensitive preamplifier for a 5 pF silicon pad with the fast-reset range booster of "Design and Experimental Validation of an Integrated Multi-Channel Charge Amplifier for Solid-State Detectors with Innovative Spectroscopic Range Booster" (Section III). This edition contains the charge amplifier, laid out from the library's primitives and judged by ``signoff/frontend.toml`` on its netlist extracted with resistance and capacitance. The comparator, the reset sink and the bias block are not built yet, and their rows stay open on the pending list. Every figure is taken at 3.3 V with 5 pF at IN and 5 pF at OUT unless it says otherwise. The sections Figures and Layout set the extracted figures beside the schematic ones, and elsewhere an extracted figure is called so where it stands. Every other figure is a schematic figure and names its run. Figures said to be made on the hand design come from the schematic before the sizing search (commit c7035fb). Figures said to be made on the first sizing result come from the schematic set to the first run of that search (638/0.5 um a side in 44 fingers, a 145 uA tail a side, 130 uA in the second stage and six Cc units). Neither has been repeated on the present amplifier.
+The front end is a charge-sensitive preamplifier for a 5 pF silicon pad with the fast-reset range booster of "Design and Experimental Validation of an Integrated Multi-Channel Charge Amplifier for Solid-State Detectors with Innovative Spectroscopic Range Booster" (Section III). This edition contains the charge amplifier and the comparator of the range booster, laid out from the library's primitives and judged by ``signoff/frontend.toml`` on their extracted netlists, the amplifier's with resistance and capacitance and the comparator's with capacitance. The reset sink and the bias block are not built yet, and their rows stay open on the pending list. Every figure is taken at 3.3 V with 5 pF at IN and 5 pF at OUT unless it says otherwise. The sections Figures and Layout set the extracted figures beside the schematic ones, and elsewhere an extracted figure is called so where it stands. Every other figure is a schematic figure and names its run. Figures said to be made on the hand design come from the schematic before the sizing search (commit c7035fb). Figures said to be made on the first sizing result come from the schematic set to the first run of that search (638/0.5 um a side in 44 fingers, a 145 uA tail a side, 130 uA in the second stage and six Cc units). Neither has been repeated on the present amplifier.
 
 Charge amplifier
 ----------------
@@ -105,7 +105,7 @@ Figures
 
 The schematic figures come from ``signoff sim signoff/frontend.toml op pulse noise linearity loop bandwidth --schematic -j 2`` of 2026-12-22 at 23:53 UTC. The extracted figures come from ``signoff run signoff/frontend.toml``, started on 2026-12-23 at 00:00 UTC, with the same testbenches on the netlist extracted from the layout. tt is 27 C, slow_hot is ss at 85 C with wcs passives and fast_cold is ff at -40 C with bcs passives. The gain follows Cf over the cap corners (0.9 and 1.1 pF). The bandwidth testbench has no row and was run on the schematic only.
 
-Every required row of the specification that belongs to the amplifier was met on the extracted netlist at the three corners, and the stretch row of the 6 us ENC was missed. The rows of the comparator and the range booster stay open, so the run is not a sign-off of the front end.
+Every required row of the specification that belongs to the amplifier was met on the extracted netlist at the three corners, and the stretch row of the 6 us ENC was missed. The rows of the comparator and the range booster stayed open in that run. The comparator's rows were met later (section Comparator), and the range booster's row stays open, so no run is a sign-off of the front end yet.
 
 .. list-table::
    :header-rows: 1
@@ -511,4 +511,276 @@ Known limits
 - At 3.0 V the ladder places VSTART 1.818 V under VBASE. A 1.5 pC step with 0.5 nA leakage at ff, 85 C, bcs then ended 86 mV above VSTART, against the plan's 250 mV at 3.3 V (a probe of 2026-12-22 on the hand design before XMKE and the longer nulling resistor).
 - The small-signal overshoot is largest at ff, 85 C with bcs passives. On the present schematic it is 4.61 % at 0.15 pC and 3.3 V, against the search's 5 % limit (the study "Sizing", section Result). On the first sizing result it was 4.58 %, and on the hand design 5.2 % with 0.3 pF added on the first-stage node and 0.5 pF on IN (ngspice probes of 2026-12-22). Extraction raised the 0.15 pC overshoot at the three corners six to seven times (section Figures).
 - After extraction the phase margin is least at fast_cold, 53.7 degrees. The crossing at ff, 85 C with bcs passives (fast_hot in the study "Sizing") has not been run on the extracted netlist. The schematic gives 57.6 degrees there.
-- The amplifier's rows are met on the extracted netlist at tt, slow_hot and fast_cold. The comparator and range-booster rows stay open, and mismatch was not simulated.
+- The amplifier's rows are met on the extracted netlist at tt, slow_hot and fast_cold. The range booster's row stays open, and the amplifier's mismatch was not simulated.
+- The op testbench carries the comparator on OUT since the comparator was added, and its supply figure is the amplifier's and the comparator's together, 0.4203, 0.4205 and 0.4201 mA at tt, slow_hot and fast_cold after extraction (``signoff run signoff/frontend.toml`` of 06:45 UTC). The figures in the section Figures are the amplifier's alone.
+
+Comparator
+----------
+
+The comparator (cell ``comparator``, ``cells/comparator.spice``) is the Schmitt trigger of the range booster of "Design and Experimental Validation of an Integrated Multi-Channel Charge Amplifier for Solid-State Detectors with Innovative Spectroscopic Range Booster" (Section III). Its input SENSE is tied to OUT. RST rises when SENSE falls below VSTART and falls when SENSE climbs past VEND, so the hysteresis is the gap between the two ladder taps and the width of RST measures the charge beyond saturation. Each tap has an input stage of its own, and the two stages set and clear a latch drawn from sg13_hv devices. The kit's standard cells are 1.2 V devices and are not used.
+
+The start stage senses VSTART (0.6 V at 3.3 V) with a pmos pair on a 4 uA tail. XA1 takes SENSE and XA2 takes VSTART, and XA2 drives the diode of the nmos mirror load, so A1 rises when SENSE falls below VSTART. XAS then pulls SA low against the pmos source XPSA. The end stage senses VEND (2.55 V at 3.3 V) with an nmos pair on a 4 uA tail. XB1 takes SENSE and drives the diode of the pmos mirror load, so B1 rises when SENSE climbs past VEND, XBS turns off and the nmos source XNRB pulls RBN low. The second-stage devices are short, so SA and RBN carry little capacitance.
+
+The latch is made of two cross-coupled NAND gates. S, the inverse of SA, sets it through SNX = NAND(S, EN). RBN clears it through the three-input gate QB = NAND(RBN, Q, EN), and RST is the inverse of QB. While SENSE lies between the taps neither stage acts and the latch holds its state. With EN low, SNX and QB are forced high, so RST stays low whatever SENSE does, and the latch leaves the disabled state cleared. The enable is for the bias block, which must hold RST low until VREF has settled (the design review, row S1).
+
+IBIAS sinks 2 uA from the pmos diode XPB. The pmos mirror feeds the start tail and 2 uA into the nmos diode XNB, whose mirror feeds the end tail. The mirrors are made of 4.4/10 um units of 1 uA each. XPSA and XNRB take the gates of the two diodes and set about 4 uA in the second stages.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground
+   * - SENSE
+     - input
+     - tied to OUT of the amplifier
+   * - VSTART
+     - input
+     - start tap, 0.6/3.3 of VDD
+   * - VEND
+     - input
+     - end tap, 2.55/3.3 of VDD
+   * - IBIAS
+     - input
+     - sinks the 2 uA reference current
+   * - EN
+     - input
+     - high to enable, low holds RST low
+   * - RST
+     - output
+     - high from the start crossing to the end crossing
+
+.. list-table:: Devices
+   :header-rows: 1
+   :widths: 24 30 46
+
+   * - Device
+     - W/L (fingers)
+     - Role
+   * - XA1, XA2
+     - 12/2 um pmos (4), wells on VDD
+     - start pair, SENSE and VSTART
+   * - XAL1, XAL2
+     - 6/10 um nmos (4)
+     - start load mirror, diode XAL1 on XA2
+   * - XB1, XB2
+     - 12/2.5 um nmos (4)
+     - end pair, SENSE and VEND
+   * - XBL1, XBL2
+     - 6/10 um pmos (4)
+     - end load mirror, diode XBL1 on XB1
+   * - XAS, XBS
+     - 2/2 um nmos and pmos
+     - second stages
+   * - XPSA, XNRB
+     - 3.5/2 um pmos and nmos
+     - second-stage sources, about 4 uA
+   * - XPB, XPTA, XPNB
+     - 8.8, 17.6 and 8.8/10 um pmos (4, 8, 4)
+     - bias diode, start tail, feed of XNB
+   * - XNB, XNTB
+     - 8.8 and 17.6/10 um nmos (4, 8)
+     - nmos diode and end tail
+   * - logic
+     - 2/0.4 um pmos, 2/0.45 um nmos (3/0.45 um in the three-input stack)
+     - inverter S, gates SNX, Q and QB
+   * - XIP, XIN
+     - 4/0.4 and 2/0.45 um
+     - output inverter RST
+
+Threshold spread
+~~~~~~~~~~~~~~~~
+
+The input devices were sized for the two spread rows, whose +-3 sigma band must stay within 20 mV, so each stage's input-referred offset sigma must stay well under 3.3 mV. The kit's mismatch model gives each sg13_hv device a threshold sigma of A/sqrt(WL) with A = 7 mV um for the nmos and 4.5 mV um for the pmos (``sg13g2_moshv_mismatch.lib``), and the load's share is referred to the input by the ratio of its gm to the pair's. The gm values are those of ngspice ``.op`` on the schematic at tt with SENSE at each tap (probe of 2026-12-23, 06:29 UTC). The current-factor terms of the model are left out of the estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Stage
+     - Pair, per side
+     - Load, referred to the input
+     - Estimate
+   * - start
+     - 4.5/sqrt(24) mV, 1.30 mV for the pair
+     - 7/sqrt(60) mV, 1.28 mV for the mirror, times 13.2/21.8 uS, 0.78 mV
+     - 1.51 mV
+   * - end
+     - 7/sqrt(30) mV, 1.81 mV for the pair
+     - 4.5/sqrt(60) mV, 0.82 mV for the mirror, times 8.04/31.2 uS, 0.21 mV
+     - 1.82 mV
+
+The Monte Carlo figures are the sigmas of the threshold testbench's ``start_mv`` and ``end_mv`` over mismatch samples with the fixed seeds of ``signoff sim``. At tt, 200 samples gave 1.60 and 1.85 mV on the schematic and 1.59 and 1.84 mV on the extracted netlist (``signoff sim signoff/frontend.toml threshold --corner tt --samples 200``, with and without ``--schematic``, 06:17 to 06:20 UTC). These lie within 6 % of the estimate. With 40 samples the statistical error of a sigma is about 11 %.
+
+Figures
+~~~~~~~
+
+The extracted figures of the supply current, the thresholds and the two modes come from ``signoff run signoff/frontend.toml`` of 2026-12-23 (06:45 UTC), which met every row of the comparator at tt, slow_hot and fast_cold. The extracted delays and input capacitance come from ``signoff sim signoff/frontend.toml comparator_delay`` at each corner (06:06 to 06:13 UTC), because that testbench has no row and the sign-off run leaves it out. The schematic figures come from ``signoff sim`` of the same testbenches with ``--schematic``: the delays at 06:06 to 06:13, the op testbench at 06:13, the thresholds with 40 samples at about 06:15 and the modes at 06:43 UTC. A threshold is given as how far OUT passes the tap before RST switches, so a positive figure is a late edge on both taps. The band is the mean +-3 sigma of 40 samples, and each of its ends is held to 10 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 11 11 11 11 12
+
+   * - Figure
+     - tt, schematic
+     - tt, extracted
+     - slow_hot, schematic
+     - slow_hot, extracted
+     - fast_cold, schematic
+     - fast_cold, extracted
+     - Limit
+   * - supply current at rest (uA)
+     - 12.04
+     - 12.04
+     - 12.04
+     - 12.04
+     - 12.05
+     - 12.05
+     - 25 at tt
+   * - SENSE capacitance at rest (fF)
+     - 92.9
+     - 115.7
+     - 91.6
+     - 114.5
+     - 94.7
+     - 117.3
+     - near 100
+   * - start threshold, mean and sigma (mV)
+     - 0.55, 1.84
+     - 1.73, 1.67
+     - 0.61, 1.84
+     - 1.88, 1.67
+     - 0.49, 1.83
+     - 1.56, 1.65
+     -
+   * - start threshold band (mV)
+     - -4.96 to 6.07
+     - -3.27 to 6.73
+     - -4.91 to 6.13
+     - -3.13 to 6.88
+     - -5.00 to 5.99
+     - -3.40 to 6.52
+     - -10 to 10
+   * - end threshold, mean and sigma (mV)
+     - 0.58, 1.59
+     - 0.40, 1.81
+     - 0.61, 1.59
+     - 0.48, 1.81
+     - 0.52, 1.60
+     - 0.28, 1.81
+     -
+   * - end threshold band (mV)
+     - -4.21 to 5.36
+     - -5.03 to 5.83
+     - -4.17 to 5.40
+     - -4.95 to 5.92
+     - -4.27 to 5.31
+     - -5.15 to 5.71
+     - -10 to 10
+   * - start delay, OUT falling at 1 V/ns (ns)
+     - 27.6
+     - 56.9
+     - 29.4
+     - 59.1
+     - 26.1
+     - 54.2
+     -
+   * - end delay, OUT climbing at 10 V/us (ns)
+     - 21.5
+     - 39.1
+     - 21.8
+     - 39.9
+     - 21.1
+     - 38.1
+     -
+   * - RST rises with EN low, from the supply ramp
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - RST rises, 0.2 mV under VSTART with 1 mV rms noise
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - exactly 1
+
+The supply current at rest is the two 4 uA tails and the two 2 uA diode currents. With OUT at VBASE the end stage holds RBN low, so neither second stage conducts. A DC sweep of SENSE from 0 V to VDD on the schematic drew at most 17.3 uA at tt, with SENSE just under VSTART and both second stages on. Of the six points swept (tt at 27 C and 3.3 V, ss at -40 C and 3.0 and 3.3 V, ss at 85 C and 3.3 V, ff at -40 C and 3.3 V, ff at 85 C and 3.6 V) the most was 19.2 uA at ff, 85 C, 3.6 V (ngspice probe of 06:30 UTC with the kit's corner libraries). The op testbench now includes the comparator on OUT, so its supply figure of the whole front end does as well.
+
+The SENSE capacitance is the AC current into SENSE at 1 MHz with OUT at VBASE, from the delay testbench. At rest XB1 is on near balance and XA1 is off, so most of it is the gate capacitance of XB1 and of the depleted XA1. The extraction adds 30 fF of wiring, most of it to VSS, VSTART, VEND and VDD (the reference manual, section Comparator layout). ``tests/test_comparator.py`` compares the schematic's figure at tt with the charge that a 10 mV step on SENSE draws in a transient run, and the two agree within 0.4 %.
+
+The mean of the start threshold grows from about 0.5 mV on the schematic to 1.6 to 1.9 mV after extraction. Near its tap a stage has little overdrive, and after extraction it must drive about 65 fF of wiring on A1 and B1, so the edge comes later on the slow ramp. The same effect sets the delays, which roughly double after extraction.
+
+Crossings
+~~~~~~~~~
+
+The ladder scales the taps with VDD, and the thresholds follow them. The comparator's testbenches were run on the extracted netlist at ss, -40 C with wcs passives and at ff, 85 C with bcs passives, at 3.0 and 3.6 V (``signoff sim signoff/frontend.toml BENCH --corner slow_hot --at temp=-40 --at vdd=3.0,3.6`` and the same with ``fast_cold`` and ``temp=85``, 06:20 to 06:28 UTC, and for the modes testbench with its supply ramp 06:42 UTC). The threshold runs took 40 samples each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss, -40 C, 3.0 V
+     - ss, -40 C, 3.6 V
+     - ff, 85 C, 3.0 V
+     - ff, 85 C, 3.6 V
+   * - start threshold band (mV)
+     - -3.26 to 6.60
+     - -3.27 to 6.64
+     - -3.29 to 6.74
+     - -3.29 to 6.77
+   * - end threshold band (mV)
+     - -5.26 to 5.60
+     - -5.16 to 5.71
+     - -4.95 to 5.91
+     - -4.85 to 6.02
+   * - start and end delay (ns)
+     - 55.7, 33.7
+     - 58.0, 40.9
+     - 55.0, 36.7
+     - 57.6, 44.3
+   * - SENSE capacitance (fF)
+     - 116.8
+     - 113.6
+     - 118.1
+     - 115.0
+   * - RST rises with EN low, and under noise
+     - 0, 1
+     - 0, 1
+     - 0, 1
+     - 0, 1
+
+Every band stays within its 10 mV ends, so the comparator keeps VSTART and VEND at their fractions of VDD to within a few millivolts at both supplies, as rows S2, A5 and B2 of the design review require. Where VSTART has to lie is a question for the reset testbench and the crossings study.
+
+The op testbench at ss, -40 C, 3.0 V found the amplifier with OUT at 0.87 V, IN at 0.20 V and 0.122 mA from the supply, and the comparator drew 28.9 uA there (``signoff sim signoff/frontend.toml op --corner slow_hot --at temp=-40 --at vdd=3.0,3.6``, 06:28 UTC). This is the amplifier's start-up problem of the design review, row C2, and not the comparator's. The DC sweep of the comparator alone at ss, -40 C, 3.0 V drew at most 16.7 uA, so the 28.9 uA comes from the state that the operating point found, which was not examined further.
+
+Methods and checks
+~~~~~~~~~~~~~~~~~~
+
+The threshold testbench moves OUT from VBASE at 2 V/us and slows to 0.001 V/us within 12 mV of each tap. At tt on the extracted netlist without mismatch the edges passed VSTART and VEND by 1.6 and 0.6 mV at 0.001 V/us, 3.3 and 1.7 mV at 0.003 V/us, 6.9 and 4.3 mV at 0.01 V/us, 13.2 and 9.4 mV at 0.03 V/us and 26.6 and 20.6 mV at 0.1 V/us. The schematic gave half of each or less (12.7 and 10.2 mV at 0.1 V/us). These come from ngspice runs of the decks that ``signoff sim`` writes, with the slope edited and the slow window widened to 60 mV (06:35 UTC). The specification allows any slope of 0.1 V/us or less, and the slowest of these keeps the band's ends furthest from their limits.
+
+The taps come from ideal sources at the ladder's ratios, so the spread covers the comparator alone. The ladder's own tap mismatch joins it only when the comparator takes its taps from the ladder in the assembled front end, and that is left for the bias block. The 50 fF on RST stands in for the gates of the reset sink.
+
+The latch's nodes rest for microseconds in the threshold testbench. With a long time step, ngspice's Newton iteration can land on the latch's unstable middle state for a few nanoseconds, which no device could drive, and the RST edge is then read in the wrong place. Trapezoidal integration did this, or stopped on a time step too small, in single mismatch samples, and so did gear integration at the default reltol on the schematic. The testbench therefore runs gear at trtol=1 and reltol=1e-4, which ran all 40 samples at each corner on the schematic and on the extracted netlist, and the values moved by at most 0.023 mV against the trapezoidal runs that finished. A sample that jumps gives a figure far outside the band, so the rows fail and do not hide it.
+
+The delay testbench drops OUT from VBASE to 0.2 V at 1 V/ns, about the fastest edge of the amplifier at 15 pC (10 to 90 % of 2.59 V in 1.98 ns in ``signoff sim signoff/frontend.toml pulse --corner fast_cold --at qin=15e-12`` on the extracted netlist, 06:44 UTC), and then lets it climb to VBASE + 0.3 V at 10 V/us, which is IRES/Cf. It prints the time from each tap crossing to the RST edge at VDD/2. ``tests/test_comparator.py`` checks one part of the end delay by hand. With the climb made a step, the end stage switches at once and B1 must move the gate of XBS by its swing at the 4 uA tail current. The first-node time of the simulation (9.96 ns) agrees with Cox W L of XBS times the swing over the tail current (11.05 ns) within the test's 30 %.
+
+The modes testbench starts from a supply ramp. VDD, the two taps and OUT rise from 0 V in 1 us, as OUT follows the supply at the amplifier's power-up, and IBIAS is drawn by an nmos mirror of two 4.4/10 um units whose reference is fed from VDD through 1.25 MOhm (2 uA at 3.3 V and tt), as the bias block will drive it. EN is held low for the first 10 us, while OUT falls to 0.2 V and climbs past VEND, and the testbench counts the rising RST edges (the project's row rst_held_disabled, at most 0). On the schematic at tt RST rose to no more than 27 mV in that time (a probe of the test's deck with a max measure added). EN then rises, and OUT is held 0.2 mV under VSTART with 1 mV rms of random noise (trrandom, 10 ns steps) for 20 us. The project's row rst_single_pulse requires exactly one rising edge there. ``tests/test_comparator_modes.py`` runs the testbench on the schematic at tt, on the cell as drawn (no edge while disabled, one under noise) and on copies with a deliberate test bug applied. With the latch's memory removed it counted four edges under noise, and with EN taken off the latch's gates one edge while disabled, so both rows catch the fault they are written for. The same test checks the edge count on a stand-in whose RST is drawn by a source.
+
+Known limits
+~~~~~~~~~~~~
+
+- After extraction the start delay is 54 to 59 ns at 1 V/ns and the end delay 38 to 44 ns at 10 V/us, so OUT has climbed about 0.4 V past VEND when RST falls. Both delays add to the reset width. They leave the width's linearity alone only as far as they do not change with the charge, and the reset testbench is to show how far that holds.
+- The threshold and delay testbenches drive VSTART, VEND and IBIAS from ideal sources, and the modes testbench draws IBIAS through a mirror fed by a resistor. The comparator is not yet on OUT in the pulse, noise, linearity and loop testbenches. Only the op testbench carries it, so its loading of OUT (about 0.12 pF after extraction) is not yet in the amplifier's figures.
+- The spread rows of the specification take their samples at tt only. The project's rows start_threshold_spread_extremes and end_threshold_spread_extremes hold the same bands at slow_hot and fast_cold.
+- The mismatch of the delays was not simulated.

@@ -3,9 +3,9 @@ Design review
 
 The table below holds the findings of the reviews of the plan. Each finding is a concrete case that breaks or erodes a row of the specification, and it is listed with its severity, the change made to the plan (or the reason for none) and the test or run that covers it. Rows R1 to R9 come from "Design review of the first plan", and rows S1 and S2 from the second review in "Cases from a second review of the plan". Rows A1 and up come from the review of the amplifier as designed, described in the section below the table.
 
-The library contains the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array, the rppd string and the guard-ring rule, signed off on their test cells with their testbenches. Of the front end only the charge amplifier is built. It is laid out from the library's primitives (the reference manual, section Charge amplifier layout) and judged on its netlist extracted with resistance and capacitance. In the run signoff run signoff/frontend.toml of 2026-12-23 (00:00 UTC), called the extracted run below, DRC, LVS on device sizes and extraction pass, and every row of the specification that the amplifier can meet alone is met at tt, slow_hot and fast_cold. The stretch row enc_long_shaping stays missed (row A3), and the run stays open on the rows of the comparator and the range booster.
+The library contains the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array, the rppd string and the guard-ring rule, signed off on their test cells with their testbenches. Of the front end the charge amplifier and the comparator are built. The amplifier is laid out from the library's primitives (the reference manual, section Charge amplifier layout) and judged on its netlist extracted with resistance and capacitance, and the comparator is laid out in the same way (section Comparator layout) and judged on its netlist extracted with capacitance. In the run signoff run signoff/frontend.toml of 2026-12-23 (00:00 UTC), called the extracted run below, DRC, LVS on device sizes and extraction pass, and every row of the specification that the amplifier can meet alone is met at tt, slow_hot and fast_cold. The stretch row enc_long_shaping stays missed (row A3), and the run stays open on the rows of the comparator and the range booster. In the run signoff run signoff/frontend.toml of 2026-12-23 (06:45 UTC) the comparator's cell passed DRC, LVS and extraction and met the two threshold-spread rows and the project's four comparator rows, and the run stayed open on the range booster's row alone.
 
-The covering tests that exist are tests/test_pending.py, tests/test_sizing.py, tests/test_csa_layout.py, tests/test_postlayout.py, the check that holds the drawn input pair to the sizing result (make sizecheck), the two pair_ring_removed fault entries of the primitives, the four fault entries of the front end (feedback_cap_doubled, input_pair_halved_layout, input_pair_halved and csa_ring_removed), the loop testbench, which now breaks the extracted netlist by instance patterns (model and nets) rather than by instance names, the IN sweep testbench with tests/test_insweep.py for its post script, and the runs named under R2, R3, R5, R6, A4 and C2.
+The covering tests that exist are tests/test_pending.py, tests/test_sizing.py, tests/test_csa_layout.py, tests/test_postlayout.py, the check that holds the drawn input pair to the sizing result (make sizecheck), the two pair_ring_removed fault entries of the primitives, the four fault entries of the front end (feedback_cap_doubled, input_pair_halved_layout, input_pair_halved and csa_ring_removed), the loop testbench, which now breaks the extracted netlist by instance patterns (model and nets) rather than by instance names, the IN sweep testbench with tests/test_insweep.py for its post script, the comparator's threshold, modes and delay testbenches with tests/test_comparator.py, tests/test_comparator_modes.py and tests/test_comparator_layout.py, and the runs named under R2, R3, R5, R6, R9, S1, A4 and C2.
 
 The amplifier's input pair, tail, second-stage current, Cc and nulling resistor were set by the rerun of the sizing search of 2026-12-22 (23:17 UTC), with fingers held to the kit's 10 um (the study "Sizing", section Result). Its schematic figures come from signoff sim of the same testbenches on the schematic at 23:53 UTC, called the schematic run below. Figures marked as the first sizing result belong to the search of 21:22 UTC, which chose 638/0.5 um a side in 44 fingers that the layout cannot draw, and to the run signoff run signoff/frontend.toml of 20:50 UTC on that result. Figures marked as the hand design were made on the schematic before either search. Every other row names the testbench or run that will cover it and the pending row that holds it, and nothing else is covered yet.
 
@@ -62,17 +62,17 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - The end threshold was read while OUT climbs at IRES/Cf, about 10 V/us. Each nanosecond of comparator delay then adds 10 mV, and the delay mismatch enters the spread.
      - Erodes margin
      - The threshold testbench moves OUT through both thresholds at 0.1 V/us or slower. After RST rises, the bench current is stepped to just under IRES.
-     - Threshold testbench, 40 Monte Carlo samples. It comes with the comparator cell (pending as frontend:spec:start_threshold_spread and frontend:spec:end_threshold_spread).
+     - The threshold testbench (benches/threshold.sp) drives OUT from a source through both taps at 0.001 V/us, so no bench current is stepped. It takes 40 mismatch samples at tt for the specification's two spread rows and at slow_hot and fast_cold for the project's rows start_threshold_spread_extremes and end_threshold_spread_extremes, all met on the extracted netlist in the run signoff run signoff/frontend.toml of 2026-12-23 (06:45 UTC), with bands of -3.40 to 6.88 mV (start) and -5.15 to 5.92 mV (end). At 0.1 V/us the edges passed the taps by 27 and 21 mV on the extracted netlist at tt (the datasheet, section Comparator, Methods and checks). The delay testbench prints the delays at the booster's slopes, 54 to 59 ns falling at 1 V/ns and 38 to 44 ns climbing at 10 V/us after extraction, which enter the reset-width budget with the reset testbench (pending as frontend:spec:reset_width_inl). The mismatch of the delays was not simulated.
    * - S1
      - No testbench powers the block up. With VDD ramped from 0 V at ss, -40 C, the self-biased reference can stay in its zero-current state if the start-up branch is too weak. If it starts, VREF charges through gigaohms into 10 pF with a time constant of 0.16 s at the 1 Hz corner, so settling to 1 mV of 1.2 V takes over 1 s, and a cold subthreshold pseudo-resistor can be far slower. RST and the sink are released once the reference starts, while VREF is still near 0 V. Every planned testbench starts from an operating point with VREF charged, so every row can pass on a part that never starts.
      - Fails every row on a part that does not start (not simulated)
      - Nothing was simulated, because the bias block and the VREF filter are not built. The bias block gets three rules. A supply-ramp transient testbench at tt, slow_hot, fast_cold and slow_cold checks the bias current, VREF, the OUT baseline and RST. The pseudo-resistor is bypassed during start-up. RST is held low until VREF has settled.
-     - The supply-ramp testbench, which comes with the bias block (pending as todo:cell:bias).
+     - The comparator's EN input holds RST low. The modes testbench starts from a 1 us supply ramp and counts no rising RST edge with EN low while OUT follows the supply, falls to 0.2 V and climbs past VEND (the project's row rst_held_disabled, met at the three corners in the run of 06:45 UTC, and in signoff sim at ss, -40 C, wcs and ff, 85 C, bcs at 3.0 and 3.6 V at 06:42 UTC). The supply-ramp testbench and the bias block that drives EN come together (pending as todo:cell:bias).
    * - S2
      - At fast_hot_low (3.0 V, 85 C, Cf 0.9 pF) the ladder scales VBASE - VSTART from 2.0 V to 1.818 V. A 1.5 pC step is 1.667 V, or 1.750 V with 5 % overshoot, which leaves 68 mV rather than 250 mV. The Krummenacher transconductor takes up leakage only by lowering OUT, and at 5 nS (200 us at 1 pF) 0.4 nA of detector leakage lowers the baseline by 80 mV, more where the transconductor compresses. The overshoot peak then passes VSTART by 12 mV (32 mV at the allowed 0.5 nA), and the sink erases a charge inside the linear range. Without overshoot the step stays 72 mV clear (52 mV at 0.5 nA). The testbenches have no leakage source, so the crossings study would miss it. The figures of the case hold.
      - Fails rows at a crossing (charge_gain and inl at fast_hot_low, not simulated)
      - The charge amplifier and the crossings study get two rules. VSTART is placed near 0.5 V at 3.3 V, and a testbench case of a 1.5 pC pulse with 0.5 nA leakage at 3.0 V requires RST to stay low. With VSTART at 0.5 V the gap is 2.1 V at 3.3 V, and Cf 1.1 pF fires by 2.31 pC, under 2.5 pC. At 3.0 V the 1.5 pC case keeps 159 mV without leakage and 59 mV with 0.5 nA. At 3.6 V, however, the gap grows to 2.29 V and Cf 1.1 pF needs 2.52 pC, so the 2.5 pC point would not reset on a wcs part. A tap between about 0.52 and 0.56 V at 3.3 V meets both ends with about 20 mV or 1 % to spare. The tap must therefore be set by the crossings study, which needs a 2.5 pC case at 3.6 V with wcs passives as well.
-     - The leakage case in the reset testbench and the crossings study, which come with the range booster (pending as todo:study:crossings and frontend:spec:reset_width_inl).
+     - The leakage case in the reset testbench and the crossings study, which come with the range booster (pending as todo:study:crossings and frontend:spec:reset_width_inl). The comparator's thresholds follow the taps, with every +-3 sigma band within 10 mV of its tap at ss, -40 C, wcs and ff, 85 C, bcs, at 3.0 and at 3.6 V (signoff sim of 2026-12-23, 06:20 to 06:28 UTC, the datasheet, section Comparator, Crossings), so the placement of the taps decides these cases.
    * - A1
      - In a reset IN rises to about 3.3 V, above its tail node and above a 3.0 V supply. The Krummenacher's VBASE-side pmos, with its drain on IN, then conducts backwards into the tail and through the OUT-side device into the mirror gate, which rises from 0.24 to 0.89 V, so the mirror sinks microamperes from IN. About 0.7 pC leaves IN outside the sink, and at ff, 3.0 V, 85 C with an ideal comparator and sink the width INL from 2.5 to 15 pC was 3.2 % (3.4 % with 0.5 nA leakage). At 3.3 and 3.6 V it stayed under 0.11 %.
      - Fails a row at a crossing
@@ -97,7 +97,7 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - At 3.0 V the ladder places VSTART 1.818 V under VBASE. A 1.5 pC step with 0.5 nA leakage at ff, 85 C, bcs ends 86 mV above VSTART. With VSTART moved to 0.5 V as case S2 allows, a 2.5 pC charge at ss, 85 C, wcs, 3.6 V brings OUT only to 0.560 V and fires no reset, and 2.6 pC does.
      - Erodes margin; the second case is at a point inside the specification's ranges that the crossing list does not hold
      - No change to the amplifier. The comparator must keep VSTART near 0.6 V at 3.3 V, or the reset sweep must start at 2.7 pC, or ss at 3.6 V with wcs passives joins the crossings study.
-     - The reset testbench and the crossings study, which come with the range booster (pending as frontend:spec:reset_width_inl and todo:study:crossings).
+     - The reset testbench and the crossings study, which come with the range booster (pending as frontend:spec:reset_width_inl and todo:study:crossings). The comparator's thresholds follow the taps, with every +-3 sigma band within 10 mV of its tap at ss, -40 C, wcs and ff, 85 C, bcs, at 3.0 and at 3.6 V (signoff sim of 2026-12-23, 06:20 to 06:28 UTC, the datasheet, section Comparator, Crossings), so the placement of the taps decides these cases.
    * - A6
      - In a reset the Krummenacher tail node follows OUT down and recovers at the tail current, so the DC feedback is off for 12 to 19 us after the reset ends, and OUT drifts above the baseline. Before A1 was fixed the drift was 92 mV after 15 pC at ff, 3.0 V, 85 C, from the pumped mirror gate.
      - Note (no single-event row is affected)
@@ -117,7 +117,7 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - The ladder widens VBASE - VSTART with VDD. At 3.6 V with wcs capacitors (Cf 1.1 pF) a 2.5 pC charge does not start a reset with VSTART at 0.5 V (scaled to 0.545 V), and 2.6 pC does, at ss, 85 C and at ff, 27 C. With VSTART at 0.6 V, 2.4 pC fires. Together with A5 this bounds VSTART to 15.7 to 21.4 % of VDD, 0.52 to 0.71 V at 3.3 V, and case S2's 0.5 V lies outside.
      - Fails a row at a point inside the specification's ranges if VSTART moves to 0.5 V; erodes margin at 0.6 V
      - No change to the amplifier. The comparator must keep VSTART inside that window, or take VBASE - VSTART as a fixed drop rather than a ratio, and the crossings study needs a high-supply case with wcs capacitors.
-     - The reset testbench and the crossings study, which come with the range booster (pending as frontend:spec:reset_width_inl and todo:study:crossings).
+     - The reset testbench and the crossings study, which come with the range booster (pending as frontend:spec:reset_width_inl and todo:study:crossings). The comparator's thresholds follow the taps, with every +-3 sigma band within 10 mV of its tap at ss, -40 C, wcs and ff, 85 C, bcs, at 3.0 and at 3.6 V (signoff sim of 2026-12-23, 06:20 to 06:28 UTC, the datasheet, section Comparator, Crossings), so the placement of the taps decides these cases.
    * - B3
      - After a 15 pC reset OUT overshoots the baseline in a spike 11 to 19 ns after RST falls, and then drifts above it (row A6). The review first gave 110 mV at ff, 3.6 V, 85 C, 84 mV at fast_cold and 78 mV at slow_hot with 0.5 nA leakage and the added capacitance, and 57 mV under the baseline at tt with no leakage. Those figures came from a bare ideal switch as the comparator, whose results change with the run length alone, and they are withdrawn. With a smooth trigger and sink (the recovery testbench, method below) the same cases give 121, 70 and 73 mV, with OUT still 85, 46 and 54 mV above the baseline 1 us after the reset, and at tt with no leakage 17 mV of overshoot and 2.7 mV of undershoot. Without leakage or added capacitance the spike is 15 to 22 mV at the three corners, and at ss, 3.0 V, -40 C, wcs OUT stays under the baseline, leaving the reset 12 mV low and returning in about 300 us.
      - Note

@@ -469,6 +469,76 @@ IN never enters the channel. The Cf array is mirrored so that its top-plate bar 
 
 The blocks' own labels are removed once they are placed, so only the top cell names nets: the seven ports on pin layers, and the inner nets and ring nets as Metal4 and Metal1 text, which Magic reads as names but not as ports. ``tests/test_csa_layout.py`` compares the merged device list with the schematic, checks that only the ports are pins, that no two labels short and no net is split, and that no other net's metal lies over or under the IN wiring apart from the rings.
 
+Comparator layout
+-----------------
+
+``comparator.comparator(layout)`` draws the cell ``comparator`` of ``cells/comparator.spice``, the Schmitt trigger of the range booster, with the floorplan of the charge amplifier. The placement in two rows, the channel, the outer ptap ring on VSS and the port pins are drawn by ``rapid_reset.floorplan``, which both cells share together with its wrappers that turn a multi-row pair, a mirror or a device row into a block with its exits. The pmos blocks form the upper row and the nmos blocks the lower row, so every block has one ring of its own polarity. The cell measures 233.43 x 80.21 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Block
+     - Primitive
+     - Devices
+   * - upper row, left to right
+     -
+     -
+   * - ``comparator_start``
+     - pmos pair of 12/2 um, 4 fingers in two rows, ntap ring on VDD
+     - XA1 (SENSE) and XA2 (VSTART)
+   * - ``comparator_end_load``
+     - pmos mirror 2:2 of 3/10 um units, mirrored in x, ntap ring on VDD
+     - XBL1 and XBL2
+   * - ``comparator_prow``
+     - device row, ntap ring on VDD
+     - XBS, XPSA, XISP, the pmos of the three gates and XIP
+   * - ``comparator_pbias``
+     - pmos mirror 2:4:2 of 4.4/10 um units, ntap ring on VDD
+     - XPB, XPTA and XPNB
+   * - lower row, left to right
+     -
+     -
+   * - ``comparator_end``
+     - nmos pair of 12/2.5 um, 4 fingers in two rows, ptap ring on VSS
+     - XB1 (SENSE) and XB2 (VEND)
+   * - ``comparator_start_load``
+     - nmos mirror 2:2 of 3/10 um units, mirrored in x, ptap ring on VSS
+     - XAL1 and XAL2
+   * - ``comparator_nrow``
+     - device row, ptap ring on VSS
+     - XAS, XNRB, XISN, the nmos of the three gates and XIN
+   * - ``comparator_nbias``
+     - nmos mirror 2:4 of 4.4/10 um units, ptap ring on VSS
+     - XNB and XNTB
+
+Each pair is drawn in two rows of two units (AB over BA), which gives both sides one centroid in both axes and brings the gates out on the Metal3 trunks that the amplifier's input pair uses. The tails TA and TB are not tied to the rings, which leave from their own corners to VDD and VSS. The load mirrors are mirrored in x so that their trunks face the pairs, and the blocks of a row are 3 um apart instead of the amplifier's 6 um.
+
+The first-stage outputs A1 and B1 and the second-stage outputs SA and RBN set the comparator's delay, so the device rows stand next to the load mirrors and the bias mirrors at the right end, whose nets carry only DC. The second-stage current sources XPSA and XNRB are short single devices in the rows rather than outputs of the bias mirrors. As outputs of the 10 um mirrors, SA and RBN carried 104 and 90 fF of wiring and the extracted delays were 75 and 73 ns (``signoff extract`` and an ngspice run of the delay testbench, 2026-12-23, 04:45 UTC). As drawn they carry 12 and 16 fF. A1 and B1 keep about 65 fF, most of it between the mirror's output stripes and the source stripes beside them.
+
+The two pairs stand at the left end of their rows, one above the other, and SENSE crosses the channel between them on a level of its own, with VEND below it and VSTART above. The tracks of SENSE, VSTART and VEND are less than 3.5 um long, and no drop or riser of another net crosses the SENSE track. The channel of the comparator lets short nets share a level. An entry of the track order may be a tuple of nets that lie side by side on one level, and the channel raises ``ValueError`` when two of them come closer than the track space. The short latch nets share the levels of VEND, AD and BD, whose tracks end at the pairs and loads, so 25 nets take 19 levels.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Port
+     - Layer
+     - Place
+   * - ``VDD``, ``SENSE``, ``VSTART``, ``VEND``, ``IBIAS``
+     - Metal4
+     - left end of the port's track
+   * - ``EN``, ``RST``
+     - Metal4
+     - right end of the port's track
+   * - ``VSS``
+     - Metal1
+     - the outer ring
+
+``tests/test_comparator_layout.py`` holds the schematic to kit devices, the eight ports in order and no ``m=`` parameter. On the drawn cell it compares the merged device list with the schematic, checks that only the ports are pins and that no two labels short, and runs the kit's DRC and the ring rule. It also extracts the MOS gates from the drawn layers, as the pair size check does, and holds the gate width and the source and drain width on every port to the schematic.
+
+In ``signoff run signoff/frontend.toml`` of 2026-12-23 (06:45 UTC) the comparator passed DRC, LVS (35 devices after merging, 8 ports) and extraction, with an area of 18723 um2. Its extracted netlist (``signoff extract``, capacitance only) gives SENSE 30 fF of wiring capacitance, most of it to VSS, VSTART, VEND and VDD, and none to a latch net.
+
 Pair size check
 ---------------
 

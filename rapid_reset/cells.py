@@ -1,4 +1,4 @@
-from . import cap_array, csa, diff_pair, mirror, res_string
+from . import cap_array, comparator, csa, diff_pair, mirror, res_string
 
 # pairs across the accepted range: off-grid finger widths, wide and narrow fingers, longest L, most fingers
 PAIR_SIZES = [
@@ -30,10 +30,11 @@ CELLS["mirror_p"] = (mirror.mirror, dict(kind="p", ratios=[1, 4], w=4.0, l=2.0))
 CELLS["cap_array"] = (cap_array.cap_array, dict(side=12.855, groups=[("A", 4), ("B", 4)], bottom="BOT"))
 CELLS["res_string"] = (res_string.res_string, dict(w=2.0, l=10.0, units=8, taps=[4]))
 CELLS["csa"] = (csa.csa, {})
+CELLS["comparator"] = (comparator.comparator, {})
 
 
 # generators that draw MOS gates, which the ring rule checks
-GATED = (diff_pair.diff_pair, mirror.mirror, csa.csa)
+GATED = (diff_pair.diff_pair, mirror.mirror, csa.csa, comparator.comparator)
 
 
 def with_gates():

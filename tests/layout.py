@@ -21,6 +21,15 @@ def labels(cell, metal):
     return {shape.text_string: shape.text_pos for shape in cell.shapes(index).each() if shape.is_text()}
 
 
+def pin_names(cell):
+    """Texts on the pin layers of Metal1 to TopMetal1, the cell's and its sub-cells'."""
+    names = set()
+    for metal in route.LEVELS:
+        for text in db.Texts(cell.begin_shapes_rec(kit.layer(cell.layout(), f"{metal}.pin"))).each():
+            names.add(text.string)
+    return names
+
+
 def gates(cell):
     return region(cell, "GatPoly.drawing") & region(cell, "Activ.drawing")
 

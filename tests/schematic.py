@@ -1,7 +1,8 @@
 import re
+from collections import Counter
 from pathlib import Path
 
-from rapid_reset.devices import Device
+from rapid_reset.devices import Capacitor, Device, Resistor, merged
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -36,3 +37,29 @@ def mos_devices(name, only=None):
 
 def mos_comparable(devices):
     return sorted((d.model, d.w, d.l, d.ng, d.d, d.g, d.s, d.b) for d in devices if not d.shorted)
+
+
+def cell_devices(name):
+    """Every instance of the cell, as the generators list them."""
+    _, instances = subcircuit(name)
+    found = []
+    for words, params in instances:
+        instance, *nodes, model = words
+        w, l = um(params["w"]), um(params["l"])
+        if model == "cap_cmim":
+            found.append(Capacitor(instance, model, w, l, *nodes))
+        elif model == "rppd":
+            found.append(Resistor(instance, model, w, l, *nodes, int(params.get("b", 0))))
+        else:
+            found.append(Device(instance, model, w, l, int(params.get("ng", 1)), *nodes))
+    return found
+
+
+def comparable(devices):
+    """Parallel MOS merged, shorted dummies dropped, capacitors and resistors counted by size and nets."""
+    mos = merged([device for device in devices if isinstance(device, Device)])
+    caps = Counter((device.model, device.w, device.l, device.top, device.bottom)
+                   for device in devices if isinstance(device, Capacitor) and not device.shorted)
+    resistors = Counter((device.model, device.w, device.l, tuple(sorted((device.plus, device.minus))), device.bulk)
+                        for device in devices if isinstance(device, Resistor) and not device.shorted)
+    return mos, caps, resistors

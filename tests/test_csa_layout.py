@@ -5,10 +5,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from layout import metal_nets, region
-from schematic import subcircuit, um
+from layout import metal_nets, pin_names, region
+from schematic import cell_devices, comparable
 from rapid_reset import csa, kit, sizecheck
-from rapid_reset.devices import Capacitor, Device, Resistor, merged
 
 ROOT = Path(__file__).resolve().parent.parent
 LAYOUTS = []
@@ -20,44 +19,14 @@ def drawn():
     return csa.csa(LAYOUTS[-1])
 
 
-def schematic():
-    """The amplifier's instances from cells/csa.spice, as the generator lists them."""
-    _, instances = subcircuit("csa")
-    found = []
-    for words, params in instances:
-        name, *nodes, model = words
-        w, l = um(params["w"]), um(params["l"])
-        if model == "cap_cmim":
-            found.append(Capacitor(name, model, w, l, *nodes))
-        elif model == "rppd":
-            found.append(Resistor(name, model, w, l, *nodes, int(params.get("b", 0))))
-        else:
-            found.append(Device(name, model, w, l, int(params.get("ng", 1)), *nodes))
-    return found
-
-
-def comparable(devices):
-    """Parallel MOS merged, shorted dummies dropped, capacitors and resistors counted by size and nets."""
-    mos = merged([device for device in devices if isinstance(device, Device)])
-    caps = Counter((device.model, device.w, device.l, device.top, device.bottom)
-                   for device in devices if isinstance(device, Capacitor) and not device.shorted)
-    resistors = Counter((device.model, device.w, device.l, tuple(sorted((device.plus, device.minus))), device.bulk)
-                        for device in devices if isinstance(device, Resistor) and not device.shorted)
-    return mos, caps, resistors
-
-
 def test_devices_match_the_schematic(drawn):
     _, devices = drawn
-    assert comparable(devices) == comparable(schematic())
+    assert comparable(devices) == comparable(cell_devices("csa"))
 
 
 def test_only_the_ports_are_pins(drawn):
     cell, _ = drawn
-    pins = set()
-    for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
-        for text in db.Texts(cell.begin_shapes_rec(kit.layer(cell.layout(), f"{metal}.pin"))).each():
-            pins.add(text.string)
-    assert pins == set(csa.PORTS)
+    assert pin_names(cell) == set(csa.PORTS)
 
 
 def test_every_label_on_its_own_net(drawn):

@@ -1,0 +1,83 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from schematic import mos_devices
+from rapid_reset import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+EPSILON0 = 8.854e-12
+
+# the climb made a step, so the end pair switches at once and the first node charges at the tail current
+PROBE = """
+meas tran rbn_half when v(xdut.rbn)=half fall=1
+meas tran b1_from find v(xdut.b1) at=cross_end
+meas tran b1_to find v(xdut.b1) at=rbn_half
+meas tran b1_at when v(xdut.b1)=b1_to rise=1
+let first_ns = (b1_at - cross_end) * 1e9
+let swing_v = b1_to - b1_from
+print first_ns swing_v
+"""
+
+
+def oxide_capacitance(model):
+    """Gate oxide capacitance per area of the kit's hv device, in F/m2, from its toxo."""
+    text = (spice.kit() / "models" / "sg13g2_moshv_parm.lib").read_text()
+    thickness = re.search(rf"toxo\s*=\s*'([0-9.e+-]+)\*sg13g2_hv_{model}_toxo'", text)
+    assert thickness, f"no toxo for hv {model}"
+    return 3.9 * EPSILON0 / float(thickness.group(1))
+
+
+def delay_deck(tmp_path):
+    bench = (ROOT / "benches" / "comparator_delay.sp").read_text().splitlines()
+    body = "\n".join(bench[1:]).replace(".param rise_rate=10e6", ".param rise_rate=1e9")
+    body = body.replace("print delay_start_ns delay_end_ns", "print delay_start_ns delay_end_ns" + PROBE)
+    models = spice.kit() / "models"
+    head = [bench[0], ".param vdd=3.3", f".lib {models / 'cornerMOShv.lib'} mos_tt", ".temp 27",
+            f".include {ROOT / 'cells' / 'comparator.spice'}"]
+    (tmp_path / "delay.sp").write_text("\n".join(head) + "\n" + body + "\n")
+    return "delay.sp"
+
+
+def printed(text, name):
+    found = re.findall(rf"^{name}\s*=\s*([-0-9.e+]+)", text, re.M)
+    assert len(found) == 1, f"{name} printed {len(found)} times"
+    return float(found[0])
+
+
+@pytest.fixture(scope="module")
+def delay_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("delay")
+    return spice.run(folder, delay_deck(folder), "delay.log")
+
+
+def test_first_node_of_the_end_edge_matches_its_charge_over_the_tail_current(delay_run):
+    devices = {device.name: device for device in mos_devices("comparator")}
+    bias = float(re.search(r"^IBIAS ibias 0 (\S+)u$", (ROOT / "benches" / "comparator_delay.sp").read_text(), re.M).group(1)) * 1e-6
+    tail = bias * devices["XPNB"].w / devices["XPB"].w * devices["XNTB"].w / devices["XNB"].w
+    gate = devices["XBS"]
+    capacitance = oxide_capacitance("pmos") * gate.w * gate.l * 1e-12
+
+    hand_ns = capacitance * printed(delay_run, "swing_v") / tail * 1e9
+    assert printed(delay_run, "first_ns") == pytest.approx(hand_ns, rel=0.3)
+
+
+def charge_deck(tmp_path):
+    models = spice.kit() / "models"
+    lines = ["comparator input charge for a 10 mV step at rest", ".param vdd=3.3",
+             f".lib {models / 'cornerMOShv.lib'} mos_tt", ".temp 27", f".include {ROOT / 'cells' / 'comparator.spice'}",
+             "VDD vdd 0 3.3", "VSTART vstart 0 0.6", "VEND vend 0 2.55", "VEN en 0 3.3", "IBIAS ibias 0 2u",
+             "VOUT out 0 pwl(0 2.6 1u 2.6 1.001u 2.61)", "CRST rst 0 50f",
+             "XDUT vdd 0 out vstart vend ibias en rst comparator",
+             ".control", "tran 0.1n 1.2u 0 0.1n",
+             "meas tran charge integ i(vout) from=0.9u to=1.2u",
+             "let step_ff = -charge / 0.01 * 1e15", "print step_ff", ".endc", ".end"]
+    (tmp_path / "charge.sp").write_text("\n".join(lines) + "\n")
+    return "charge.sp"
+
+
+# the ac figure of the bench against the charge that a small transient step draws
+def test_input_capacitance_matches_the_charge_of_a_small_step(delay_run, tmp_path):
+    text = spice.run(tmp_path, charge_deck(tmp_path), "charge.log")
+    assert printed(delay_run, "sense_ff") == pytest.approx(printed(text, "step_ff"), rel=0.1)

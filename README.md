@@ -1,6 +1,6 @@
 # rapid-reset
 
-rapid-reset is a Python library (`rapid_reset`) that draws IHP SG13G2 layout primitives for 3.3 V analog front ends with klayout.db and the kit's SG13_dev PCells. It is proven on one block, a charge-sensitive preamplifier on sg13_hv devices for a 5 pF silicon pad with a fast-reset range booster. This release holds the guard ring, the differential pair (in one row or several), the common-centroid mirror, the cap_cmim unit array, the rppd string, device rows and via-stack routes, checked by `signoff` on their test cells and on nine pairs across the pair generator's accepted range, and the project's own guard-ring rule (`make ringcheck`). The front end's charge amplifier is laid out from these primitives (`rapid_reset/csa.py`), and `signoff/frontend.toml` signs it off on its netlist extracted with resistance and capacitance. The comparator, reset sink and bias block of the range booster are not built yet, and the open items stand in `signoff/pending`.
+rapid-reset is a Python library (`rapid_reset`) that draws IHP SG13G2 layout primitives for 3.3 V analog front ends with klayout.db and the kit's SG13_dev PCells. It is proven on one block, a charge-sensitive preamplifier on sg13_hv devices for a 5 pF silicon pad with a fast-reset range booster. This release holds the guard ring, the differential pair (in one row or several), the common-centroid mirror, the cap_cmim unit array, the rppd string, device rows and via-stack routes, checked by `signoff` on their test cells and on nine pairs across the pair generator's accepted range, and the project's own guard-ring rule (`make ringcheck`). The front end's charge amplifier and the Schmitt-trigger comparator of the range booster are laid out from these primitives (`rapid_reset/csa.py`, `rapid_reset/comparator.py`), and `signoff/frontend.toml` judges them on their extracted netlists. The reset sink and bias block of the range booster are not built yet, and the open items stand in `signoff/pending`.
 
 ## On a fresh machine
 
@@ -28,7 +28,7 @@ The input pair and the bias of the amplifier were sized by an Optuna search on i
 |---|---|
 | `rapid_reset/` | the generators (`python -m rapid_reset build [CELL ...]` writes `build/gds/CELL.gds`) |
 | `cells/` | schematics, one subcircuit per signed-off cell, hand-written or written by `cells/write_pairs.py` (which says so in their first line) |
-| `benches/` | ngspice decks; their post scripts are `rapid_reset.noise` (the second ENC method), `rapid_reset.linearity` (the INL fit) and `rapid_reset.insweep` (the zeros of the current into IN over a DC sweep of IN), and `rapid_reset.loopgain` runs the loop testbench (phase and gain margin by double injection) |
+| `benches/` | ngspice decks; their post scripts are `rapid_reset.noise` (the second ENC method), `rapid_reset.linearity` (the INL fit) and `rapid_reset.insweep` (the zeros of the current into IN over a DC sweep of IN), and `rapid_reset.loopgain` runs the loop testbench (phase and gain margin by double injection); the comparator's decks (`threshold.sp`, `comparator_delay.sp`, `comparator_modes.sp`) print their figures themselves |
 | `signoff/` | configurations, the locked limits, and `pending` |
 | `tests/` | pytest, with `faults/` for deliberate test bugs |
 | `sizing/` | the sizing search's trials, result and worker scaling, written by `rapid_reset.sizing` (which says so in their first line) |
