@@ -773,7 +773,7 @@ The taps come from ideal sources at the ladder's ratios, so the spread covers th
 
 The latch's nodes rest for microseconds in the threshold testbench. With a long time step, ngspice's Newton iteration can land on the latch's unstable middle state for a few nanoseconds, which no device could drive, and the RST edge is then read in the wrong place. Trapezoidal integration did this, or stopped on a time step too small, in single mismatch samples, and so did gear integration at the default reltol on the schematic. The testbench therefore runs gear at trtol=1 and reltol=1e-4, which ran all 40 samples at each corner on the schematic and on the extracted netlist, and the values moved by at most 0.023 mV against the trapezoidal runs that finished. A sample that jumps gives a figure far outside the band, so the rows fail and do not hide it.
 
-The delay testbench drops OUT from VBASE to 0.2 V at 1 V/ns, about the fastest edge of the amplifier at 15 pC (10 to 90 % of 2.59 V in 1.98 ns in ``signoff sim signoff/frontend.toml pulse --corner fast_cold --at qin=15e-12`` on the extracted netlist, 06:44 UTC), and then lets it climb to VBASE + 0.3 V at 10 V/us, which is IRES/Cf. It prints the time from each tap crossing to the RST edge at VDD/2. ``tests/test_comparator.py`` checks one part of the end delay by hand. With the climb made a step, the end stage switches at once and B1 must move the gate of XBS by its swing at the 4 uA tail current. The first-node time of the simulation (9.96 ns) agrees with Cox W L of XBS times the swing over the tail current (11.05 ns) within the test's 30 %.
+The delay testbench drops OUT from VBASE to 0.2 V at 1 V/ns, about the fastest edge of the amplifier at 15 pC (10 to 90 % of 2.59 V in 1.98 ns in ``signoff sim signoff/frontend.toml pulse --corner fast_cold --at qin=15e-12`` on the extracted netlist, 06:44 UTC), and then lets it climb to VBASE + 0.3 V at 10 V/us, which is IRES/Cf. It prints the time from each tap crossing to the RST edge at VDD/2. ``tests/test_comparator.py`` compares one part of the end delay with a hand formula. With the climb made a step, the end stage switches at once and B1 must move the gate of XBS by its swing at the 4 uA tail current. The first-node time of the simulation (9.96 ns) agrees with Cox W L of XBS times the swing over the tail current (11.05 ns) within the test's 30 %.
 
 The modes testbench starts from a supply ramp. VDD, the two taps and OUT rise from 0 V in 1 us, as OUT follows the supply at the amplifier's power-up, and IBIAS is drawn by an nmos mirror of two 4.4/10 um units whose reference is fed from VDD through 1.25 MOhm (2 uA at 3.3 V and tt), as the bias block will drive it. EN is held low for the first 10 us, while OUT falls to 0.2 V and climbs past VEND, and the testbench counts the rising RST edges (the project's row rst_held_disabled, at most 0). On the schematic at tt RST rose to no more than 27 mV in that time (a probe of the test's deck with a max measure added). EN then rises, and OUT is held 0.2 mV under VSTART with 1 mV rms of random noise (trrandom, 10 ns steps) for 20 us. The project's row rst_single_pulse requires exactly one rising edge there. ``tests/test_comparator_modes.py`` runs the testbench on the schematic at tt, on the cell as drawn (no edge while disabled, one under noise) and on copies with a deliberate test bug applied. With the latch's memory removed it counted four edges under noise, and with EN taken off the latch's gates one edge while disabled, so both rows catch the fault they are written for. The same test checks the edge count on a stand-in whose RST is drawn by a source.
 

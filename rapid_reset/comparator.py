@@ -76,19 +76,19 @@ def comparator(layout, name="comparator"):
     upper = [
         pair_block(layout, "p", {"G1": "SENSE", "G2": "VSTART", "D1": "A1", "D2": "AD", "S": "TA"}, "VDD",
                    "comparator_start", "down", **START_PAIR),
-        mirror_block(layout, "p", {"D1": "BD", "D2": "B1", "S": "VDD"}, "comparator_end_load", "down", ring_net="VDD",
+        mirror_block(layout, "p", {"D1": "BD", "D2": "B1", "S": "VDD"}, "VDD", "comparator_end_load", "down",
                      ratios=[2, 2], **LOAD_UNIT)._replace(flip=True),
         row_block(layout, PMOS, "p", "VDD", "comparator_prow", "down"),
-        mirror_block(layout, "p", {"D1": "IBIAS", "D2": "TA", "D3": "NB", "S": "VDD"}, "comparator_pbias",
-                     "down", ring_net="VDD", ratios=[2, 4, 2], **BIAS_UNIT),
+        mirror_block(layout, "p", {"D1": "IBIAS", "D2": "TA", "D3": "NB", "S": "VDD"}, "VDD", "comparator_pbias",
+                     "down", ratios=[2, 4, 2], **BIAS_UNIT),
     ]
     lower = [
         pair_block(layout, "n", {"G1": "SENSE", "G2": "VEND", "D1": "BD", "D2": "B1", "S": "TB"}, "VSS",
                    "comparator_end", "up", **END_PAIR),
-        mirror_block(layout, "n", {"D1": "AD", "D2": "A1", "S": "VSS"}, "comparator_start_load", "up", ratios=[2, 2],
-                     **LOAD_UNIT)._replace(flip=True),
+        mirror_block(layout, "n", {"D1": "AD", "D2": "A1", "S": "VSS"}, "VSS", "comparator_start_load", "up",
+                     ratios=[2, 2], **LOAD_UNIT)._replace(flip=True),
         row_block(layout, NMOS, "n", "VSS", "comparator_nrow", "up"),
-        mirror_block(layout, "n", {"D1": "NB", "D2": "TB", "S": "VSS"}, "comparator_nbias", "up",
+        mirror_block(layout, "n", {"D1": "NB", "D2": "TB", "S": "VSS"}, "VSS", "comparator_nbias", "up",
                      ratios=[2, 4], **BIAS_UNIT),
     ]
 

@@ -68,7 +68,7 @@ def input_pair(layout):
 
 
 def mirror_load(layout):
-    return mirror_block(layout, "n", {"D1": "N1", "D2": "N2", "S": "VSS"}, "csa_load", "up", **LOAD)
+    return mirror_block(layout, "n", {"D1": "N1", "D2": "N2", "S": "VSS"}, "VSS", "csa_load", "up", **LOAD)
 
 
 def capacitors(layout, groups, bottom, name, side, up=()):

@@ -138,11 +138,10 @@ def pair_block(layout, kind, nets, ring_net, name, side, up=(), tied=False, **si
     return Block(cell, _renamed(devices, nets), exits, _ring_labels(pins, ring_net))
 
 
-def mirror_block(layout, kind, nets, name, side, ring_net=None, **sizes):
+def mirror_block(layout, kind, nets, ring_net, name, side, **sizes):
     """A common-centroid mirror whose trunks all leave towards side, the source trunk also tied to the ring."""
     cell, devices = mirror.mirror(layout, kind, name=name, ring_net=ring_net, **sizes)
     pins = block_pins(cell)
-    ring_net = ring_net or ("VSS" if kind == "n" else "W")
     exits = _trunk_exits(cell, pins, nets, _edges(cell), side, tied=("S",))
     return Block(cell, _renamed(devices, nets), exits, _ring_labels(pins, ring_net))
 

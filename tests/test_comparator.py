@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from decks import printed, run_at_tt
 from schematic import mos_devices
 from rapid_reset import spice
 
@@ -29,27 +30,15 @@ def oxide_capacitance(model):
     return 3.9 * EPSILON0 / float(thickness.group(1))
 
 
-def delay_deck(tmp_path):
-    bench = (ROOT / "benches" / "comparator_delay.sp").read_text().splitlines()
-    body = "\n".join(bench[1:]).replace(".param rise_rate=10e6", ".param rise_rate=1e9")
-    body = body.replace("print delay_start_ns delay_end_ns", "print delay_start_ns delay_end_ns" + PROBE)
-    models = spice.kit() / "models"
-    head = [bench[0], ".param vdd=3.3", f".lib {models / 'cornerMOShv.lib'} mos_tt", ".temp 27",
-            f".include {ROOT / 'cells' / 'comparator.spice'}"]
-    (tmp_path / "delay.sp").write_text("\n".join(head) + "\n" + body + "\n")
-    return "delay.sp"
-
-
-def printed(text, name):
-    found = re.findall(rf"^{name}\s*=\s*([-0-9.e+]+)", text, re.M)
-    assert len(found) == 1, f"{name} printed {len(found)} times"
-    return float(found[0])
+def delay_lines():
+    """The delay testbench with the climb made a step and the first-node probe added."""
+    body = (ROOT / "benches" / "comparator_delay.sp").read_text().replace(".param rise_rate=10e6", ".param rise_rate=1e9")
+    return body.replace("print delay_start_ns delay_end_ns", "print delay_start_ns delay_end_ns" + PROBE).splitlines()
 
 
 @pytest.fixture(scope="module")
 def delay_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("delay")
-    return spice.run(folder, delay_deck(folder), "delay.log")
+    return run_at_tt(tmp_path_factory.mktemp("delay"), "delay", delay_lines())
 
 
 def test_first_node_of_the_end_edge_matches_its_charge_over_the_tail_current(delay_run):
@@ -63,21 +52,16 @@ def test_first_node_of_the_end_edge_matches_its_charge_over_the_tail_current(del
     assert printed(delay_run, "first_ns") == pytest.approx(hand_ns, rel=0.3)
 
 
-def charge_deck(tmp_path):
-    models = spice.kit() / "models"
-    lines = ["comparator input charge for a 10 mV step at rest", ".param vdd=3.3",
-             f".lib {models / 'cornerMOShv.lib'} mos_tt", ".temp 27", f".include {ROOT / 'cells' / 'comparator.spice'}",
-             "VDD vdd 0 3.3", "VSTART vstart 0 0.6", "VEND vend 0 2.55", "VEN en 0 3.3", "IBIAS ibias 0 2u",
-             "VOUT out 0 pwl(0 2.6 1u 2.6 1.001u 2.61)", "CRST rst 0 50f",
-             "XDUT vdd 0 out vstart vend ibias en rst comparator",
-             ".control", "tran 0.1n 1.2u 0 0.1n",
-             "meas tran charge integ i(vout) from=0.9u to=1.2u",
-             "let step_ff = -charge / 0.01 * 1e15", "print step_ff", ".endc", ".end"]
-    (tmp_path / "charge.sp").write_text("\n".join(lines) + "\n")
-    return "charge.sp"
+CHARGE = ["comparator input charge for a 10 mV step at rest",
+          "VDD vdd 0 3.3", "VSTART vstart 0 0.6", "VEND vend 0 2.55", "VEN en 0 3.3", "IBIAS ibias 0 2u",
+          "VOUT out 0 pwl(0 2.6 1u 2.6 1.001u 2.61)", "CRST rst 0 50f",
+          "XDUT vdd 0 out vstart vend ibias en rst comparator",
+          ".control", "tran 0.1n 1.2u 0 0.1n",
+          "meas tran charge integ i(vout) from=0.9u to=1.2u",
+          "let step_ff = -charge / 0.01 * 1e15", "print step_ff", ".endc", ".end"]
 
 
 # the ac figure of the bench against the charge that a small transient step draws
 def test_input_capacitance_matches_the_charge_of_a_small_step(delay_run, tmp_path):
-    text = spice.run(tmp_path, charge_deck(tmp_path), "charge.log")
+    text = run_at_tt(tmp_path, "charge", CHARGE)
     assert printed(delay_run, "sense_ff") == pytest.approx(printed(text, "step_ff"), rel=0.1)

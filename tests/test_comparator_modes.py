@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from rapid_reset import spice
+from decks import printed, run_at_tt
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "comparator_modes.sp"
@@ -34,18 +34,10 @@ def patched(folder, patch):
 
 
 def counts(folder, cell):
-    bench = BENCH.read_text().splitlines()
-    assert re.search(rf"^\.param ten={ENABLE_US}u$", "\n".join(bench), re.M), "the enable time of the bench moved"
-    models = spice.kit() / "models"
-    head = [bench[0], ".param vdd=3.3", f".lib {models / 'cornerMOShv.lib'} mos_tt", ".temp 27", f".include {cell}"]
-    (folder / "modes.sp").write_text("\n".join(head + bench[1:]) + "\n")
-    text = spice.run(folder, "modes.sp", "modes.log")
-    found = {}
-    for name in ("rst_rises_disabled", "rst_rises_noise"):
-        values = re.findall(rf"^{name}\s*=\s*([-0-9.e+]+)", text, re.M)
-        assert len(values) == 1, f"{name} printed {len(values)} times"
-        found[name] = float(values[0])
-    return found["rst_rises_disabled"], found["rst_rises_noise"]
+    bench = BENCH.read_text()
+    assert re.search(rf"^\.param ten={ENABLE_US}u$", bench, re.M), "the enable time of the bench moved"
+    text = run_at_tt(folder, "modes", bench.splitlines(), cell)
+    return printed(text, "rst_rises_disabled"), printed(text, "rst_rises_noise")
 
 
 @pytest.mark.parametrize("rises_us, expected", [
