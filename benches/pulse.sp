@@ -1,8 +1,10 @@
-pulse: OUT step for a charge qin, its 10-90 % fall time, gain and overshoot
+pulse: OUT step for a charge qin, its 10-90 % fall time, gain and overshoot, and the RST edges it starts
 
 .param qin=0.15p
+.param leak=0
 .param tstart=50n
 .csparam charge={qin}
+.csparam half={vdd/2}
 
 VDD vdd 0 {vdd}
 VREF vref 0 {vdd*1.2/3.3}
@@ -11,8 +13,21 @@ IBIAS ibias 0 10u
 CDET in 0 {cdet}
 CLOAD out 0 {cload}
 IQ 0 in pulse(0 {qin/1n} {tstart} 0.1n 0.1n 0.9n 1)
+* detector leakage, which flows into IN as the signal does and lowers the baseline; a negative value draws it out
+ILEAK 0 in {leak}
 XDUT vdd 0 in out vref vbase ibias csa
-.nodeset v(in)={vdd*1.2/3.3} v(out)={vdd*2.6/3.3}
+
+* the range booster at rest beside the amplifier: the comparator on OUT and the sink on IN
+VSTART vstart 0 {vdd*0.6/3.3}
+VEND vend 0 {vdd*2.55/3.3}
+VSET vset 0 {vdd*0.3/3.3}
+* the enable rises after the operating point, so the latch starts cleared
+VEN en 0 pwl(0 0 10n 0 20n {vdd})
+ICMP icmp 0 2u
+ISNK isnk 0 2u
+XCMP vdd 0 out vstart vend icmp en rst comparator
+XSNK vdd 0 in vref vset isnk rst dump sink
+.nodeset v(in)={vdd*1.2/3.3} v(out)={vdd*2.6/3.3} v(dump)={vdd*1.2/3.3}
 
 .control
 tran 0.1n 400n 0 0.1n
@@ -27,6 +42,11 @@ meas tran t90 when v(out)=v90 fall=1
 let rise_ns = (t90 - t10) * 1e9
 meas tran lowest min v(out) from=50n to=351n
 let overshoot_pct = 100 * (settled - lowest) / step
-print gain_mv_fc rise_ns overshoot_pct
+
+* a charge inside the linear range must not start a reset
+let high = v(rst) gt half
+let n = length(high)
+let rst_rises = nint(mean((high[1,n-1] - high[0,n-2]) gt 0.5) * (n - 1))
+print gain_mv_fc rise_ns overshoot_pct rst_rises
 .endc
 .end

@@ -1,7 +1,7 @@
 Datasheet
 =========
 
-The front end is a charge-sensitive preamplifier for a 5 pF silicon pad with the fast-reset range booster of "Design and Experimental Validation of an Integrated Multi-Channel Charge Amplifier for Solid-State Detectors with Innovative Spectroscopic Range Booster" (Section III). This edition contains the charge amplifier and the comparator of the range booster, laid out from the library's primitives and judged by ``signoff/frontend.toml`` on their extracted netlists, the amplifier's with resistance and capacitance and the comparator's with capacitance. The reset sink and the bias block are not built yet, and their rows stay open on the pending list. Every figure is taken at 3.3 V with 5 pF at IN and 5 pF at OUT unless it says otherwise. The sections Figures and Layout set the extracted figures beside the schematic ones, and elsewhere an extracted figure is called so where it stands. Every other figure is a schematic figure and names its run. Figures said to be made on the hand design come from the schematic before the sizing search (commit c7035fb). Figures said to be made on the first sizing result come from the schematic set to the first run of that search (638/0.5 um a side in 44 fingers, a 145 uA tail a side, 130 uA in the second stage and six Cc units). Neither has been repeated on the present amplifier.
+The front end is a charge-sensitive preamplifier for a 5 pF silicon pad with the fast-reset range booster of "Design and Experimental Validation of an Integrated Multi-Channel Charge Amplifier for Solid-State Detectors with Innovative Spectroscopic Range Booster" (Section III). This edition contains the charge amplifier and the comparator and the reset sink of the range booster, laid out from the library's primitives and judged by ``signoff/frontend.toml`` on their extracted netlists, the amplifier's with resistance and capacitance and the others' with capacitance. The bias block is not built yet, and its items stay open on the pending list. From the sink on, the op, pulse, noise, linearity and loop testbenches carry the comparator on OUT and the sink on IN with its steering at rest. Every figure is taken at 3.3 V with 5 pF at IN and 5 pF at OUT unless it says otherwise. The sections Figures and Layout set the extracted figures beside the schematic ones, and elsewhere an extracted figure is called so where it stands. Every other figure is a schematic figure and names its run. Figures said to be made on the hand design come from the schematic before the sizing search (commit c7035fb). Figures said to be made on the first sizing result come from the schematic set to the first run of that search (638/0.5 um a side in 44 fingers, a 145 uA tail a side, 130 uA in the second stage and six Cc units). Neither has been repeated on the present amplifier.
 
 Charge amplifier
 ----------------
@@ -105,7 +105,7 @@ Figures
 
 The schematic figures come from ``signoff sim signoff/frontend.toml op pulse noise linearity loop bandwidth --schematic -j 2`` of 2026-12-22 at 23:53 UTC. The extracted figures come from ``signoff run signoff/frontend.toml``, started on 2026-12-23 at 00:00 UTC, with the same testbenches on the netlist extracted from the layout. tt is 27 C, slow_hot is ss at 85 C with wcs passives and fast_cold is ff at -40 C with bcs passives. The gain follows Cf over the cap corners (0.9 and 1.1 pF). The bandwidth testbench has no row and was run on the schematic only.
 
-Every required row of the specification that belongs to the amplifier was met on the extracted netlist at the three corners, and the stretch row of the 6 us ENC was missed. The rows of the comparator and the range booster stayed open in that run. The comparator's rows were met later (section Comparator), and the range booster's row stays open, so no run is a sign-off of the front end yet.
+Every required row of the specification that belongs to the amplifier was met on the extracted netlist at the three corners, and the stretch row of the 6 us ENC was missed. The rows of the comparator and the range booster stayed open in that run. The comparator's rows were met later (section Comparator), and the range booster's row with the sink (section Range booster). The run ``signoff run signoff/frontend.toml`` of 2026-12-23 (09:47 UTC) ended in SIGNOFF PASS on the three cells, with VREF, VBASE, the taps and the bias currents from ideal sources. The bias block and the layout of the whole front end stay on the pending list, so no release is cut.
 
 .. list-table::
    :header-rows: 1
@@ -507,12 +507,13 @@ Known limits
 - The 6 us ENC misses its stretch row by a factor of about 2.4 after extraction, because the Krummenacher shot noise grows with the shaping time. A smaller tail would lower it and the detector leakage the amplifier can take.
 - The small-signal decay is near 70 us, against about 200 us in the plan, because the tail is 1.1 nA and its pair runs in weak inversion.
 - VREF, VBASE and IBIAS are ideal in every testbench, so the noise of the planned ladder, the VREF filter and the bias reference is not in the figures.
+- The op, noise and loop testbenches hold the comparator's enable low. With it high, ngspice's operating point finds no solution through the reset loop (RST, the sink, IN, OUT and the comparator) and falls back to a transient start that stops off the DC solution. The pulse and linearity testbenches raise the enable after the operating point, so the latch starts cleared.
 - The supply current scales with IBIAS. With a reference that follows UT/R, IBIAS rises by 1.31 times at ff, 3.6 V, 85 C with bcs resistors. On the hand design the amplifier alone then drew 578 uA (a probe of 2026-12-22 with IBIAS at 13.1 uA, before XMKE and the longer nulling resistor), which left too little of the 0.6 mA for the rest of the front end, and the bias law had to hold IBIAS within about 13 % there. The present amplifier draws less (0.4106 mA on the schematic at tt), and its limit on the bias law has not been worked out again.
 - At 3.0 V the ladder places VSTART 1.818 V under VBASE. A 1.5 pC step with 0.5 nA leakage at ff, 85 C, bcs then ended 86 mV above VSTART, against the plan's 250 mV at 3.3 V (a probe of 2026-12-22 on the hand design before XMKE and the longer nulling resistor).
 - The small-signal overshoot is largest at ff, 85 C with bcs passives. On the present schematic it is 4.61 % at 0.15 pC and 3.3 V, against the search's 5 % limit (the study "Sizing", section Result). On the first sizing result it was 4.58 %, and on the hand design 5.2 % with 0.3 pF added on the first-stage node and 0.5 pF on IN (ngspice probes of 2026-12-22). Extraction raised the 0.15 pC overshoot at the three corners six to seven times (section Figures).
 - After extraction the phase margin is least at fast_cold, 53.7 degrees. The crossing at ff, 85 C with bcs passives (fast_hot in the study "Sizing") has not been run on the extracted netlist. The schematic gives 57.6 degrees there.
 - The amplifier's rows are met on the extracted netlist at tt, slow_hot and fast_cold. The range booster's row stays open, and the amplifier's mismatch was not simulated.
-- The op testbench carries the comparator on OUT since the comparator was added, and its supply figure is the amplifier's and the comparator's together, 0.4203, 0.4205 and 0.4201 mA at tt, slow_hot and fast_cold after extraction (``signoff run signoff/frontend.toml`` of 06:45 UTC). The figures in the section Figures are the amplifier's alone.
+- The op testbench carries the comparator on OUT since the comparator was added and the sink on IN since the sink was added, and its supply figure is theirs and the amplifier's together, 0.4325, 0.4322 and 0.4329 mA at tt, slow_hot and fast_cold after extraction (``signoff run signoff/frontend.toml`` of 09:47 UTC). The figures in the section Figures are the amplifier's alone, and the sink and the comparator moved the amplifier's extracted figures by less than 0.5 e- of ENC, 0.0002 mV/fC of gain and 0.05 ns of rise time, while the 0.15 pC overshoot rose from 0.67, 0.53 and 0.91 % to 0.94, 0.81 and 1.18 % and the phase margin fell by 0.2 to 0.3 degrees to 55.96, 58.34 and 53.39 degrees.
 
 Comparator
 ----------
@@ -775,12 +776,325 @@ The latch's nodes rest for microseconds in the threshold testbench. With a long 
 
 The delay testbench drops OUT from VBASE to 0.2 V at 1 V/ns, about the fastest edge of the amplifier at 15 pC (10 to 90 % of 2.59 V in 1.98 ns in ``signoff sim signoff/frontend.toml pulse --corner fast_cold --at qin=15e-12`` on the extracted netlist, 06:44 UTC), and then lets it climb to VBASE + 0.3 V at 10 V/us, which is IRES/Cf. It prints the time from each tap crossing to the RST edge at VDD/2. ``tests/test_comparator.py`` compares one part of the end delay with a hand formula. With the climb made a step, the end stage switches at once and B1 must move the gate of XBS by its swing at the 4 uA tail current. The first-node time of the simulation (9.96 ns) agrees with Cox W L of XBS times the swing over the tail current (11.05 ns) within the test's 30 %.
 
-The modes testbench starts from a supply ramp. VDD, the two taps and OUT rise from 0 V in 1 us, as OUT follows the supply at the amplifier's power-up, and IBIAS is drawn by an nmos mirror of two 4.4/10 um units whose reference is fed from VDD through 1.25 MOhm (2 uA at 3.3 V and tt), as the bias block will drive it. EN is held low for the first 10 us, while OUT falls to 0.2 V and climbs past VEND, and the testbench counts the rising RST edges (the project's row rst_held_disabled, at most 0). On the schematic at tt RST rose to no more than 27 mV in that time (a probe of the test's deck with a max measure added). EN then rises, and OUT is held 0.2 mV under VSTART with 1 mV rms of random noise (trrandom, 10 ns steps) for 20 us. The project's row rst_single_pulse requires exactly one rising edge there. ``tests/test_comparator_modes.py`` runs the testbench on the schematic at tt, on the cell as drawn (no edge while disabled, one under noise) and on copies with a deliberate test bug applied. With the latch's memory removed it counted four edges under noise, and with EN taken off the latch's gates one edge while disabled, so both rows catch the fault they are written for. The same test checks the edge count on a stand-in whose RST is drawn by a source.
+The modes testbench starts from a supply ramp. VDD, the two taps and OUT rise from 0 V in 1 us, as OUT follows the supply at the amplifier's power-up, and IBIAS is drawn by an nmos mirror of two 4.4/10 um units whose reference is fed from VDD through 1.25 MOhm (2 uA at 3.3 V and tt), as the bias block will drive it. EN is held low for the first 10 us, while OUT falls to 0.2 V and climbs past VEND, and the testbench counts the rising RST edges (the project's row rst_held_disabled, at most 0). On the schematic at tt RST rose to no more than 27 mV in that time (a probe of the test's deck with a max measure added). EN then rises, and OUT is held 0.2 mV under VSTART with 1 mV rms of random noise (trrandom, 10 ns steps) for 20 us, is lifted 0.5 V over VSTART for 1 us and brought 0.2 V under it again, and then climbs past VEND. The project's row rst_single_pulse requires exactly one rising edge there. The lift was added with the reset sink. Under noise alone a latch without memory gave one edge with signoff's seed 1 (and with seed 3), so the row did not catch it there, while with the lift it gives two to ten edges at every seed tried (ngspice runs of the testbench at tt, seeds 1 to 5 and three clock seeds, 2026-12-23, about 11:40 UTC). The test's decks now fix the seed at 1 as signoff does, since ngspice otherwise seeds trrandom from the clock. ``tests/test_comparator_modes.py`` runs the testbench on the schematic at tt, on the cell as drawn (no edge while disabled, one under noise) and on copies with a deliberate test bug applied. With the latch's memory removed it counts two edges, and with EN taken off the latch's gates one edge while disabled, so both rows catch the fault they are written for. The same test checks the edge count on a stand-in whose RST is drawn by a source.
 
 Known limits
 ~~~~~~~~~~~~
 
-- After extraction the start delay is 54 to 59 ns at 1 V/ns and the end delay 38 to 44 ns at 10 V/us, so OUT has climbed about 0.4 V past VEND when RST falls. Both delays add to the reset width. They leave the width's linearity alone only as far as they do not change with the charge, and the reset testbench is to show how far that holds.
-- The threshold and delay testbenches drive VSTART, VEND and IBIAS from ideal sources, and the modes testbench draws IBIAS through a mirror fed by a resistor. The comparator is not yet on OUT in the pulse, noise, linearity and loop testbenches. Only the op testbench carries it, so its loading of OUT (about 0.12 pF after extraction) is not yet in the amplifier's figures.
+- After extraction the start delay is 54 to 59 ns at 1 V/ns and the end delay 38 to 44 ns at 10 V/us. With IRES at 5 uA OUT climbs at about 5 V/us, and it is 0.2 to 0.3 V past VEND when the sink stops (section Range booster, After a reset). The delays do not change with the charge, and the width INL on the extracted cells is 0.03 % (section Range booster).
+- The threshold and delay testbenches drive VSTART, VEND and IBIAS from ideal sources, and the modes testbench draws IBIAS through a mirror fed by a resistor. The comparator is on OUT in the op, pulse, noise, linearity and loop testbenches since the sink was added, as a schematic in the loop testbench.
 - The spread rows of the specification take their samples at tt only. The project's rows start_threshold_spread_extremes and end_threshold_spread_extremes hold the same bands at slow_hot and fast_cold.
 - The mismatch of the delays was not simulated.
+
+Reset sink
+----------
+
+The sink (cell ``sink``, ``cells/sink.spice``) is the constant-current half of the range booster. While RST is high it draws IRES from IN, so the charge held on the input after saturation is removed at a known rate and the width of RST measures it. IRES is set by an rppd resistor held at a ladder voltage. XMR's source S carries eight rppd units of 1/28 um in series (about 59 kOhm) to VSS, and a regulator drives XMR's gate so that S sits at VSET, 0.3/3.3 of VDD. The regulator is a pmos pair on a 1 uA tail (XRA1 on VSET, XRA2 on S) with an nmos mirror load and 250 fF on its output GR. XMR's drain current passes the nmos cascode XMC, whose gate VC comes from the long diode XMCB fed with 1 uA, to node D. Two nmos switches steer it from there: XSI into IN while RST is high, and XSD into DUMP otherwise. The regulator, XMR and the cascode therefore carry IRES at all times, every reset starts at full current, and only D's own capacitance is charged when the current changes path. RST drives two inverters inside the cell, and their outputs RSTB and RSTI drive XSD and XSI.
+
+DUMP is held at VREF by a buffer inside the cell: an nmos pair on a 1 uA tail (XDA1 on VREF, XDA2 on DUMP) with a pmos mirror load, 250 fF on its output GD, and the follower XMF from VDD with a 1 uA bleed XNBL. The steered current flows from VDD through XMF at rest, and D stays near IN's resting level. The buffer takes VREF on a gate only, so it can sit on the filtered VREF of the bias block, whose gigaohm source could not take the current. Nothing on IN is p+. IN meets only the drain of XSI, n+ in the substrate, because IN rises to 3.2 to 3.3 V in a reset (the design review, row B4).
+
+IRES is 5 uA at 3.3 V and tt, not the 10 uA of the plan. The amplifier's pmos source XM6 (80 uA) pulls OUT up against the 5 pF load, Cc and Cf at about 10 V/us, and IRES/Cf at 10 uA is the same rate. At 10 uA the end of every reset was slew-limited, IN sagged below VREF by up to 83 mV, and the width INL on the schematic at tt was 1.0 % (the design review, row D1). IRES follows VDD and the rppd corner through VSET and RS, from 4.2 uA (ss, 85 C, wcs, 3.0 V) to 6.2 uA (ff, 85 C, bcs, 3.6 V). Only its constancy during a reset enters the width's linearity.
+
+IBIAS sinks 2 uA from the pmos diode XPB. Its 4.4/10 um units feed the regulator's tail, the cascode diode and the nmos diode XNB, which feeds the buffer's tail and the bleed. The sink draws 12.2 uA from VDD at rest and 7.0 uA during a reset at tt.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground
+   * - IN
+     - output
+     - the amplifier's input, IRES drawn while RST is high
+   * - VREF
+     - input
+     - the level of DUMP, on a gate only
+   * - VSET
+     - input
+     - sets IRES as VSET over RS, 0.3/3.3 of VDD
+   * - IBIAS
+     - input
+     - sinks the 2 uA reference current
+   * - RST
+     - input
+     - high to steer IRES into IN
+   * - DUMP
+     - output
+     - the buffer's output, which takes IRES at rest
+
+.. list-table:: Devices
+   :header-rows: 1
+   :widths: 24 30 46
+
+   * - Device
+     - W/L (fingers)
+     - Role
+   * - XRS1 to XRS8
+     - 1/28 um rppd, in series
+     - RS, S to VSS
+   * - XMR
+     - 20/2 um nmos (2)
+     - current source, source on S
+   * - XMC, XMCB
+     - 40/1 um nmos (4), 0.5/20 um nmos
+     - cascode and its gate diode
+   * - XSI, XSD
+     - 2/0.45 um nmos
+     - steering switches into IN and DUMP
+   * - XI1P, XI1N, XI2P, XI2N
+     - 2/0.4 um pmos, 1/0.45 um nmos
+     - inverters RSTB and RSTI
+   * - XRA1, XRA2
+     - 8/2 um pmos (4), wells on VDD
+     - regulator pair, VSET and S
+   * - XRL1, XRL2
+     - 6/10 um nmos (4)
+     - regulator load mirror
+   * - XDA1, XDA2
+     - 8/2 um nmos (4)
+     - buffer pair, VREF and DUMP
+   * - XDL1, XDL2
+     - 6/10 um pmos (4)
+     - buffer load mirror
+   * - XMF, XNBL
+     - 10/1 um nmos, 4.4/10 um nmos (2)
+     - DUMP follower and its bleed
+   * - XPB, XPTR, XPCB, XPNB
+     - 8.8 and 4.4/10 um pmos (4, 2, 2, 2)
+     - bias diode, regulator tail, cascode diode feed, XNB feed
+   * - XNB, XNTD
+     - 4.4/10 um nmos (2)
+     - nmos diode and buffer tail
+   * - XCR, XCD
+     - 12.855 um cap_cmim, 250 fF
+     - compensation of the regulator and the buffer
+
+Figures
+~~~~~~~
+
+The sink testbench (``benches/sink.sp``) holds IN with a source. With RST low it reads the leakage into IN at IN = VREF and the supply current at rest. With RST high it sweeps IN from 0.99 to 3.41 V in 10 mV steps and reads IRES at VREF, at 1.0 V and at 3.4 V, the spread of IRES over 1.0 to 3.4 V as a share of IRES at VREF, and the output resistance from the end points. A transient then raises RST with IN held at 3.2 V and drops it with IN at VREF, and each edge's charge is the charge drawn from IN within 0.5 us of the edge less IRES times the time since the edge. The figures below come from ``signoff sim signoff/frontend.toml sink`` on the extracted sink (2026-12-23, 09:14 UTC) and, for the crossings, from the same command with ``--corner fast_cold --at temp=85 --at vdd=3.6``, ``--corner fast_cold --at temp=85 --at vdd=3.0`` and ``--corner slow_hot --at temp=-40`` (09:15 to 09:16 UTC). The schematic gives the same DC figures and edge charges 1.7 to 2.8 fC smaller.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+     - ff, 85 C, 3.6 V
+     - ff, 85 C, 3.0 V
+     - ss, -40 C
+   * - IRES at IN = VREF (uA)
+     - 5.152
+     - 4.638
+     - 5.769
+     - 6.171
+     - 5.143
+     - 4.731
+   * - IRES spread over IN 1.0 to 3.4 V (ppm)
+     - 1.6
+     - 0.5
+     - 6.8
+     - 14.8
+     - 0.5
+     - 1.5
+   * - output resistance (Gohm)
+     - 300
+     - 1200
+     - 62
+     - 26
+     - 800
+     - 343
+   * - charge drawn at the rising edge, IN at 3.2 V (fC)
+     - 17.7
+     - 17.1
+     - 20.7
+     - 21.8
+     - 15.8
+     - 16.8
+   * - charge drawn at the falling edge, IN at VREF (fC)
+     - 9.1
+     - 7.9
+     - 9.9
+     - 10.6
+     - 8.4
+     - 8.1
+   * - leakage into the sink at rest (pA)
+     - 0.002
+     - 0.010
+     - 0.001
+     - 0.010
+     - 0.009
+     - 0.001
+   * - supply at rest, during a reset (uA)
+     - 12.2, 7.0
+     - 11.6, 7.0
+     - 12.8, 7.0
+     - 13.2, 7.0
+     - 12.2, 7.0
+     - 11.7, 7.0
+
+The output resistance is read from a change of IRES of a few picoamperes over 2.4 V, so it is a lower bound of the order given rather than a measurement. The regulator holds S at VSET while XMR has any drain voltage left, and a probe of the schematic (ngspice DC sweep of IN from 0 V, 2026-12-23, 08:04 UTC) kept IRES within 0.1 % of its value at 2 V down to IN = 0.29 to 0.36 V over ss, tt and ff, -40 to 85 C and 3.0 to 3.6 V, far under the 1.09 V that VREF reaches at 3.0 V. At rest XSI sees IN on one side and D at DUMP, near VREF, on the other, so it leaks almost nothing.
+
+``tests/test_sink.py`` compares the rising-edge charge with a second simulation. IN sits on 10 pF, held at 3.2 V for the operating point and then left floating while RST rises, and the charge is the droop of IN over 0.3 us less IRES times that time. At tt on the schematic the two give 16 and 21 fC, and the test holds them within 35 % of each other, so a factor of 2 or a charge put on IN fails. The difference is the state of D, which the source-held IN keeps higher. The same test holds the schematic to kit devices and every terminal on IN to an nmos drain or source with its body on VSS.
+
+Known limits
+~~~~~~~~~~~~
+
+- VSET, VREF and IBIAS come from ideal sources at the ladder's ratios in every testbench. The ladder and the reference come with the bias block.
+- The bias units stand in device rows, not in common-centroid mirrors (the reference manual, section Reset sink layout). Their mismatch moves IRES through the regulator's offset and leaves the width's linearity alone.
+- The loop testbench carries the sink and the comparator as schematics, because signoff hands a command the extracted netlist of its own cell alone.
+
+Range booster
+-------------
+
+The range booster is the comparator on OUT and the sink on IN, with RST from the comparator driving the sink. A charge beyond about 2.2 pC drives OUT under VSTART, RST rises and the sink draws IRES from IN. IN falls back to VREF, the amplifier leaves saturation and OUT climbs at IRES/Cf, and RST falls when OUT passes VEND. The width of RST is (Q + Q0 - Q1)/IRES with the delays of the comparator added, where Q0 is the charge left from earlier events and Q1 is constant.
+
+The reset testbench (``benches/reset.sp``) instantiates the amplifier, the comparator and the sink as cells, so signoff runs it on their extracted netlists, with VREF, VBASE, VSTART, VEND, VSET and the three bias currents from sources at the ladder's ratios. EN rises 20 ns after the operating point, so the latch starts cleared. For each charge from 2.5 to 15 pC (six in CI, twelve in the full form, ``--at points=12``) a 1 ns current pulse enters IN, the testbench counts RST's rising edges at VDD/2, and it writes the width of a single whole pulse, or a word in its place, which the fit refuses. ``rapid_reset.linearity`` fits a least-squares line and prints the largest residual over the 15 pC width as ``width_inl_pct``. The testbench runs gear integration at reltol=1e-4, because trapezoidal steps leave decaying false currents of nanoamperes in the switch models after an edge and the default tolerance let ff, -40 C crossings stop on a too-small step or count a 0.2 ns runt as a pulse (the design review, row D3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Charge (pC)
+     - 2.5
+     - 5
+     - 7.5
+     - 10
+     - 12.5
+     - 15
+   * - tt, width (us)
+     - 0.5319
+     - 1.0169
+     - 1.5022
+     - 1.9871
+     - 2.4727
+     - 2.9595
+   * - slow_hot, width (us)
+     - 0.5897
+     - 1.1286
+     - 1.6675
+     - 2.2064
+     - 2.7452
+     - 3.2863
+   * - fast_cold, width (us)
+     - 0.4758
+     - 0.9089
+     - 1.3422
+     - 1.7751
+     - 2.2092
+     - 2.6435
+
+These widths come from ``signoff sim signoff/frontend.toml reset`` on the extracted cells (2026-12-23, 08:42 UTC). In the run ``signoff run signoff/frontend.toml`` of 09:47 UTC the row reset_width_inl was met at 0.029, 0.032 and 0.030 %. The width INL is 0.028 % at tt, 0.031 % at slow_hot and 0.030 % at fast_cold, and with twelve charges 0.032, 0.032 and 0.028 % (``--at points=12``, 09:16 UTC). The fitted slopes give 5.150, 4.637 and 5.767 uA, against 5.152, 4.638 and 5.769 uA of IRES in the sink testbench, and the intercepts are 46, 50 and 42 ns. Every charge gave exactly one pulse. On the schematic (``signoff sim signoff/frontend.toml reset --schematic``, 09:44 UTC) the widths run from 0.5084 to 2.9376 us at tt, 0.5637 to 3.2613 us at slow_hot and 0.4549 to 2.6237 us at fast_cold, and the width INL is 0.035, 0.016 and 0.026 %. Extraction lengthens every width by 20 to 26 ns, the comparator's longer delays, and leaves the slope alone.
+
+On the schematic at 10 uA the 2.5 pC point fell 34 ns short of the line through the others, because the amplifier had not railed as deeply and IN sagged less during the slew-limited ramp. At 5 uA the widths lie on the line at every corner and crossing run, and the largest residual falls at 10 to 15 pC.
+
+After a reset
+~~~~~~~~~~~~~
+
+RST falls only after the comparator's end delay, about 40 ns after OUT passes VEND on the extracted cells, and the sink removes IRES times that delay beyond the charge. OUT therefore ends above its baseline, not 50 mV under it as the plan expected, and returns with the Krummenacher's decay of about 70 us. The testbench prints OUT's highest point after RST falls and OUT 1 us later, both from the baseline, for every charge. They hardly change with the charge (within 1 mV from 2.5 to 15 pC), and the table gives the 15 pC figures. The cases with leakage are those of the design review, row B3, with 0.5 nA flowing into IN as the detector's leakage does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Case (extracted cells)
+     - Highest OUT after RST falls (mV)
+     - OUT 1 us later (mV)
+     - Run
+   * - tt
+     - 241.7
+     - 233.7
+     - 08:42 UTC
+   * - slow_hot
+     - 215.2
+     - 208.9
+     - 08:42 UTC
+   * - fast_cold
+     - 274.5
+     - 264.4
+     - 08:42 UTC
+   * - slow_hot, 0.5 nA
+     - 261.3
+     - 255.0
+     - 08:54 UTC
+   * - fast_cold, 0.5 nA
+     - 301.9
+     - 291.5
+     - 08:59 UTC
+   * - ff, 85 C, 3.6 V, bcs, 0.5 nA
+     - 411.0
+     - 392.5
+     - 09:05 UTC
+
+The recovery testbench's smooth trigger, which ends the reset within about 1 ns, gave 73, 70 and 121 mV for the three leakage cases on the hand design (section Large signals and resets). With the real comparator the charge removed after the crossing is about 0.2 to 0.4 pC, and OUT stays that far above its baseline for tens of microseconds. A second event in that time reads low by the same charge. ``benches/reset_pair.sp`` places a 2.5 pC event 2 us after a 15 pC reset ends and compares its width with a lone 2.5 pC event.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner (extracted cells)
+     - Width after the reset (us)
+     - Width alone (us)
+     - Change (%)
+     - OUT above its baseline before the event (mV)
+   * - tt
+     - 0.4853
+     - 0.5319
+     - -8.75
+     - 235.3
+   * - slow_hot
+     - 0.5389
+     - 0.5898
+     - -8.62
+     - 210.1
+   * - fast_cold
+     - 0.4334
+     - 0.4758
+     - -8.91
+     - 266.4
+
+These come from ``signoff sim signoff/frontend.toml reset_pair`` (09:10 UTC). On the schematic the second event reads 4.6, 4.4 and 4.8 % short, with OUT 121, 105 and 141 mV above its baseline (09:45 UTC). This is the Q0 term of the width, which the reference paper names as the limit of the method at high counting rates ("Design and Experimental Validation of an Integrated Multi-Channel Charge Amplifier for Solid-State Detectors with Innovative Spectroscopic Range Booster", Section III). The end delay is the comparator's, so a VEND tap lower by IRES times that delay over Cf (about 0.2 V) would end the reset near the baseline. The tap belongs to the ladder of the bias block.
+
+Cases
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 42 18
+
+   * - Case
+     - Result (extracted cells)
+     - Run
+   * - 1.5 pC with 0.5 nA drawn from IN, ff, 85 C, 3.0 V, bcs (the design review, row S2)
+     - no RST edge; OUT rests at 2.414 V and bottoms at 0.781 V, 236 mV above VSTART (0.545 V)
+     - 08:48 UTC
+   * - 1.5 pC with 0.5 nA flowing into IN, same crossing
+     - no RST edge; OUT rests at 2.319 V and bottoms at 0.686 V, 141 mV above VSTART
+     - 09:42 UTC
+   * - reset sweep from 2.5 pC at ss, 85 C, wcs, 3.6 V (rows A5 and B2)
+     - one pulse for every charge; 2.5 pC starts its reset 194 ns after the charge, against 60 ns at 3.3 V; width INL 0.036 %
+     - 08:49 UTC
+   * - reset sweep at ff, 85 C, 3.0 V, bcs (fast_hot_low)
+     - one pulse for every charge; width INL 0.024 %; OUT 271 mV above its baseline after 15 pC
+     - 09:28 UTC
+   * - reset sweep at ss, -40 C, 3.3 V, wcs (slow_cold)
+     - one pulse for every charge; width INL 0.031 %; OUT 189 mV above its baseline after 15 pC
+     - 09:33 UTC
+   * - reset sweep with 0.5 nA into IN at slow_hot, fast_cold and ff, 85 C, 3.6 V, bcs
+     - one pulse for every charge; width INL 0.034, 0.030 and 0.037 %
+     - 08:54 to 09:05 UTC
+
+The runs are ``signoff sim signoff/frontend.toml pulse --corner fast_cold --at temp=85 --at vdd=3.0 --at leak=-0.5e-9 --at qin=1.5e-12`` and, with ``--at leak=0.5e-9``, the case into IN, where a negative ``leak`` draws the current out of IN. The reset cases are ``signoff sim signoff/frontend.toml reset`` with ``--corner slow_hot --at vdd=3.6``, ``--corner fast_cold --at temp=85 --at vdd=3.0``, ``--corner slow_hot --at temp=-40`` and ``--at leak=0.5e-9`` at the leakage corners. The first case ran before the testbench's ``leak`` took the detector's direction, when a positive value drew the current out of IN, so it is given here with the present sign.
+
+Known limits
+~~~~~~~~~~~~
+
+- The crossings with passives against transistors (ss with bcs, ff with wcs) cannot be named with the configuration's corners and were not run on the extracted cells. The review of the sink ran all sixteen combinations of ss and ff, -40 and 85 C, 3.0 and 3.6 V and wcs and bcs on the schematic (the design review, section Review of the reset sink).
+- The bias, the ladder and VREF are ideal, so the ladder's tap mismatch and the reference's noise are not in these figures.
+- OUT ends 0.2 to 0.4 V above its baseline after every reset, and a second event within tens of microseconds reads low (section After a reset).

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The table below holds the findings of the reviews of the plan. Each finding is a concrete case that breaks or erodes a row of the specification, and it is listed with its severity, the change made to the plan (or the reason for none) and the test or run that covers it. Rows R1 to R9 come from "Design review of the first plan", and rows S1 and S2 from the second review in "Cases from a second review of the plan". Rows A1 and up come from the review of the amplifier as designed, described in the section below the table.
+The table below holds the findings of the reviews of the plan. Each finding is a concrete case that breaks or erodes a row of the specification, and it is listed with its severity, the change made to the plan (or the reason for none) and the test or run that covers it. Rows R1 to R9 come from "Design review of the first plan", and rows S1 and S2 from the second review in "Cases from a second review of the plan". Rows A1 to C4 come from the reviews of the amplifier as designed, described in the section below the table, and rows D1 to D3 from the design of the reset sink and a review of it (section Review of the reset sink).
 
-The library contains the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array, the rppd string and the guard-ring rule, signed off on their test cells with their testbenches. Of the front end the charge amplifier and the comparator are built. The amplifier is laid out from the library's primitives (the reference manual, section Charge amplifier layout) and judged on its netlist extracted with resistance and capacitance, and the comparator is laid out in the same way (section Comparator layout) and judged on its netlist extracted with capacitance. In the run signoff run signoff/frontend.toml of 2026-12-23 (00:00 UTC), called the extracted run below, DRC, LVS on device sizes and extraction pass, and every row of the specification that the amplifier can meet alone is met at tt, slow_hot and fast_cold. The stretch row enc_long_shaping stays missed (row A3), and the run stays open on the rows of the comparator and the range booster. In the run signoff run signoff/frontend.toml of 2026-12-23 (06:45 UTC) the comparator's cell passed DRC, LVS and extraction and met the two threshold-spread rows and the project's four comparator rows, and the run stayed open on the range booster's row alone.
+The library contains the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array, the rppd string and the guard-ring rule, signed off on their test cells with their testbenches. Of the front end the charge amplifier, the comparator and the reset sink are built. The amplifier is laid out from the library's primitives (the reference manual, section Charge amplifier layout) and judged on its netlist extracted with resistance and capacitance, and the comparator is laid out in the same way (section Comparator layout) and judged on its netlist extracted with capacitance. In the run signoff run signoff/frontend.toml of 2026-12-23 (00:00 UTC), called the extracted run below, DRC, LVS on device sizes and extraction pass, and every row of the specification that the amplifier can meet alone is met at tt, slow_hot and fast_cold. The stretch row enc_long_shaping stays missed (row A3), and the run stays open on the rows of the comparator and the range booster. In the run signoff run signoff/frontend.toml of 2026-12-23 (06:45 UTC) the comparator's cell passed DRC, LVS and extraction and met the two threshold-spread rows and the project's four comparator rows, and the run stayed open on the range booster's row alone. In the run signoff run signoff/frontend.toml of 2026-12-23 (09:47 UTC), called the sink run below, the sink's cell passed DRC, LVS and extraction, the reset testbench met reset_width_inl on the extracted amplifier, comparator and sink at the three corners, and the five fault entries were caught.
 
-The covering tests that exist are tests/test_pending.py, tests/test_sizing.py, tests/test_csa_layout.py, tests/test_postlayout.py, the check that holds the drawn input pair to the sizing result (make sizecheck), the two pair_ring_removed fault entries of the primitives, the four fault entries of the front end (feedback_cap_doubled, input_pair_halved_layout, input_pair_halved and csa_ring_removed), the loop testbench, which now breaks the extracted netlist by instance patterns (model and nets) rather than by instance names, the IN sweep testbench with tests/test_insweep.py for its post script, the comparator's threshold, modes and delay testbenches with tests/test_comparator.py, tests/test_comparator_modes.py and tests/test_comparator_layout.py, and the runs named under R2, R3, R5, R6, R9, S1, A4 and C2.
+The covering tests that exist are tests/test_pending.py, tests/test_sizing.py, tests/test_csa_layout.py, tests/test_postlayout.py, the check that holds the drawn input pair to the sizing result (make sizecheck), the two pair_ring_removed fault entries of the primitives, the four fault entries of the front end (feedback_cap_doubled, input_pair_halved_layout, input_pair_halved and csa_ring_removed), the loop testbench, which now breaks the extracted netlist by instance patterns (model and nets) rather than by instance names, the IN sweep testbench with tests/test_insweep.py for its post script, the comparator's threshold, modes and delay testbenches with tests/test_comparator.py, tests/test_comparator_modes.py and tests/test_comparator_layout.py, the reset testbench with tests/test_reset.py, the sink testbench with tests/test_sink.py and tests/test_sink_layout.py, the reset_sink_shorted fault entry, and the runs named under R2, R3, R5, R6, R9, S1, A4 and C2.
 
 The amplifier's input pair, tail, second-stage current, Cc and nulling resistor were set by the rerun of the sizing search of 2026-12-22 (23:17 UTC), with fingers held to the kit's 10 um (the study "Sizing", section Result). Its schematic figures come from signoff sim of the same testbenches on the schematic at 23:53 UTC, called the schematic run below. Figures marked as the first sizing result belong to the search of 21:22 UTC, which chose 638/0.5 um a side in 44 fingers that the layout cannot draw, and to the run signoff run signoff/frontend.toml of 20:50 UTC on that result. Figures marked as the hand design were made on the schematic before either search. Every other row names the testbench or run that will cover it and the pending row that holds it, and nothing else is covered yet.
 
@@ -22,7 +22,7 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - The start threshold lay 100 mV beyond the 1.5 pC linear range, while Cf spans 0.9 to 1.1 pF over the cap corners. At fast_cold a 1.5 pC step reaches 1.67 V and starts a reset, and at slow_hot a 1.5 pC point of the reset sweep gives no pulse. charge_gain and inl fail at fast_cold, reset_width_inl fails at slow_hot, and loop overshoot decides tt.
      - Fails rows
      - VBASE is placed at 2.6 V and VSTART at VBASE - 2.0 V, which keeps a 1.5 pC step with 5 % overshoot 250 mV clear at fast_cold. The reset sweep runs from 2.5 pC, above the charge that fires at every corner (1.1 pF times 2.0 V, 2.2 pC), up to 15 pC. The comparator function must sense 0.6 V and 2.55 V. Note that the ladder scales with VDD, so at 3.6 V the gap is 2.18 V and Cf 1.1 pF fires at 2.4 pC, still under 2.5 pC. The 3.0 V side is case S2.
-     - Pulse and linearity testbenches at 1.5 pC and the reset testbench from 2.5 pC, at tt, slow_hot and fast_cold, and the crossings study at 3.0 V. The pulse and linearity testbenches exist, and in the extracted run the 1.5 pC step gave 0.981, 0.894 and 1.087 mV/fC and the INL was at most 0.0034 %. The reset testbench and the crossings study come with the range booster (pending as frontend:spec:reset_width_inl and todo:study:crossings).
+     - Pulse and linearity testbenches at 1.5 pC and the reset testbench from 2.5 pC, at tt, slow_hot and fast_cold, and the crossings study at 3.0 V. The pulse and linearity testbenches exist, and in the extracted run the 1.5 pC step gave 0.981, 0.894 and 1.087 mV/fC and the INL was at most 0.0034 %. The reset testbench exists and starts at 2.5 pC. In the sink run every charge from 2.5 to 15 pC gave one RST pulse at tt, slow_hot and fast_cold, with a width INL of 0.029, 0.032 and 0.030 % at tt, slow_hot and fast_cold. At ff, 85 C, 3.0 V, bcs every charge gave one pulse as well, and 1.5 pC with 0.5 nA of leakage left RST low (the datasheet, section Range booster, Cases). The rest of the crossings study stays open (pending as todo:study:crossings).
    * - R2
      - The 10 nA tail of the Krummenacher transconductor puts about 5 nA of shot noise on IN. At 1 us CR-RC this term alone is 180 to 280 e-, and the noise budget had no current term. enc fails at tt and slow_hot, and a hand check without the term would disagree with the testbench by a factor of 1.4.
      - Fails a row
@@ -57,7 +57,7 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - Halving the input pair at the same tail moves ENC by about 10 % and the 0.15 pC rise time by about 15 %, so no row fails. A shorted reset sink lowers the supply current, which a max-only supply row cannot catch.
      - Fault escapes
      - The halved pair gets two entries. Halved in the layout generator alone, it is caught by LVS on device sizes. Halved in both views, it is caught by the sizing-consistency check, which holds the drawn input pair to the committed sizing result. The ENC and rise-time shifts of both go in the datasheet. The shorted sink names charge_gain alone.
-     - The [[fault]] entries, each added with its part. The ring entries of the differential pair are in signoff/primitives.toml. pair_ring_removed is caught by the ring rule (make ringcheck) and pair_ring_removed_lvs by LVS, and both were caught in the run signoff run signoff/primitives.toml of 2026-12-22. The amplifier's four entries are in signoff/frontend.toml. feedback_cap_doubled draws eight Cf units in both views, so LVS passes and charge_gain is to catch it (the schematic half alone was caught at 0.45 to 0.56 mV/fC in the run of 2026-12-22). input_pair_halved_layout draws 40 fingers of 10 um a side in the generator alone, for LVS to catch. input_pair_halved draws 40 fingers in both views with the tail unchanged, for make sizecheck to catch. csa_ring_removed leaves out the ring of the input pair, for make ringcheck on csa to catch. In the extracted run the faults step passed 4 of 4 entries, so each was caught as its entry names. The shorted sink's entry comes with the reset sink (pending as todo:fault:reset_sink_shorted). With the pair halved in both views, signoff sim of the extracted netlist (23:53 UTC, on the layout of the commit before the extracted run, which differs only in the Via1 cuts of a source tie) moved the ENC by +9.1 % at tt and +10.2 % at slow_hot and the 0.15 pC rise time by +33 % and +31 % against the extracted run. The layout-only entry draws the same layout, so its extracted figures are the same. At fast_cold ngspice's transient start stopped the halved amplifier with OUT at 3.299 V, IN at 0.54 V, 0.050 mA from the supply and a gain near zero, and the noise testbench's post script refused the run, so it gives no shift there, and its rise_time and charge_gain rows missed. That point lies on the slow recovery from power-up of row C2 and is not a DC solution. The IN sweep testbench on a copy with the fault applied found one zero at fast_cold, on the schematic and on the extracted netlist (signoff sim of 2026-12-23, 03:13 UTC). The rise-time shift at tt and slow_hot is about twice the 15 % of the failing case. The datasheet gives these shifts (section Layout).
+     - The [[fault]] entries, each added with its part. The ring entries of the differential pair are in signoff/primitives.toml. pair_ring_removed is caught by the ring rule (make ringcheck) and pair_ring_removed_lvs by LVS, and both were caught in the run signoff run signoff/primitives.toml of 2026-12-22. The amplifier's four entries are in signoff/frontend.toml. feedback_cap_doubled draws eight Cf units in both views, so LVS passes and charge_gain is to catch it (the schematic half alone was caught at 0.45 to 0.56 mV/fC in the run of 2026-12-22). input_pair_halved_layout draws 40 fingers of 10 um a side in the generator alone, for LVS to catch. input_pair_halved draws 40 fingers in both views with the tail unchanged, for make sizecheck to catch. csa_ring_removed leaves out the ring of the input pair, for make ringcheck on csa to catch. In the extracted run the faults step passed 4 of 4 entries, so each was caught as its entry names. reset_sink_shorted ties the drain of the sink's IN-side steering switch to its source in both views, so LVS passes and charge_gain is to catch it. In the sink run it was caught at 0.017 to 0.59 mV/fC, against 0.89 to 1.09 mV/fC without it. With the pair halved in both views, signoff sim of the extracted netlist (23:53 UTC, on the layout of the commit before the extracted run, which differs only in the Via1 cuts of a source tie) moved the ENC by +9.1 % at tt and +10.2 % at slow_hot and the 0.15 pC rise time by +33 % and +31 % against the extracted run. The layout-only entry draws the same layout, so its extracted figures are the same. At fast_cold ngspice's transient start stopped the halved amplifier with OUT at 3.299 V, IN at 0.54 V, 0.050 mA from the supply and a gain near zero, and the noise testbench's post script refused the run, so it gives no shift there, and its rise_time and charge_gain rows missed. That point lies on the slow recovery from power-up of row C2 and is not a DC solution. The IN sweep testbench on a copy with the fault applied found one zero at fast_cold, on the schematic and on the extracted netlist (signoff sim of 2026-12-23, 03:13 UTC). The rise-time shift at tt and slow_hot is about twice the 15 % of the failing case. The datasheet gives these shifts (section Layout).
    * - R9
      - The end threshold was read while OUT climbs at IRES/Cf, about 10 V/us. Each nanosecond of comparator delay then adds 10 mV, and the delay mismatch enters the spread.
      - Erodes margin
@@ -72,12 +72,12 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - At fast_hot_low (3.0 V, 85 C, Cf 0.9 pF) the ladder scales VBASE - VSTART from 2.0 V to 1.818 V. A 1.5 pC step is 1.667 V, or 1.750 V with 5 % overshoot, which leaves 68 mV rather than 250 mV. The Krummenacher transconductor takes up leakage only by lowering OUT, and at 5 nS (200 us at 1 pF) 0.4 nA of detector leakage lowers the baseline by 80 mV, more where the transconductor compresses. The overshoot peak then passes VSTART by 12 mV (32 mV at the allowed 0.5 nA), and the sink erases a charge inside the linear range. Without overshoot the step stays 72 mV clear (52 mV at 0.5 nA). The testbenches have no leakage source, so the crossings study would miss it. The figures of the case hold.
      - Fails rows at a crossing (charge_gain and inl at fast_hot_low, not simulated)
      - The charge amplifier and the crossings study get two rules. VSTART is placed near 0.5 V at 3.3 V, and a testbench case of a 1.5 pC pulse with 0.5 nA leakage at 3.0 V requires RST to stay low. With VSTART at 0.5 V the gap is 2.1 V at 3.3 V, and Cf 1.1 pF fires by 2.31 pC, under 2.5 pC. At 3.0 V the 1.5 pC case keeps 159 mV without leakage and 59 mV with 0.5 nA. At 3.6 V, however, the gap grows to 2.29 V and Cf 1.1 pF needs 2.52 pC, so the 2.5 pC point would not reset on a wcs part. A tap between about 0.52 and 0.56 V at 3.3 V meets both ends with about 20 mV or 1 % to spare. The tap must therefore be set by the crossings study, which needs a 2.5 pC case at 3.6 V with wcs passives as well.
-     - The leakage case in the reset testbench and the crossings study, which come with the range booster (pending as todo:study:crossings and frontend:spec:reset_width_inl). The comparator's thresholds follow the taps, with every +-3 sigma band within 10 mV of its tap at ss, -40 C, wcs and ff, 85 C, bcs, at 3.0 and at 3.6 V (signoff sim of 2026-12-23, 06:20 to 06:28 UTC, the datasheet, section Comparator, Crossings), so the placement of the taps decides these cases.
+     - The pulse testbench counts RST edges with the comparator and the sink beside the amplifier, and the project's row linear_pulse_no_reset holds the 0.15 and 1.5 pC pulses to no edge at the three corners. The leakage case is a recorded run of that testbench at ff, 85 C, 3.0 V, bcs on the extracted cells. 1.5 pC with 0.5 nA drawn from IN bottomed 236 mV above VSTART, and 141 mV above it with 0.5 nA flowing into IN, so RST stayed low in both (the datasheet, section Range booster, Cases). The comparator's thresholds follow the taps, with every +-3 sigma band within 10 mV of its tap at ss, -40 C, wcs and ff, 85 C, bcs, at 3.0 and at 3.6 V (signoff sim of 2026-12-23, 06:20 to 06:28 UTC, the datasheet, section Comparator, Crossings), so the placement of the taps decides these cases.
    * - A1
      - In a reset IN rises to about 3.3 V, above its tail node and above a 3.0 V supply. The Krummenacher's VBASE-side pmos, with its drain on IN, then conducts backwards into the tail and through the OUT-side device into the mirror gate, which rises from 0.24 to 0.89 V, so the mirror sinks microamperes from IN. About 0.7 pC leaves IN outside the sink, and at ff, 3.0 V, 85 C with an ideal comparator and sink the width INL from 2.5 to 15 pC was 3.2 % (3.4 % with 0.5 nA leakage). At 3.3 and 3.6 V it stayed under 0.11 %.
      - Fails a row at a crossing
      - An nmos (XMKE, 0.3/0.45 um, gate on VBASE) now sits between that drain and IN. It is in triode at rest and opens in a reset. The same probe then gave 0.03 % at ff, 3.0 V, 85 C and 0.02 to 0.05 % at tt, slow_hot, fast_cold and ff, 3.0 V, 27 C, with the ENC unchanged, and 0.01 to 0.05 % on the amplifier as it stands (with the tail gate filter of B1). Its gate capacitance couples VBASE into IN, and the VBASE to OUT transfer at 160 kHz rose from 0.0075 to 0.0076 on the schematic.
-     - tests/test_csa.py, which fails when a pmos diffusion sits on IN. It exists, and it failed with XMKB's drain put back on IN. The reset testbench at the three corners and the crossings study come with the range booster (pending as frontend:spec:reset_width_inl and todo:study:crossings).
+     - tests/test_csa.py, which fails when a pmos diffusion sits on IN. It exists, and it failed with XMKB's drain put back on IN. The reset testbench runs at the three corners with the real comparator and sink, and gave a width INL of 0.024 % at ff, 3.0 V, 85 C, bcs on the extracted cells (signoff sim of 2026-12-23, 09:28 UTC).
    * - A2
      - The amplifier's currents mirror IBIAS 32 and 11 times in the hand design. With a reference that follows UT/R, IBIAS rises 1.31 times at ff, 3.6 V, 85 C with bcs resistors, and the amplifier alone then draws 578 uA, which leaves 22 uA of the 0.6 mA for about 80 uA of comparators, sink and ladder. The present sizing mirrors 32 and 8 times. Projected from its 0.41 mA at tt in the schematic run, it would draw about 0.54 mA there (0.41 mA times 1.31), which still leaves less than the 80 uA that the rest needs.
      - Fails a row at a crossing (projected, the bias block is not built)
@@ -97,12 +97,12 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - At 3.0 V the ladder places VSTART 1.818 V under VBASE. A 1.5 pC step with 0.5 nA leakage at ff, 85 C, bcs ends 86 mV above VSTART. With VSTART moved to 0.5 V as case S2 allows, a 2.5 pC charge at ss, 85 C, wcs, 3.6 V brings OUT only to 0.560 V and fires no reset, and 2.6 pC does.
      - Erodes margin; the second case is at a point inside the specification's ranges that the crossing list does not hold
      - No change to the amplifier. The comparator must keep VSTART near 0.6 V at 3.3 V, or the reset sweep must start at 2.7 pC, or ss at 3.6 V with wcs passives joins the crossings study.
-     - The reset testbench and the crossings study, which come with the range booster (pending as frontend:spec:reset_width_inl and todo:study:crossings). The comparator's thresholds follow the taps, with every +-3 sigma band within 10 mV of its tap at ss, -40 C, wcs and ff, 85 C, bcs, at 3.0 and at 3.6 V (signoff sim of 2026-12-23, 06:20 to 06:28 UTC, the datasheet, section Comparator, Crossings), so the placement of the taps decides these cases.
+     - The reset testbench at ss, 85 C, wcs, 3.6 V on the extracted cells gave one pulse for every charge from 2.5 pC, with the 2.5 pC reset starting 194 ns after the charge, and a width INL of 0.036 % (signoff sim of 2026-12-23, 08:49 UTC), so VSTART at 0.6/3.3 of VDD holds at both supply ends. The comparator's thresholds follow the taps, with every +-3 sigma band within 10 mV of its tap at ss, -40 C, wcs and ff, 85 C, bcs, at 3.0 and at 3.6 V (signoff sim of 2026-12-23, 06:20 to 06:28 UTC, the datasheet, section Comparator, Crossings), so the placement of the taps decides these cases.
    * - A6
      - In a reset the Krummenacher tail node follows OUT down and recovers at the tail current, so the DC feedback is off for 12 to 19 us after the reset ends, and OUT drifts above the baseline. Before A1 was fixed the drift was 92 mV after 15 pC at ff, 3.0 V, 85 C, from the pumped mirror gate.
      - Note (no single-event row is affected)
      - With XMKE the drift after 15 pC is 16 mV at tt and 48 mV at ff, 3.0 V, 85 C, decaying with the 70 us time constant. The datasheet states the residual for a second event.
-     - The datasheet, section Large signals and resets. The reset testbench comes with the range booster.
+     - The datasheet, sections Large signals and resets and Range booster. The reset testbench prints OUT after every reset, and benches/reset_pair.sp reads a second event 2 us after a 15 pC reset. With the real comparator OUT ends 215 to 275 mV above its baseline on the extracted cells, and the second event reads 8.6 to 8.9 % short (row D2).
    * - A7
      - The Krummenacher sinks at most its tail current. With 0.5 nA leakage at ff, 3.0 V, 85 C, a 1.5 pC event at 500 Hz turns every second event into a reset, and at tt with no leakage 1.5 pC at 1 kHz resets every third event.
      - Note (the specification sets no rate)
@@ -117,17 +117,17 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - The ladder widens VBASE - VSTART with VDD. At 3.6 V with wcs capacitors (Cf 1.1 pF) a 2.5 pC charge does not start a reset with VSTART at 0.5 V (scaled to 0.545 V), and 2.6 pC does, at ss, 85 C and at ff, 27 C. With VSTART at 0.6 V, 2.4 pC fires. Together with A5 this bounds VSTART to 15.7 to 21.4 % of VDD, 0.52 to 0.71 V at 3.3 V, and case S2's 0.5 V lies outside.
      - Fails a row at a point inside the specification's ranges if VSTART moves to 0.5 V; erodes margin at 0.6 V
      - No change to the amplifier. The comparator must keep VSTART inside that window, or take VBASE - VSTART as a fixed drop rather than a ratio, and the crossings study needs a high-supply case with wcs capacitors.
-     - The reset testbench and the crossings study, which come with the range booster (pending as frontend:spec:reset_width_inl and todo:study:crossings). The comparator's thresholds follow the taps, with every +-3 sigma band within 10 mV of its tap at ss, -40 C, wcs and ff, 85 C, bcs, at 3.0 and at 3.6 V (signoff sim of 2026-12-23, 06:20 to 06:28 UTC, the datasheet, section Comparator, Crossings), so the placement of the taps decides these cases.
+     - The reset testbench at ss, 85 C, wcs, 3.6 V on the extracted cells gave one pulse for every charge from 2.5 pC, with the 2.5 pC reset starting 194 ns after the charge, and a width INL of 0.036 % (signoff sim of 2026-12-23, 08:49 UTC), so VSTART at 0.6/3.3 of VDD holds at both supply ends. The comparator's thresholds follow the taps, with every +-3 sigma band within 10 mV of its tap at ss, -40 C, wcs and ff, 85 C, bcs, at 3.0 and at 3.6 V (signoff sim of 2026-12-23, 06:20 to 06:28 UTC, the datasheet, section Comparator, Crossings), so the placement of the taps decides these cases.
    * - B3
      - After a 15 pC reset OUT overshoots the baseline in a spike 11 to 19 ns after RST falls, and then drifts above it (row A6). The review first gave 110 mV at ff, 3.6 V, 85 C, 84 mV at fast_cold and 78 mV at slow_hot with 0.5 nA leakage and the added capacitance, and 57 mV under the baseline at tt with no leakage. Those figures came from a bare ideal switch as the comparator, whose results change with the run length alone, and they are withdrawn. With a smooth trigger and sink (the recovery testbench, method below) the same cases give 121, 70 and 73 mV, with OUT still 85, 46 and 54 mV above the baseline 1 us after the reset, and at tt with no leakage 17 mV of overshoot and 2.7 mV of undershoot. Without leakage or added capacitance the spike is 15 to 22 mV at the three corners, and at ss, 3.0 V, -40 C, wcs OUT stays under the baseline, leaving the reset 12 mV low and returning in about 300 us.
      - Note
      - None in the amplifier. The datasheet gives these figures, and the reset sink's switch-off is to be designed with them in view. The recovery testbench replaces the comparator by RST = 0.5 (1 + tanh((VTH - OUT)/10 mV)), where VTH moves from VSTART to VEND as RST, fed back through a 1 ns RC, rises, and draws 10 uA from IN times RST through a second 1 ns RC. A pulse source with no load limits the time step to 0.25 ns around the end of the reset, because a longer step can jump to the trigger's released state and end the reset early. The figures come from signoff sim on the hand design's schematic of 2026-12-22 (18:45 to 18:50 UTC). On the schematic of the first sizing result the same testbench gave 73.4, 27.6 and 48.8 mV for the three cases with leakage and added capacitance, with OUT 47.6, 12.8 and 36.2 mV above the baseline 1 us after the reset, and no overshoot without them (signoff sim of 21:00 to 21:07 UTC, in the datasheet, section Large signals and resets). At twice the run length and at twice the time points they moved by 0.15 mV or less, and a run with 0.05 ns steps agreed within 0.5 mV. A bare ideal switch in place of the trigger at ss, 3.0 V, -40 C gave -157 to +16 mV 1 us after the reset and 0 to 25 mV of overshoot, changing with the run length and with how the sink was driven. It did not reproduce the RST peak of 1.36 that the second simulation saw. The reset testbench that comes with the range booster must not use a bare ideal switch for RST.
-     - The recovery testbench (benches/recovery.sp), which signoff sim runs and signoff run does not, because it has no row. The reset testbench with the real comparator and sink comes with the range booster (pending as todo:cell:sink).
+     - The recovery testbench (benches/recovery.sp), which signoff sim runs and signoff run does not, because it has no row. The reset testbench with the real comparator and sink gives 261, 302 and 411 mV after 15 pC at slow_hot, fast_cold and ff, 3.6 V, 85 C, bcs with 0.5 nA of leakage on the extracted cells (signoff sim of 2026-12-23, 08:54 to 09:05 UTC), because RST falls about 40 ns after OUT passes VEND (row D2).
    * - B4
      - At 15 pC IN peaks at 3.19 V at ff, 3.0 V, 85 C, 3.30 V at ss, 27 C, bcs and 3.26 V at tt, because the input capacitance falls once the input pair turns off. A pmos or a transmission gate on IN would then conduct into its well.
      - Note
      - The amplifier has no p+ diffusion on IN (A1). The reset sink must not place one there either.
-     - tests/test_csa.py for the amplifier; the sink's own test comes with the sink (pending as todo:cell:sink).
+     - tests/test_csa.py for the amplifier, and tests/test_sink.py and tests/test_sink_layout.py for the sink, whose only device on IN is the nmos switch XSI.
    * - C1
      - The tail gate filter holds PT against VDD with 2 pF, while about 100 fF couples it elsewhere (the filter pmos gates to VSS and XMT's gate-drain capacitance to TAIL). With 1 V of AC on VDD and VREF and VBASE held, OUT moves 0.0186 V at 160 kHz at tt against 0.0047 V with the tail gate on IBIAS. With 1 uV/rtHz of white noise on VDD the ENC at tt is 245 e- against 229 e-, and a 1 mV ripple near 160 kHz reads as about 116 e- against 29 e-.
      - Erodes margin (the specification has no supply rejection row)
@@ -148,6 +148,21 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - Note
      - The amplifier layout must give the mirror a gate net per group, or place XMT as its own common-centroid array beside the reference.
      - The amplifier layout and its LVS. The layout draws XMB, XMT and XM6 in one device row (csa_bias), where every device has its own gate net, so XMT's gate stays on PT. XMT (32 fingers) and XM6 (8 fingers) are each split into two halves of 16 and 4 fingers that flank XMB, in the order XM6, XMT, XMB, XMT, XM6. A gradient along the row therefore cancels to first order. This is a centroid in one axis, not a two-dimensional common-centroid array, and the mirror primitive still ties every unit gate to its input. LVS merges the halves and passes in the extracted run, where the amplifier draws 0.4083 mA at tt against 0.4106 mA in the schematic run. On an earlier floorplan, where the bias row took its supply through its ring, an .op probe on the extracted netlist (23:35 UTC) found 9.78 uA in each XMT finger against XMB's 10 uA. The tail's mismatch to the reference has not been simulated. That run and a two-dimensional array for XMT are still open, and no pending row holds them.
+   * - D1
+     - With IRES at the plan's 10 uA the end of a reset is slew-limited. The amplifier's 80 uA pmos source pulls OUT up against about 7.9 pF at about 10 V/us, the same as IRES/Cf, so IN sags below VREF during the ramp, by 83 mV from 5 pC up and by 32 mV at 2.5 pC, whose amplifier rails less deeply. The 2.5 pC width then lies 34 ns off the line, and the width INL on the schematic at tt was 1.0 % (ngspice runs of a draft of the reset testbench with the sink at 10 uA, 2026-12-23, about 08:00 UTC). About 0.7 pC too much left IN in each reset, which held OUT at VDD at the end of every run and which the Krummenacher's 1.1 nA takes about 0.6 ms to return.
+     - Fails a row
+     - IRES is 5 uA at 3.3 V and tt, from VSET at 0.3/3.3 of VDD over 59 kOhm of rppd, and 15 pC takes 3 us. The sink's budget line falls from 25 to 15 uA. The change went to a reviewer with the statement of work and the plan (rows D2 and D3).
+     - The reset testbench. In the sink run the width INL is 0.029, 0.032 and 0.030 % at tt, slow_hot and fast_cold on the extracted cells, and the review found at most 0.066 % over sixteen combinations of ss and ff, -40 and 85 C, 3.0 and 3.6 V and wcs and bcs on the schematic.
+   * - D2
+     - RST falls 13 to 20 ns (schematic) or about 40 ns (extracted) after OUT passes VEND, while OUT climbs at IRES/Cf, so the sink removes 0.2 to 0.4 pC beyond the charge. OUT ends 66 to 144 mV (schematic) and 215 to 275 mV (extracted) above its baseline instead of 50 mV under it, stays more than 10 mV away for 160 to 195 us, and a 2.5 pC event 2 us after a 15 pC reset reads 4.0 to 4.6 % (schematic) and 8.6 to 8.9 % (extracted) short.
+     - Erodes margin (no row; the width row takes single events)
+     - None in the sink. The datasheet gives the overshoot and the second-event error. A VEND tap lower by IRES times the end delay over Cf, about 0.2 V, or a faster end stage of the comparator would end the reset near the baseline. The tap belongs to the ladder of the bias block (pending as todo:cell:bias).
+     - The reset testbench, which prints OUT after every reset at the three corners, and benches/reset_pair.sp (the datasheet, section Range booster, After a reset).
+   * - D3
+     - With the default tolerance the reset testbench counted a 0.2 ns runt on RST as a second pulse at 8.18 pC (ff, -40 C, 3.0 V, bcs) and stopped on a too-small step at 3.6 V with bcs and with wcs. A run that stops wrote a charge with no width rather than the refused word. Reruns of single charges at reltol=1e-4 and a 0.1 ns step gave one clean pulse.
+     - Erodes margin (a crossing without a figure; a stopped run must not pass)
+     - The testbench runs gear at reltol=1e-4, and a charge whose run did not reach its stop time, whose RST starts or ends high, or which gave other than one rising edge writes a word in place of its width, so the fit fails. At ff, -40 C, 3.6 V, wcs the review still saw a stop at 2.5 pC.
+     - tests/test_reset.py, which runs the testbench's measurement on made RST waveforms (one pulse, a fall before the rise, no fall, two pulses, none). ff, -40 C, 3.6 V, wcs is not a corner of the configuration and was not run on the extracted cells.
 
 Held in the first review
 ------------------------
@@ -332,4 +347,11 @@ The present sizing (23:17 UTC) has seven Cc units (1.75 pF), 160 uA a side in th
 Extraction costs 5.3 to 6.4 degrees of phase margin and 10.7 to 24.3 dB of gain margin, and it moves the crossover by 0.6 MHz or less. The cause is the wiring on the first-stage node. A probe of 23:50 UTC summed the C lines of the extracted netlist to 240 fF on N2, 81 fF of it to TAIL inside the pair, where the drain stripes run beside the tail stripe, and 204 fF on N1. The loss is in line with the probes of the first sizing result above, where 0.3 pF on N2 and 0.5 pF on IN cost 5.1 to 5.7 degrees. The extracted margin lies under the search's 60 degrees at every corner, while the 0.15 pC step overshoots by at most 0.91 % and the 1.5 pC step by at most 0.04 % (row R5). The sign-off run does not take the extracted netlist to ff, 85 C, bcs, where the present sizing keeps 57.6 degrees on the schematic (the study "Sizing", section Result).
 
 An extracted run on an earlier floorplan (22:57 UTC), with the mirror load at the far left and the channel tracks in name order, gave 52.7 to 57.5 degrees and a 0.15 pC overshoot of 3.9 % at tt. There the long N1 and N2 tracks ran side by side with 25 fF between them. The mirror load and the driver were then placed under the pair, and N1, N2, OUT and Z were each placed between quiet tracks.
+
+Review of the reset sink
+------------------------
+
+The sink was designed to the plan with IRES at 10 uA, and the reset testbench then found row D1, so IRES was set to 5 uA. The changed plan went to one reviewer with the statement of work, the plan and the schematics of the amplifier, the comparator and the sink, on 2026-12-23. The reviewer ran ngspice on copies of the schematics and the reset testbench, with gear integration and the DUMP nodeset, and reported rows D2 and D3.
+
+It found these to hold on the schematic: a width INL of at most 0.066 % over twelve charges at all sixteen combinations of ss and ff, -40 and 85 C, 3.0 and 3.6 V and wcs and bcs, with one pulse for every charge apart from the numerical cases of D3; 0.064, 0.027 and 0.085 % at tt, slow_hot and fast_cold; one pulse for every charge at ss, 85 C, wcs, 3.6 V, where 2.5 pC brings OUT to 0.565 V against a VSTART of 0.655 V; no RST edge for 1.5 pC with 0.5 nA of leakage at ff, 85 C, 3.0 V, bcs in either direction, OUT bottoming 104 mV above VSTART with the leakage flowing into IN; IRES of 4.216 to 6.171 uA, which changes by at most 0.088 nA between VREF and 3.3 V; IRES within 0.1 % of its value at VREF down to IN = 0.30 V at 3.0 V, with D at 1.083 to 1.087 V and X at 0.667 to 0.852 V; 0.01 pA of leakage into IN at ff, 85 C, 3.6 V; a rising-edge charge of -5.9 to +21.2 fC depending on IN's level and 1.2 to 1.3 fC at the falling edge, under 0.1 % of the 15 pC width; IN 2.0 to 3.2 mV under its rest level when RST falls, against 83 mV at 10 uA; DUMP back within 1 mV of VREF 0.1 to 0.5 us after each edge, S moving by at most 3 mV; 0.2 fC taken from VREF per edge by the buffer's gate, 0.02 mV on a 10 pF filter; and the sink's supply current of 11.2 to 13.2 uA at rest, inside the new 15 uA line.
 

@@ -539,6 +539,78 @@ The two pairs stand at the left end of their rows, one above the other, and SENS
 
 In ``signoff run signoff/frontend.toml`` of 2026-12-23 (06:45 UTC) the comparator passed DRC, LVS (35 devices after merging, 8 ports) and extraction, with an area of 18723 um2. Its extracted netlist (``signoff extract``, capacitance only) gives SENSE 30 fF of wiring capacitance, most of it to VSS, VSTART, VEND and VDD, and none to a latch net.
 
+Reset sink layout
+-----------------
+
+``sink.sink(layout)`` draws the cell ``sink`` of ``cells/sink.spice``, the constant-current reset sink of the range booster, on the floorplan of the amplifier and the comparator. The pmos blocks and the rppd string form the upper row and the nmos blocks the lower row. The cell measures 312.13 x 64.55 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Block
+     - Primitive
+     - Devices
+   * - upper row, left to right
+     -
+     -
+   * - ``sink_prow``
+     - device row, ntap ring on VDD
+     - XI2P, XI1P and the pmos bias devices XPCB, XPNB, XPB and XPTR
+   * - ``sink_regulator``
+     - pmos pair of 8/2 um, 4 fingers in two rows, ntap ring on VDD
+     - XRA1 (VSET) and XRA2 (S)
+   * - ``sink_rs``
+     - rppd string of eight 1/28 um units, turned by 90 degrees, ptap ring on VSS
+     - XRS1 to XRS8
+   * - ``sink_cr``
+     - cap_cmim array of one unit, no dummy ring
+     - XCR
+   * - ``sink_dump_load``
+     - pmos mirror 2:2 of 3/10 um units, ntap ring on VDD
+     - XDL1 and XDL2
+   * - lower row, left to right
+     -
+     -
+   * - ``sink_switches``
+     - device row, mirrored in x, ptap ring on VSS
+     - XSI, XSD, the inverter nmos, XMC, XMR and XMCB
+   * - ``sink_regulator_load``
+     - nmos mirror 2:2 of 3/10 um units, ptap ring on VSS
+     - XRL1 and XRL2
+   * - ``sink_cd``
+     - cap_cmim array of one unit, no dummy ring
+     - XCD
+   * - ``sink_dump``
+     - nmos pair of 8/2 um, 4 fingers in two rows, ptap ring on VSS
+     - XDA1 (VREF) and XDA2 (DUMP)
+   * - ``sink_nbias``
+     - device row, ptap ring on VSS
+     - XMF and the nmos bias devices XNBL, XNB and XNTD
+
+The bias devices are 4.4/10 um units, as in the comparator, but they stand in the device rows and are not common-centroid mirrors. The mirror primitive refuses the ratios 2:1:1:1 and 1:1:1, because its point-symmetric grid takes one group with an odd unit count at most, and halving the unit to 2.2 um would leave fingers too narrow for its Metal2 stripes. The same rule keeps XCR and XCD out of one array, so each is an array of its own. The compensation units need no match, and they are drawn without the dummy ring, which would double their width. The bias currents set the tails of the two loops and the cascode's gate, and their mismatch moves IRES by a share of the regulator's offset only, which does not change the width's linearity.
+
+The rppd string is turned on its side so that the upper row stays low, and its grounded end also ties its own ring to VSS. XSI is the first device of the mirrored switch row, at the left edge of the cell, so the IN track is about 2.6 um long and only VSS lies beside it. The switch drive (RST, RSTB and RSTI) takes the top three levels of the channel, above DUMP. S, GR and GD lie between quiet levels and away from DUMP and the drive, and only single drops and risers cross them.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Port
+     - Layer
+     - Place
+   * - ``VDD``, ``IN``, ``VSET``, ``IBIAS``, ``RST``, ``DUMP``
+     - Metal4
+     - left end of the port's track
+   * - ``VREF``
+     - Metal4
+     - right end of the port's track
+   * - ``VSS``
+     - Metal1
+     - the outer ring
+
+``tests/test_sink_layout.py`` holds the schematic to kit devices, the eight ports in order and no ``m=`` parameter, compares the merged device list of the drawn cell with the schematic, checks that only the ports are pins, that no two labels short, that every gate lies in a ring of its polarity and that every port reaches its devices, and runs the kit's DRC. It also checks that no contact on the IN net lands in pSD, since IN rises to 3.3 V in a reset. In ``signoff run signoff/frontend.toml`` of 2026-12-23 (08:30 UTC) the sink passed DRC, LVS (35 devices after merging, 8 ports) and extraction, with an area of 20146 um2.
+
 Pair size check
 ---------------
 

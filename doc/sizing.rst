@@ -52,7 +52,7 @@ The first run of the search (2026-12-22, 21:22 UTC, eight workers) allowed finge
 Corners, runs and constraints
 -----------------------------
 
-The corners tt, slow_hot and fast_cold, with their process, temperature, supply, passives and the parameters cdet, cload and tshape, are read from ``signoff/frontend.limits.toml``, so the search and the sign-off use the same corners. Two crossings are added with the parameters of tt: slow_cold (ss, -40 C, wcs passives, 3.3 V) for the rise time, and fast_hot (ff, 85 C, bcs passives, 3.3 V), where the amplifier's small-signal overshoot is largest (the design review, row A4). Every run uses the kit's model sections for the corner, as signoff does, and the testbench decks of ``benches/`` with the corner's header placed after the title line.
+The corners tt, slow_hot and fast_cold, with their process, temperature, supply, passives and the parameters cdet, cload and tshape, are read from ``signoff/frontend.limits.toml``, so the search and the sign-off use the same corners. Two crossings are added with the parameters of tt: slow_cold (ss, -40 C, wcs passives, 3.3 V) for the rise time, and fast_hot (ff, 85 C, bcs passives, 3.3 V), where the amplifier's small-signal overshoot is largest (the design review, row A4). Every run uses the kit's model sections for the corner, as signoff does, and the testbench decks of ``benches/`` with the corner's header placed after the title line. Since the reset sink was added, those decks carry the comparator on OUT and the sink on IN, and the search includes their schematics after the amplifier's netlist (the cells that the loop command names after ``--with``). The committed result was found before that, with the amplifier alone, and the search has not been rerun.
 
 .. list-table:: Runs of one trial
    :header-rows: 1

@@ -1,4 +1,4 @@
-from . import cap_array, comparator, csa, diff_pair, mirror, res_string
+from . import cap_array, comparator, csa, diff_pair, mirror, res_string, sink
 
 # pairs across the accepted range: off-grid finger widths, wide and narrow fingers, longest L, most fingers
 PAIR_SIZES = [
@@ -31,10 +31,11 @@ CELLS["cap_array"] = (cap_array.cap_array, dict(side=12.855, groups=[("A", 4), (
 CELLS["res_string"] = (res_string.res_string, dict(w=2.0, l=10.0, units=8, taps=[4]))
 CELLS["csa"] = (csa.csa, {})
 CELLS["comparator"] = (comparator.comparator, {})
+CELLS["sink"] = (sink.sink, {})
 
 
 # generators that draw MOS gates, which the ring rule checks
-GATED = (diff_pair.diff_pair, mirror.mirror, csa.csa, comparator.comparator)
+GATED = (diff_pair.diff_pair, mirror.mirror, csa.csa, comparator.comparator, sink.sink)
 
 
 def with_gates():

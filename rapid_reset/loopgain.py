@@ -183,8 +183,8 @@ def injection_nodes(deck):
     return x, y
 
 
-def compose(deck, header, netlist):
-    """The bench deck with the header, the broken netlist and the two injection runs."""
+def compose(deck, header, netlist, neighbours=()):
+    """The bench deck with the header, the broken netlist, the netlists of the cells beside it and the two injection runs."""
     lines = deck.splitlines()
     if not lines or not lines[0].strip():
         raise ValueError("the deck has no title line")
@@ -193,7 +193,7 @@ def compose(deck, header, netlist):
         if words and words[0].lower() in (".control", ".end"):
             raise ValueError(f"the deck must leave .control and .end to the method: {line.strip()!r}")
     x, y = injection_nodes(deck)
-    body = [lines[0], f".include {header}", f".include {netlist}", *lines[1:]]
+    body = [lines[0], f".include {header}", f".include {netlist}", *(f".include {path}" for path in neighbours), *lines[1:]]
     return "\n".join(body) + "\n" + CONTROL.format(x=x, y=y) + ".end\n"
 
 
@@ -304,16 +304,18 @@ def _environment(name):
     return value
 
 
-def simulate(deck_path, cell, net, instances, folder, header, netlist):
+def simulate(deck_path, cell, net, instances, folder, header, netlist, neighbours=()):
     """Writes the broken netlist and the deck into folder and runs ngspice there."""
     folder = Path(folder)
-    for path, what in ((Path(deck_path), "deck"), (Path(header), "header"), (Path(netlist), "netlist")):
+    checked = [(Path(deck_path), "deck"), (Path(header), "header"), (Path(netlist), "netlist")]
+    for path, what in checked + [(Path(path), "neighbour") for path in neighbours]:
         if not path.is_file():
             raise ValueError(f"{what} {path}: no such file")
 
     broken = break_loop(Path(netlist).read_text(), cell, net, instances)
     (folder / "loop_cells.spice").write_text(broken)
-    deck = compose(Path(deck_path).read_text(), Path(header).resolve(), (folder / "loop_cells.spice").resolve())
+    deck = compose(Path(deck_path).read_text(), Path(header).resolve(), (folder / "loop_cells.spice").resolve(),
+                   [Path(path).resolve() for path in neighbours])
     (folder / "loop.sp").write_text(deck)
     for name in (VOLTAGE_FILE, CURRENT_FILE):
         (folder / name).unlink(missing_ok=True)
@@ -344,6 +346,8 @@ def main(argv=None):
     run.add_argument("cell")
     run.add_argument("net", help="the port whose instances are moved to FB")
     run.add_argument("instances", nargs="+", help="instances whose terminal on NET moves to FB")
+    run.add_argument("--with", dest="neighbours", nargs="+", default=[], type=Path, metavar="NETLIST",
+                     help="netlists of the other cells that the deck instantiates")
     files = commands.add_parser("margins", help="print the margins of two injection runs already written")
     files.add_argument("voltage", type=Path)
     files.add_argument("current", type=Path)
@@ -353,7 +357,7 @@ def main(argv=None):
         if arguments.command == "run":
             folder = Path(_environment("SIGNOFF_DIR"))
             frequency, t = simulate(arguments.deck, arguments.cell, arguments.net, arguments.instances, folder,
-                                    _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST"))
+                                    _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST"), arguments.neighbours)
         else:
             folder = None
             frequency, t = loop_gain(arguments.voltage, arguments.current)

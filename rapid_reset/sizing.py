@@ -196,7 +196,7 @@ def read_corners(path=LIMITS):
 
 
 def loop_break(path=CONFIGURATION):
-    """Deck, cell, net and instances of the loop bench's command, as signoff runs it."""
+    """Deck, cell, net, instances and neighbour netlists of the loop bench's command, as signoff runs it."""
     path = Path(path)
     table = _read_toml(path)
     for bench in table.get("bench", []):
@@ -204,8 +204,15 @@ def loop_break(path=CONFIGURATION):
             words = shlex.split(bench.get("command", ""))
             if "run" not in words or len(words) < words.index("run") + 5:
                 raise SearchFailed(f"{path}: the loop command names no deck, cell, net and instances")
-            deck, cell, net, *instances = words[words.index("run") + 1:]
-            return Path(deck), cell, net, tuple(instances)
+            words = words[words.index("run") + 1:]
+            neighbours = ()
+            if "--with" in words:
+                neighbours = tuple(Path(word) for word in words[words.index("--with") + 1:])
+                words = words[:words.index("--with")]
+            if len(words) < 4:
+                raise SearchFailed(f"{path}: the loop command names no deck, cell, net and instances")
+            deck, cell, net, *instances = words
+            return Path(deck), cell, net, tuple(instances), neighbours
     raise SearchFailed(f"{path}: no loop bench")
 
 
@@ -361,8 +368,8 @@ def read_printed(text, names, where):
     return found
 
 
-def compose(deck, header, netlist, parameters=None):
-    """A bench deck with the corner's header and the netlist after its title line."""
+def compose(deck, header, netlist, parameters=None, neighbours=()):
+    """A bench deck with the corner's header, the netlist and the netlists of the cells beside it after its title line."""
     lines = deck.splitlines()
     if not lines or not lines[0].strip():
         raise ValueError("the deck has no title line")
@@ -373,7 +380,8 @@ def compose(deck, header, netlist, parameters=None):
             lines[index] = f".param {match.group(1)}={parameters.pop(match.group(1)):g}"
     if parameters:
         raise ValueError(f"the deck sets no {', '.join(parameters)}")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"
+    includes = [f".include {header}", f".include {netlist}", *(f".include {path}" for path in neighbours)]
+    return "\n".join([lines[0], *includes, *lines[1:]]) + "\n"
 
 
 def ngspice(folder, deck_text, name="run"):
@@ -404,6 +412,13 @@ class Bench:
             self.decks[name] = path.read_text()
         self.loop = loop_break(configuration)
 
+        # the benches carry the comparator and the sink beside the amplifier, as the loop command names them
+        root = Path(configuration).resolve().parent.parent
+        self.neighbours = [root / path for path in self.loop[4]]
+        for path in self.neighbours:
+            if not path.is_file():
+                raise SearchFailed(f"{path}: no such file")
+
     def _prepare(self, sizes):
         self.folder.mkdir(parents=True, exist_ok=True)
         netlist = self.folder / "cells.spice"
@@ -433,10 +448,10 @@ class Bench:
             header = self._header(corner)
             try:
                 if bench == "op":
-                    text = ngspice(self.folder, compose(self.decks["op"], header, netlist))
+                    text = ngspice(self.folder, compose(self.decks["op"], header, netlist, neighbours=self.neighbours))
                     figures[f"{corner}.supply_ma"] = read_printed(text, ["idd_ma"], where)["idd_ma"]
                 elif bench == "pulse":
-                    deck = compose(self.decks["pulse"], header, netlist, {"qin": CHARGES[charge]})
+                    deck = compose(self.decks["pulse"], header, netlist, {"qin": CHARGES[charge]}, self.neighbours)
                     found = read_printed(ngspice(self.folder, deck), ["gain_mv_fc", "rise_ns", "overshoot_pct"], where)
                     for name, value in found.items():
                         figures[f"{corner}.{name.replace('_', f'_{charge}_', 1)}"] = value
@@ -445,13 +460,13 @@ class Bench:
                     if gain is None:
                         raise ValueError(f"no small pulse ran at {corner} before its spectrum")
                     (self.folder / "out_noise.txt").unlink(missing_ok=True)
-                    ngspice(self.folder, compose(self.decks["spectrum"], header, netlist))
+                    ngspice(self.folder, compose(self.decks["spectrum"], header, netlist, neighbours=self.neighbours))
                     f, density = noise.read_spectrum(self.folder / "out_noise.txt")
                     tau = dict(self.corners[corner].params)["tshape"]
                     figures[f"{corner}.enc_e"] = noise.enc(f, density, gain * 1e12, tau)
                 elif bench == "loop":
-                    deck, cell, net, instances = self.loop
-                    frequency, gain = loopgain.simulate(deck, cell, net, instances, self.folder, header, netlist)
+                    deck, cell, net, instances, _ = self.loop
+                    frequency, gain = loopgain.simulate(deck, cell, net, instances, self.folder, header, netlist, self.neighbours)
                     found = loopgain.margins(frequency, gain)
                     figures[f"{corner}.phase_margin_deg"] = found.phase_margin_deg
                     figures[f"{corner}.crossover_mhz"] = found.crossover_hz / 1e6

@@ -99,7 +99,9 @@ def test_frontend_bench_breaks_the_amplifier_schematic():
     config = tomllib.loads((ROOT / "signoff" / "frontend.toml").read_text())
     bench = next(bench for bench in config["bench"] if bench["name"] == "loop")
     words = shlex.split(bench["command"])
-    deck, cell, net, *instances = words[words.index("run") + 1:]
+    deck, cell, net, *instances = words[words.index("run") + 1:words.index("--with")]
+    neighbours = words[words.index("--with") + 1:]
+    assert neighbours == ["cells/comparator.spice", "cells/sink.spice"]
     broken = loopgain.break_loop((ROOT / "cells" / f"{cell}.spice").read_text(), cell, net, instances)
     assert re.search(r"^XCF1 IN FB cap_cmim", broken, re.MULTILINE)
     assert re.search(r"^XMKA KA FB KT VDD", broken, re.MULTILINE)
@@ -427,6 +429,17 @@ def test_compose_adds_the_two_injection_runs():
     assert "wrdata loop_voltage.txt v(fb) v(out)" in lines
     assert "wrdata loop_current.txt v(fb) v(out) i(vz)" in lines
     assert lines[-1] == ".end"
+
+
+def test_compose_includes_the_neighbours_after_the_broken_cell():
+    deck = loopgain.compose(DECK, "/h.spice", "/c.spice", ["/n1.spice", "/n2.spice"])
+    assert deck.splitlines()[:5] == ["title", ".include /h.spice", ".include /c.spice", ".include /n1.spice", ".include /n2.spice"]
+
+
+def test_missing_neighbour_fails(tmp_path):
+    with pytest.raises(ValueError, match="neighbour .*nowhere.spice: no such file"):
+        loopgain.simulate(CASES / "two_pole.sp", "two_pole", "OUT", ["CF"], tmp_path, header(tmp_path),
+                          CASES / "two_pole.spice", [tmp_path / "nowhere.spice"])
 
 
 def test_compose_keeps_a_subcircuit_of_the_deck():

@@ -211,9 +211,15 @@ def test_missing_limits_refused(tmp_path):
 
 
 def test_loop_break_follows_the_configuration():
-    deck, cell, net, instances = sizing.loop_break(ROOT / "signoff" / "frontend.toml")
+    deck, cell, net, instances, neighbours = sizing.loop_break(ROOT / "signoff" / "frontend.toml")
     assert (deck, cell, net) == (Path("benches/loop.sp"), "csa", "OUT")
     assert instances == ("cap_cmim:IN:OUT", "sg13_hv_pmos:*:OUT:*:*")
+    assert neighbours == (Path("cells/comparator.spice"), Path("cells/sink.spice"))
+
+
+def test_compose_includes_the_neighbours_after_the_netlist():
+    text = sizing.compose("op: title\nR1 a 0 1\n", "/h.spice", "/c.spice", neighbours=["/n1.spice", "/n2.spice"])
+    assert text.splitlines()[:5] == ["op: title", ".include /h.spice", ".include /c.spice", ".include /n1.spice", ".include /n2.spice"]
 
 
 def test_loop_break_refused(tmp_path):
@@ -386,7 +392,8 @@ def test_enc_agrees_with_the_noise_bench(tmp_path, monkeypatch):
         folder = tmp_path / f"bench_{corner}"
         bench = sizing.Bench(corners, text, folder)
         netlist = bench._prepare(sizing.read_sizes(text))
-        deck = sizing.compose((ROOT / "benches" / "noise.sp").read_text(), bench._header(corner), netlist)
+        deck = sizing.compose((ROOT / "benches" / "noise.sp").read_text(), bench._header(corner), netlist,
+                              neighbours=bench.neighbours)
         return sizing.read_printed(sizing.ngspice(folder, deck), ["enc_e"], "noise")["enc_e"]
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
