@@ -149,7 +149,7 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - The amplifier layout must give the mirror a gate net per group, or place XMT as its own common-centroid array beside the reference.
      - The amplifier layout and its LVS. The layout draws XMB, XMT and XM6 in one device row (csa_bias), where every device has its own gate net, so XMT's gate stays on PT. XMT (32 fingers) and XM6 (8 fingers) are each split into two halves of 16 and 4 fingers that flank XMB, in the order XM6, XMT, XMB, XMT, XM6. A gradient along the row therefore cancels to first order. This is a centroid in one axis, not a two-dimensional common-centroid array, and the mirror primitive still ties every unit gate to its input. LVS merges the halves and passes in the extracted run, where the amplifier draws 0.4083 mA at tt against 0.4106 mA in the schematic run. On an earlier floorplan, where the bias row took its supply through its ring, an .op probe on the extracted netlist (23:35 UTC) found 9.78 uA in each XMT finger against XMB's 10 uA. The tail's mismatch to the reference has not been simulated. That run and a two-dimensional array for XMT are still open, and no pending row holds them.
    * - D1
-     - With IRES at the plan's 10 uA the end of a reset is slew-limited. The amplifier's 80 uA pmos source pulls OUT up against about 7.9 pF at about 10 V/us, the same as IRES/Cf, so IN sags below VREF during the ramp, by 83 mV from 5 pC up and by 32 mV at 2.5 pC, whose amplifier rails less deeply. The 2.5 pC width then lies 34 ns off the line, and the width INL on the schematic at tt was 1.0 % (ngspice runs of a draft of the reset testbench with the sink at 10 uA, 2026-12-23, about 08:00 UTC). About 0.7 pC too much left IN in each reset, which held OUT at VDD at the end of every run and which the Krummenacher's 1.1 nA takes about 0.6 ms to return.
+     - With IRES at the plan's 10 uA the end of a reset is slew-limited. The amplifier's 80 uA pmos source pulls OUT up against about 7.9 pF at about 10 V/us, the same as IRES/Cf, so IN sags below VREF during the ramp, by 83 mV from 5 pC up and by 32 mV at 2.5 pC, whose amplifier rails less deeply. The 2.5 pC width then lies 34 ns off the line, and the width INL on the schematic at tt was 1.0 % (ngspice runs of a draft of the reset testbench with the sink at 10 uA, 2026-12-23, about 08:00 UTC). From 5 pC up about 0.72 pC more than the charge left IN in each reset, and OUT was at VDD at the end of those runs, 1 us after the reset. At its 1.1 nA the Krummenacher would take about 0.6 ms to return that charge, an estimate that was not simulated.
      - Fails a row
      - IRES is 5 uA at 3.3 V and tt, from VSET at 0.3/3.3 of VDD over 59 kOhm of rppd, and 15 pC takes 3 us. The sink's budget line falls from 25 to 15 uA. The change went to a reviewer with the statement of work and the plan (rows D2 and D3).
      - The reset testbench. In the sink run the width INL is 0.029, 0.032 and 0.030 % at tt, slow_hot and fast_cold on the extracted cells, and the review found at most 0.066 % over sixteen combinations of ss and ff, -40 and 85 C, 3.0 and 3.6 V and wcs and bcs on the schematic.

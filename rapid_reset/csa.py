@@ -71,9 +71,9 @@ def mirror_load(layout):
     return mirror_block(layout, "n", {"D1": "N1", "D2": "N2", "S": "VSS"}, "VSS", "csa_load", "up", **LOAD)
 
 
-def capacitors(layout, groups, bottom, name, side, up=()):
+def capacitors(layout, groups, bottom, name, side, up=(), dummy_ring=True):
     """A unit array whose plate bars run on to the block edge; top-row bars end in a stack down to Metal3."""
-    cell, devices = cap_array.cap_array(layout, UNIT, groups, bottom=bottom, name=name)
+    cell, devices = cap_array.cap_array(layout, UNIT, groups, dummy_ring=dummy_ring, bottom=bottom, name=name)
     outline = cell.bbox()
     exits = []
     for net, (metal, bar) in block_pins(cell).items():

@@ -2,10 +2,10 @@ from dataclasses import replace
 
 import klayout.db as db
 
-from . import cap_array, guard_ring, kit, res_string, route
-from .csa import UNIT
+from . import guard_ring, kit, res_string, route
+from .csa import capacitors
 from .devices import Device
-from .floorplan import BAND, EDGE, Block, block_pins, mirror_block, name_nets, outer_ring, pair_block, row_block, square, strip_labels, two_rows
+from .floorplan import EDGE, Block, block_pins, mirror_block, name_nets, outer_ring, pair_block, row_block, square, strip_labels, two_rows
 from .mos_row import EXIT_WIDTH, Exit
 
 PORTS = ("VDD", "VSS", "IN", "VREF", "VSET", "IBIAS", "RST", "DUMP")
@@ -70,23 +70,8 @@ TRACKS = (
 # cannot share one array, because the point-symmetric placement takes only one odd group.
 def capacitor(layout, instance, net, side):
     """One cap_cmim unit from net to VSS whose plate bars run on to the block edge."""
-    cell, devices = cap_array.cap_array(layout, UNIT, [(net, 1)], dummy_ring=False, bottom="VSS",
-                                        name=f"sink_{instance[1:].lower()}")
-    outline = cell.bbox()
-    exits = []
-    for pin, (metal, bar) in block_pins(cell).items():
-        x = bar.center().x // kit.GRID * kit.GRID
-        if side == "up":
-            edge = outline.top + kit.dbu(EDGE)
-            route.rect(cell, f"{metal}.drawing", db.Box(bar.left, bar.top, bar.right, edge))
-            exits.append(Exit(pin, x, edge, "up", metal, bar.width()))
-            continue
-        # stack down to Metal3 inside the block, so that the channel sees Metal3 only
-        edge = outline.bottom - kit.dbu(EDGE) - kit.dbu(BAND)
-        route.rect(cell, f"{metal}.drawing", db.Box(bar.left, edge + bar.width(), bar.right, bar.bottom))
-        route.stack(cell, "Metal3", metal, db.Box(bar.left, edge, bar.right, edge + bar.width()))
-        exits.append(Exit(pin, x, edge, "down", "Metal3", bar.width()))
-    return Block(cell, [replace(device, name=instance) for device in devices], exits)
+    block = capacitors(layout, [(net, 1)], "VSS", f"sink_{instance[1:].lower()}", side, dummy_ring=False)
+    return block._replace(devices=[replace(device, name=instance) for device in block.devices])
 
 
 def resistor_string(layout, side, name="sink_rs"):

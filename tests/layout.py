@@ -1,13 +1,14 @@
 import os
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 from typing import NamedTuple
 
 import klayout.db as db
 import klayout.rdb as rdb
 
-from rapid_reset import kit, route
+from rapid_reset import kit, route, sizecheck
 
 
 def region(cell, name, recursive=True):
@@ -283,3 +284,39 @@ def cell_drc_items(cell, folder):
     gds = Path(folder) / f"{cell.name}.gds"
     cell.write(str(gds))
     return drc_items(gds, cell.name, Path(folder) / "drc")
+
+
+def port_widths(terminals, ports):
+    """Channel width on each port by model, length and terminal (gate, or source and drain); shorted dummies left out."""
+    found = Counter()
+    for model, w, l, gate, ends in terminals:
+        if gate == ends[0] == ends[1]:
+            continue
+        for port in ports:
+            if gate == port:
+                found[port, model, round(l, 3), "gate"] += w
+            if port in ends:
+                found[port, model, round(l, 3), "source or drain"] += w
+    return {key: round(width, 3) for key, width in found.items()}
+
+
+def port_reach(cell, ports, path):
+    """Nets carrying each port, and each MOS device as (model, W, L, gate, (source, drain)) with ports named, from the cell extracted as drawn.
+
+    The extraction labels nets on a scratch copy, so the cell is written to path and read back."""
+    cell.write(str(path))
+    netlist = sizecheck.extract(*sizecheck.read(path))
+    circuit = next(netlist.each_circuit_top_down())
+
+    def port(net):
+        names = (net.name or "").split(",") if net else []
+        return next((name for name in names if name in ports), None)
+
+    carried = Counter(port(net) for net in circuit.each_net())
+    terminals = []
+    for device in circuit.each_device():
+        gate, source, drain = (device.net_for_terminal(name) for name in ("G", "S", "D"))
+        ends = tuple(port(net) or f"inner {net.cluster_id}" for net in (source, drain))
+        terminals.append((device.device_class().name, device.parameter("W"), device.parameter("L"),
+                          port(gate) or f"inner {gate.cluster_id}", ends))
+    return {name: carried[name] for name in ports}, terminals

@@ -1,10 +1,8 @@
-from collections import Counter
-
 import pytest
 
-from layout import cell_drc_items, pin_names, shorted_labels
+from layout import cell_drc_items, port_reach, port_widths, pin_names, shorted_labels
 from schematic import cell_devices, comparable, subcircuit
-from rapid_reset import comparator, kit, ringcheck, sizecheck
+from rapid_reset import comparator, kit, ringcheck
 
 PORTS = ["VDD", "VSS", "SENSE", "VSTART", "VEND", "IBIAS", "EN", "RST"]
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
@@ -15,20 +13,6 @@ LAYOUTS = []
 def drawn():
     LAYOUTS.append(kit.new_layout())
     return comparator.comparator(LAYOUTS[-1])
-
-
-def port_widths(terminals):
-    """Channel width on each port by model, length and terminal (gate, or source and drain); shorted dummies left out."""
-    found = Counter()
-    for model, w, l, gate, ends in terminals:
-        if gate == ends[0] == ends[1]:
-            continue
-        for port in PORTS:
-            if gate == port:
-                found[port, model, round(l, 3), "gate"] += w
-            if port in ends:
-                found[port, model, round(l, 3), "source or drain"] += w
-    return {key: round(width, 3) for key, width in found.items()}
 
 
 def test_schematic_holds_kit_devices_and_the_ports():
@@ -65,25 +49,9 @@ def test_every_gate_in_a_ring(drawn):
 
 
 def test_each_port_reaches_its_devices(drawn, tmp_path):
-    # the extraction labels nets on a scratch copy, so the drawn cell is read back from a file
     cell, _ = drawn
-    path = tmp_path / "comparator.gds"
-    cell.write(str(path))
-    netlist = sizecheck.extract(*sizecheck.read(path))
-    circuit = next(netlist.each_circuit_top_down())
-
-    def port(net):
-        names = (net.name or "").split(",") if net else []
-        return next((name for name in names if name in PORTS), None)
-
-    carried = Counter(port(net) for net in circuit.each_net())
-    assert {name: carried[name] for name in PORTS} == {name: 1 for name in PORTS}
-
-    drawn_terminals = []
-    for device in circuit.each_device():
-        gate, source, drain = (device.net_for_terminal(name) for name in ("G", "S", "D"))
-        ends = tuple(port(net) or f"inner {net.cluster_id}" for net in (source, drain))
-        drawn_terminals.append((device.device_class().name, device.parameter("W"), device.parameter("L"),
-                                port(gate) or f"inner {gate.cluster_id}", ends))
-    wanted = [(device.model, device.w, device.l, device.g, (device.d, device.s)) for device in cell_devices("comparator")]
-    assert port_widths(drawn_terminals) == port_widths(wanted)
+    carried, drawn_terminals = port_reach(cell, PORTS, tmp_path / "comparator.gds")
+    assert carried == {name: 1 for name in PORTS}
+    wanted = [(device.model, device.w, device.l, device.g, (device.d, device.s))
+              for device in cell_devices("comparator")]
+    assert port_widths(drawn_terminals, PORTS) == port_widths(wanted, PORTS)
