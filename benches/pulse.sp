@@ -1,10 +1,14 @@
-pulse: OUT step for a charge qin, its 10-90 % fall time, gain and overshoot, and the RST edges it starts
+pulse: OUT step for a charge qin, its 10-90 % fall time, gain and overshoot, the RST edges it starts, and the overshoot of a 0.015 pC step
 
 .param qin=0.15p
 .param leak=0
 .param tstart=50n
+.param qfine=0.015p
 .csparam charge={qin}
 .csparam half={vdd/2}
+.csparam fine_charge={qfine}
+.csparam fine_amplitude={qfine/1n}
+.csparam start={tstart}
 
 VDD vdd 0 {vdd}
 VREF vref 0 {vdd*1.2/3.3}
@@ -48,5 +52,19 @@ let high = v(rst) gt half
 let n = length(high)
 let rst_rises = nint(mean((high[1,n-1] - high[0,n-2]) gt 0.5) * (n - 1))
 print gain_mv_fc rise_ns overshoot_pct rst_rises
+
+* the 0.15 pC step moves IN by about 20 mV and already damps the ringing, so a 15 mV step
+* is printed as well; it runs with the small charge alone to save time
+if charge < 1e-12
+  alter @iq[pulse] = [ 0 $&fine_amplitude $&start 0.1n 0.1n 0.9n 1 ]
+  tran 0.1n 300n 0 0.1n
+  meas tran fine_base find v(out) at=45n
+  meas tran fine_settled find v(out) at=251n
+  meas tran fine_lowest min v(out) from=50n to=251n
+  let fine_step = fine_base - fine_settled
+  let gain_15fc_mv_fc = fine_step / fine_charge * 1e-12
+  let overshoot_15fc_pct = 100 * (fine_settled - fine_lowest) / fine_step
+  print gain_15fc_mv_fc overshoot_15fc_pct
+end
 .endc
 .end

@@ -5,7 +5,7 @@
 * reference diode and mirrors, 10 um fingers of 10/2 um each carrying 10 uA
 XMB IBIAS IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1
 XMT TAIL PT VDD VDD sg13_hv_pmos w=320u l=2u ng=32
-XM6 OUT IBIAS VDD VDD sg13_hv_pmos w=80u l=2u ng=8
+XM6 OUT IBIAS VDD VDD sg13_hv_pmos w=110u l=2u ng=11
 
 * tail gate filter, eight pmos in triode and 2 pF to VDD
 * the tail mirror multiplies the noise at IBIAS 32 times and the pair's gate capacitance couples it into IN
@@ -43,7 +43,8 @@ XCC4 N2 Z cap_cmim w=12.855u l=12.855u
 XCC5 N2 Z cap_cmim w=12.855u l=12.855u
 XCC6 N2 Z cap_cmim w=12.855u l=12.855u
 XCC7 N2 Z cap_cmim w=12.855u l=12.855u
-XRZ Z OUT VSS rppd w=2u l=24u b=0
+XCC8 N2 Z cap_cmim w=12.855u l=12.855u
+XRZ Z OUT VSS rppd w=2u l=22u b=0
 
 * feedback capacitor, top plates on IN
 XCF1 IN OUT cap_cmim w=12.855u l=12.855u

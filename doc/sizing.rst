@@ -199,6 +199,32 @@ The result lies 5.0 e- under the hand design at slow_hot and 3.5 e- under it at 
 
 The result sits on three bounds of the space: the top of the finger width (10 um), the shortest length and the top of the tail current. The eight best feasible trials of TPE share the length and the tail, have fingers of 9.5 or 10 um, and lie within 1.0 e- of the result. Of the constraints, the overshoot at fast_hot is nearest its limit (4.61 % against 5 %, where the hand design overshot 4.02 %). The rise time keeps 1.3 ns and the supply current 29 uA of room. The phase margin is constrained at slow_hot alone, where it is 63.9 degrees against the hand design's 68.6 degrees. At fast_cold it is 60.0 degrees and at fast_hot 57.6 degrees, so at the fast corners the loop is held by the overshoot constraints and not by a margin limit.
 
+Adjustment after extraction
+---------------------------
+
+The search holds the schematic alone, and after extraction the result kept 53.7 to 58.6 degrees of phase margin at the three corners and 54.5 degrees at ff, 85 C, 3.0 V with bcs passives (``signoff sim`` of the loop testbench on the extracted netlist, the datasheet's section Loop margins). The wiring adds 240 fF to the first-stage node and 204 fF to N1, which the search did not see. The compensation was therefore set again by hand, from probes that edited the extracted netlist (Cc units added between N2 and Z, the nulling resistor's length changed, second-stage fingers added) and ran the loop and pulse testbenches at the corners and crossings. A longer nulling resistor helped at ff, 85 C and hurt at ss, -40 C, 3.0 V, where the crossover is highest, and two more Cc units alone slowed the 1.5 pC step at slow_hot to 19.1 ns. The choice keeps the pair, the tail and the length of the search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Value
+     - Search result
+     - Adjusted
+   * - second stage
+     - 80 uA
+     - 110 uA
+   * - Cc
+     - 7 units (1.75 pF)
+     - 8 units (2 pF)
+   * - nulling resistor
+     - 2/24 um
+     - 2/22 um
+
+The second stage now takes the 110 uA of the plan's budget, and the supply current rises by 30 uA to 0.4623 mA at tt with the comparator and the sink. The change was written by ``python -m rapid_reset.sizing adjust --set second_stage_ua=110 --set cc_units=8 --set rz_length_um=22`` (2026-12-23, 21:01 UTC), which keeps the search's sections of ``sizing/result.toml``, takes the schematic figures again at every corner and crossing, and records the sizes that the search chose and the reason in ``[adjusted]``. ``python -m rapid_reset.sizing apply`` then set the schematic, and ``rapid_reset/csa.py`` draws the same sizes. An adjusted result refuses a second adjustment, so a later change goes through the search again.
+
+On the schematic the adjusted sizes give 69.8 to 73.5 degrees at the three corners and 65.9 degrees at fast_hot, and the 1.5 pC step at slow_hot rises in 17.1 ns, over the search's own constraint of 16 ns, which was set to leave room for extraction. After extraction the same step rises in 15.9 ns (the datasheet, section Figures). The ENC moves by less than 0.5 e- at every corner. The extracted margins and overshoots at the corners and crossings are in the datasheet's section Loop margins.
+
 ENC contributions
 -----------------
 
@@ -301,5 +327,5 @@ Limits of the study
 
 - The search sees the amplifier alone, with an ideal 10 uA IBIAS and ideal VREF and VBASE. The supply limit of 0.57 mA at ff, 85 C with bcs passives in the architecture depends on the bias law, so it is left to the crossings study with the bias block. With ideal IBIAS the result draws 0.4110 mA at fast_hot.
 - The crossings at 3.0 and 3.6 V are not searched.
-- The margins hold the schematic alone. With 0.5 pF added on IN and 0.3 pF on the first-stage node, the first run's result kept 58.7 degrees of phase margin at fast_cold and 56.5 degrees at ff, 3.0 V, 85 C with bcs passives, 4 to 5 degrees less than the hand design there, because its Cc was smaller (the design review, section Loop margins). The present result has 60.0 degrees at fast_cold and 57.6 degrees at fast_hot before any capacitance is added.
+- The margins hold the schematic alone, and the adjustment above was needed for the extracted netlist. With 0.5 pF added on IN and 0.3 pF on the first-stage node, the first run's result kept 58.7 degrees of phase margin at fast_cold and 56.5 degrees at ff, 3.0 V, 85 C with bcs passives, 4 to 5 degrees less than the hand design there, because its Cc was smaller (the design review, section Loop margins). The present result has 60.0 degrees at fast_cold and 57.6 degrees at fast_hot before any capacitance is added.
 - The figures are schematic figures. The extraction adds capacitance on IN, on the first-stage node and on OUT, and the comparator of the range booster loads OUT. At fast_hot the 0.15 pC overshoot of the first run's result rose from 4.58 % to 5.12 % with 0.3 pF added on OUT and to 6.35 % with 1 pF (the pulse testbench through ``rapid_reset.sizing.Bench`` with cload raised, a probe of 2026-12-22 at 21:00 UTC). The present result overshoots 4.61 % there on the schematic. The overshoot has no row in the specification, and the constraint holds only the schematic.

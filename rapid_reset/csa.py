@@ -14,14 +14,14 @@ PAIR = dict(w=840.0, l=0.5, fingers=84, rows=2)
 LOAD = dict(ratios=[2, 2], w=20.0, l=6.0)
 UNIT = 12.855
 FEEDBACK_UNITS = 4
-MILLER_UNITS = 7
+MILLER_UNITS = 8
 TAIL_FILTER_UNITS = 8
-NULLING = dict(w=2.0, l=24.0)
+NULLING = dict(w=2.0, l=22.0)
 
 # 10/2 um fingers of the bias mirror
 MIRROR_FINGER = (10.0, 2.0)
 TAIL_FINGERS = 32
-SECOND_FINGERS = 8
+SECOND_FINGERS = 11
 
 
 def _halves(name, fingers, d, g):
