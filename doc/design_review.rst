@@ -5,7 +5,7 @@ The table below holds the findings of the reviews of the plan. Each finding is a
 
 The library contains the guard ring, the differential pair, the common-centroid mirror, the cap_cmim unit array, the rppd string and the guard-ring rule, signed off on their test cells with their testbenches. Of the front end the charge amplifier, the comparator and the reset sink are built. The amplifier is laid out from the library's primitives (the reference manual, section Charge amplifier layout) and judged on its netlist extracted with resistance and capacitance, and the comparator is laid out in the same way (section Comparator layout) and judged on its netlist extracted with capacitance. In the run signoff run signoff/frontend.toml of 2026-12-23 (00:00 UTC), called the extracted run below, DRC, LVS on device sizes and extraction pass, and every row of the specification that the amplifier can meet alone is met at tt, slow_hot and fast_cold. The stretch row enc_long_shaping stays missed (row A3), and the run stays open on the rows of the comparator and the range booster. In the run signoff run signoff/frontend.toml of 2026-12-23 (06:45 UTC) the comparator's cell passed DRC, LVS and extraction and met the two threshold-spread rows and the project's four comparator rows, and the run stayed open on the range booster's row alone. In the run signoff run signoff/frontend.toml of 2026-12-23 (09:47 UTC), called the sink run below, the sink's cell passed DRC, LVS and extraction, the reset testbench met reset_width_inl on the extracted amplifier, comparator and sink at the three corners, and the five fault entries were caught.
 
-The covering tests that exist are tests/test_pending.py, tests/test_sizing.py, tests/test_csa_layout.py, tests/test_postlayout.py, the check that holds the drawn input pair to the sizing result (make sizecheck), the two pair_ring_removed fault entries of the primitives, the four fault entries of the front end (feedback_cap_doubled, input_pair_halved_layout, input_pair_halved and csa_ring_removed), the loop testbench, which now breaks the extracted netlist by instance patterns (model and nets) rather than by instance names, the IN sweep testbench with tests/test_insweep.py for its post script, the comparator's threshold, modes and delay testbenches with tests/test_comparator.py, tests/test_comparator_modes.py and tests/test_comparator_layout.py, the reset testbench with tests/test_reset.py, the sink testbench with tests/test_sink.py and tests/test_sink_layout.py, the reset_sink_shorted fault entry, and the runs named under R2, R3, R5, R6, R9, S1, A4 and C2.
+The covering tests that exist are tests/test_pending.py, tests/test_sizing.py, tests/test_csa_layout.py, tests/test_postlayout.py, the check that holds the drawn input pair to the sizing result (make sizecheck), the two pair_ring_removed fault entries of the primitives, the four fault entries of the front end (feedback_cap_doubled, input_pair_halved_layout, input_pair_halved and csa_ring_removed), the loop testbench, which now breaks the extracted netlist by instance patterns (model and nets) rather than by instance names, the IN sweep testbench with tests/test_insweep.py for its post script, the comparator's threshold, modes and delay testbenches with tests/test_comparator.py, tests/test_comparator_modes.py and tests/test_comparator_layout.py, the reset testbench with tests/test_reset.py, the sink testbench with tests/test_sink.py and tests/test_sink_layout.py, the reset_sink_shorted fault entry, the project's phase_margin row with tests/test_pulse.py for the pulse testbench's overshoot, and the runs named under R2, R3, R5, R6, R9, S1, A4 and C2.
 
 The amplifier's input pair, tail, second-stage current, Cc and nulling resistor were set by the rerun of the sizing search of 2026-12-22 (23:17 UTC), with fingers held to the kit's 10 um (the study "Sizing", section Result). Its schematic figures come from signoff sim of the same testbenches on the schematic at 23:53 UTC, called the schematic run below. Figures marked as the first sizing result belong to the search of 21:22 UTC, which chose 638/0.5 um a side in 44 fingers that the layout cannot draw, and to the run signoff run signoff/frontend.toml of 20:50 UTC on that result. Figures marked as the hand design were made on the schematic before either search. Every other row names the testbench or run that will cover it and the pending row that holds it, and nothing else is covered yet.
 
@@ -42,12 +42,12 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - The second pole was budgeted as gm2/CL. With about 0.9 pF on the first-stage node and Cc at 2 pF it lies near 34 MHz, which gives about 46 degrees of phase margin and 20 % overshoot at the crossover then planned. That overshoot is enough to start a reset on a full-scale step.
      - Erodes margin
      - The search requires at least 60 degrees of phase margin at slow_hot and at most 5 % overshoot of a 1.5 pC step at fast_cold, and rise time is taken from simulation rather than the single-pole rule. Note that a two-pole loop at exactly 60 degrees overshoots about 9 %, so the overshoot limit needs about 65 degrees where it applies.
-     - The sizing constraints and the overshoot figure of the pulse testbench. The rerun of the sizing search (23:17 UTC) requires at least 60 degrees at slow_hot and at most 5 % for 1.5 pC at fast_cold, and its result gives 63.9 degrees and 0.05 %. In the schematic run the phase margin is 62.1, 63.9 and 60.0 degrees at tt, slow_hot and fast_cold, the 1.5 pC step overshoots by 0.04, 0.03 and 0.05 % and the 0.15 pC step by 0.11, 0.09 and 0.12 %, and the bandwidth testbench shows 0.26 to 0.46 dB of peaking. In the extracted run the margin is 56.2, 58.6 and 53.7 degrees, under the search's 60 degrees at every corner, and the steps overshoot by 0.03, 0.02 and 0.04 % at 1.5 pC and by 0.67, 0.53 and 0.91 % at 0.15 pC (section Loop margins). The first sizing result gave 68.2 degrees at slow_hot and 0.08 % in its search and 66.5 and 64.4 degrees at tt and fast_cold in the run of 20:50 UTC, with overshoots of 0.06, 0.05 and 0.08 % at 1.5 pC and 0.34, 0.12 and 0.75 % at 0.15 pC. For the hand design, the pulse testbench in the run of 16:50 UTC gave a 1.5 pC step that overshot by 0.12, 0.10 and 0.15 % at tt, slow_hot and fast_cold and a 0.15 pC step by 0.93, 0.77 and 1.14 %, on the schematic, and the loop testbench in the run of 18:26 UTC gave 67.3, 68.6 and 65.8 degrees. The larger overshoot at the fast and hot crossings is row A4. The loop testbench measures the phase margin by double injection at every corner in every run. Its rows are the project's own stretch rows without limits, because the specification has no margin row.
+     - The project's row phase_margin in signoff/frontend.toml holds the extracted loop to at least 60 degrees at tt, slow_hot and fast_cold, and the pulse testbench prints the overshoot of 0.015, 0.15 and 1.5 pC steps. The search's result kept 53.7 to 58.6 degrees after extraction, so the second stage, Cc and the nulling resistor were set again outside the search (the study "Sizing", section Adjustment after extraction). The sign-off run of 2026-12-23, 21:35 UTC gives 65.8, 68.0 and 63.3 degrees, and the 0.015 pC step overshoots 1.86, 0.61 and 3.42 % (section Loop margins).
    * - R6
      - A bias current that follows UT/R rises 1.31 times at ff, 85 C with bcs resistors and takes the supply to about 0.62 mA. No CI corner sees this, because slow_hot uses wcs resistors and fast_cold is cold.
      - Fails a row at a crossing
      - The budget is 520 uA at tt, and the search holds the supply current to 0.57 mA at ff, 85 C with bcs passives. The crossings study names that case, and ss, -40 C with wcs passives for rise time. Note that 520 uA times 1.31 is about 0.68 mA. The 0.57 mA bound allows a rise of under 10 % from tt, so the bias law must be chosen to meet it.
-     - The sizing search holds the amplifier's supply current at tt to 0.44 mA and its rise time at slow_cold (ss, -40 C, wcs passives) to 16 ns. The rerun's result (23:17 UTC) draws 0.4106 mA at tt and 0.4110 mA at ff, 85 C with bcs passives, and rises in at most 12.1 ns at slow_cold, with the ideal 10 uA IBIAS of the testbenches. After extraction it draws 0.4083 mA at tt (extracted run). The first sizing result drew 0.4304 and 0.4308 mA and rose in at most 10.9 ns at slow_cold. The supply bound at fast_hot_high and fast_hot_low depends on the bias law, so it comes with the bias block and the crossings study (pending as todo:cell:bias and todo:study:crossings). The 3.6 V case is the one to watch, because the ladder current rises with supply.
+     - The sizing search holds the amplifier's supply current at tt to 0.44 mA and its rise time at slow_cold (ss, -40 C, wcs passives) to 16 ns. The rerun's result (23:17 UTC) draws 0.4106 mA at tt and 0.4110 mA at ff, 85 C with bcs passives, and rises in at most 12.1 ns at slow_cold, with the ideal 10 uA IBIAS of the testbenches. After extraction it draws 0.4083 mA at tt (extracted run). The first sizing result drew 0.4304 and 0.4308 mA and rose in at most 10.9 ns at slow_cold. The supply bound at fast_hot_high and fast_hot_low depends on the bias law, so it comes with the bias block and the crossings study (pending as todo:cell:bias and todo:study:crossings). The 3.6 V case is the one to watch, because the ladder current rises with supply. The compensation set after extraction added 30 uA to the second stage, so the front end's three cells draw 0.4647 mA at tt on the schematic and 0.4623 mA extracted (schematic run of 23:40 UTC, sign-off run of 21:35 UTC), and the amplifier takes 44 uA per uA of IBIAS.
    * - R7
      - The wildcard pending rows frontend:* and primitives:* would turn a crashed testbench or a lost figure into SIGNOFF OPEN, so CI would stay green after a row already met is missed.
      - Blocks the gate
@@ -92,7 +92,7 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - The worst small-signal overshoot is at ff, 85 C with bcs passives, 6.0 % at 0.15 pC on the schematic and 7.4 % with the added capacitance, while the plan's check (1.5 pC at fast_cold) shows 0.6 %. The review also gave a phase margin over 100 degrees and a loop gain that comes back to -3.5 to -4 dB at 50 to 80 MHz near -235 degrees, with a sensitivity peak of 3.2 to 3.6 dB. None of these loop figures holds. The loop testbench (double injection between OUT and the feedback, section Loop margins below) run on this design's schematic on 2026-12-22 gave 63.9, 65.1 and 62.4 degrees at tt, slow_hot and fast_cold, with crossovers of 23.2, 19.7 and 27.7 MHz and gain margins of 47.6, 55.4 and 42.6 dB. Its loop gain falls steadily from 1 to 300 MHz, to -7.0 to -11.3 dB at 50 MHz and -13.4 to -17.8 dB at 80 MHz, and its sensitivity peak is 1.9 to 2.2 dB.
      - Erodes margin
      - The nulling resistor was lengthened from 2/14 to 2/18 um, which cut the 0.15 pC overshoot at ff, 85 C, bcs to 3.3 % (4.4 % with the added capacitance). The tail gate filter of B1 then slowed the loop by about 0.5 ns, and the resistor went back to 2/16 um. The hand design overshot 4.0 % there (5.2 % with the added capacitance), and its worst rise time was 16.5 ns (slow_hot, 1.5 pC). The sizing search holds the 0.15 pC overshoot at ff, 85 C, bcs, 3.3 V to 5 % as a constraint of its own. The first sizing result overshot 4.58 % there on the schematic and 5.12 % with 0.3 pF added on OUT, with a worst rise time of 13.2 ns. The rerun's result overshoots 4.61 % there on the schematic, with a worst rise time of 14.7 ns (slow_hot, 1.5 pC).
-     - The pulse testbench at the three corners exists and prints overshoot_pct, and the loop testbench prints the phase margin, crossover and gain margin (67.3, 68.6 and 65.8 degrees, 23.6, 20.1 and 28.1 MHz, and 45.2, 53.4 and 40.4 dB at tt, slow_hot and fast_cold in the run signoff run signoff/frontend.toml of 2026-12-22, 18:26 UTC). With 0.5 pF added on IN and 0.3 pF on the first-stage node the margin is 60.7 degrees at ff, 3.0 V, 85 C, bcs and at least 63.6 degrees at the three corners, and with 1 pF on OUT, 0.5 pF on IN and 0.2 pF on the first-stage node it is 62.0 degrees at tt and 58.0 degrees at ff, 3.0 V, 85 C, bcs (section Loop margins below). These are figures of the hand design. The first sizing result had less margin with the same added capacitance, 58.7 degrees at fast_cold and 56.5 degrees at ff, 3.0 V, 85 C, bcs. The present sizing gives 62.1, 63.9 and 60.0 degrees at tt, slow_hot and fast_cold in the schematic run, and 56.2, 58.6 and 53.7 degrees in the extracted run, where the 0.15 pC step overshoots by 0.67, 0.53 and 0.91 % (section Loop margins). The 3.3 V fast and hot case is covered on the schematic by the sizing constraint. The sign-off run does not take the extracted netlist to ff, 85 C, bcs, so that case after extraction and the 3.0 and 3.6 V cases come with the crossings study (pending as todo:study:crossings).
+     - Recorded runs of the loop and pulse testbenches on the extracted netlist at ff, 85 C, bcs, 3.0 and 3.6 V and ss, -40 C, wcs, 3.0 V (section Loop margins). With the compensation set against the extracted netlist the margin there is 62.7 and 64.3 degrees, and the 0.015 pC step overshoots 5.8 % at ff, 85 C, where it overshot 12.4 % on the search's sizes. The hand design's and the first sizing result's probes with added capacitance stay in the section Loop margins.
    * - A5
      - At 3.0 V the ladder places VSTART 1.818 V under VBASE. A 1.5 pC step with 0.5 nA leakage at ff, 85 C, bcs ends 86 mV above VSTART. With VSTART moved to 0.5 V as case S2 allows, a 2.5 pC charge at ss, 85 C, wcs, 3.6 V brings OUT only to 0.560 V and fires no reset, and 2.6 pC does.
      - Erodes margin; the second case is at a point inside the specification's ranges that the crossing list does not hold
@@ -309,13 +309,13 @@ The first sizing result (21:22 UTC) cut Cc from 2 to 1.5 pF, took 30 uA from the
 
 With Cc at 1.5 pF the added capacitance on the first-stage node moves the second pole further than before. At tt, slow_hot and fast_cold the first sizing result loses 5.1 to 6.8 degrees to the added capacitance, against 1.9 to 5.3 degrees for the hand design, and it falls below 60 degrees at fast_cold and at ff, 85 C. The sizing constraints hold the schematic alone, so the amplifier layout had to keep the first-stage node and IN small.
 
-The present sizing (23:17 UTC) has seven Cc units (1.75 pF), 160 uA a side in the tail and 80 uA in the second stage. It was not probed with added capacitance. Its margins in the schematic run (23:53 UTC) and in the extracted run (2026-12-23, 00:00 UTC) are below.
+The search's result (23:17 UTC) has seven Cc units (1.75 pF), 160 uA a side in the tail and 80 uA in the second stage. It was not probed with added capacitance. Its margins in the schematic run (23:53 UTC) and in the extracted run (2026-12-23, 00:00 UTC) are below.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Case, present sizing
+   * - Case, search's result
      - Phase margin (degrees)
      - Crossover (MHz)
      - Gain margin (dB)
@@ -344,7 +344,56 @@ The present sizing (23:17 UTC) has seven Cc units (1.75 pF), 160 uA a side in th
      - 33.1
      - 22.3
 
-Extraction costs 5.3 to 6.4 degrees of phase margin and 10.7 to 24.3 dB of gain margin, and it moves the crossover by 0.6 MHz or less. The cause is the wiring on the first-stage node. A probe of 23:50 UTC summed the C lines of the extracted netlist to 240 fF on N2, 81 fF of it to TAIL inside the pair, where the drain stripes run beside the tail stripe, and 204 fF on N1. The loss is in line with the probes of the first sizing result above, where 0.3 pF on N2 and 0.5 pF on IN cost 5.1 to 5.7 degrees. The extracted margin lies under the search's 60 degrees at every corner, while the 0.15 pC step overshoots by at most 0.91 % and the 1.5 pC step by at most 0.04 % (row R5). The sign-off run does not take the extracted netlist to ff, 85 C, bcs, where the present sizing keeps 57.6 degrees on the schematic (the study "Sizing", section Result).
+Extraction costs 5.3 to 6.4 degrees of phase margin and 10.7 to 24.3 dB of gain margin, and it moves the crossover by 0.6 MHz or less. The cause is the wiring on the first-stage node. A probe of 23:50 UTC summed the C lines of the extracted netlist to 240 fF on N2, 81 fF of it to TAIL inside the pair, where the drain stripes run beside the tail stripe, and 204 fF on N1. The loss is in line with the probes of the first sizing result above, where 0.3 pF on N2 and 0.5 pF on IN cost 5.1 to 5.7 degrees. The extracted margin lay under the search's 60 degrees at every corner, and a 0.015 pC step overshot 8.4 to 12.5 % at the corners and crossings (the datasheet, section Loop margins).
+
+The compensation was then set against the extracted netlist: eight Cc units (2 pF), 110 uA in the second stage and a 2/22 um nulling resistor, with the pair and the tail unchanged (the study "Sizing", section Adjustment after extraction). Probes that edited the extracted netlist of the search's result chose it: two more Cc units alone gave 63.4 degrees at least but a 1.5 pC rise of 19.1 ns at slow_hot, a longer resistor (2/28 um) lost 5 degrees at ss, -40 C, 3.0 V, and 110 uA with one more unit and 2/22 um kept 63.0 degrees or more at the corners and crossings with a 1.5 pC rise of at most 16.0 ns (``rapid_reset.sizing.Bench`` on the edited netlists, 19:20 to 21:20 UTC). On the drawn layout the extracted margins are below. The corners come from the sign-off run of 21:35 UTC, and the crossings from the runs that the datasheet's section Loop margins names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Case, adjusted compensation
+     - Phase margin (degrees)
+     - Crossover (MHz)
+     - Gain margin (dB)
+   * - tt, schematic
+     - 71.9
+     - 27.1
+     - 40.6
+   * - tt, extracted
+     - 65.8
+     - 28.0
+     - 24.9
+   * - slow_hot, schematic
+     - 73.5
+     - 23.1
+     - 52.5
+   * - slow_hot, extracted
+     - 68.0
+     - 23.8
+     - 26.6
+   * - fast_cold, schematic
+     - 69.8
+     - 32.2
+     - 34.3
+   * - fast_cold, extracted
+     - 63.3
+     - 33.3
+     - 23.2
+   * - ff, 85 C, bcs, 3.0 V, extracted
+     - 62.8
+     - 20.3
+     - 31.0
+   * - ff, 85 C, bcs, 3.6 V, extracted
+     - 62.7
+     - 20.4
+     - 31.1
+   * - ss, -40 C, wcs, 3.0 V, extracted
+     - 64.3
+     - 39.2
+     - 20.1
+
+Extraction still costs about 6 degrees, and the least margin is 62.7 degrees at ff, 85 C.
 
 An extracted run on an earlier floorplan (22:57 UTC), with the mirror load at the far left and the channel tracks in name order, gave 52.7 to 57.5 degrees and a 0.15 pC overshoot of 3.9 % at tt. There the long N1 and N2 tracks ran side by side with 25 fF between them. The mirror load and the driver were then placed under the pair, and N1, N2, OUT and Z were each placed between quiet tracks.
 

@@ -202,7 +202,7 @@ The result sits on three bounds of the space: the top of the finger width (10 um
 Adjustment after extraction
 ---------------------------
 
-The search holds the schematic alone, and after extraction the result kept 53.7 to 58.6 degrees of phase margin at the three corners and 54.5 degrees at ff, 85 C, 3.0 V with bcs passives (``signoff sim`` of the loop testbench on the extracted netlist, the datasheet's section Loop margins). The wiring adds 240 fF to the first-stage node and 204 fF to N1, which the search did not see. The compensation was therefore set again by hand, from probes that edited the extracted netlist (Cc units added between N2 and Z, the nulling resistor's length changed, second-stage fingers added) and ran the loop and pulse testbenches at the corners and crossings. A longer nulling resistor helped at ff, 85 C and hurt at ss, -40 C, 3.0 V, where the crossover is highest, and two more Cc units alone slowed the 1.5 pC step at slow_hot to 19.1 ns. The choice keeps the pair, the tail and the length of the search.
+The search holds the schematic alone, and after extraction the result kept 53.7 to 58.6 degrees of phase margin at the three corners and 54.5 degrees at ff, 85 C, 3.0 V with bcs passives (``signoff sim`` of the loop testbench on the extracted netlist, the datasheet's section Loop margins). The wiring adds 240 fF to the first-stage node and 204 fF to N1, which the search did not see. The compensation was therefore set again outside the search, from probes that edited the extracted netlist (Cc units added between N2 and Z, the nulling resistor's length changed, second-stage fingers added) and ran the loop and pulse testbenches at the corners and crossings. A longer nulling resistor helped at ff, 85 C and hurt at ss, -40 C, 3.0 V, where the crossover is highest, and two more Cc units alone slowed the 1.5 pC step at slow_hot to 19.1 ns. The choice keeps the pair, the tail and the length of the search.
 
 .. list-table::
    :header-rows: 1

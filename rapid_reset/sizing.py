@@ -674,7 +674,7 @@ def parse_changes(words):
 
 
 def adjust(path, changes, reason, evaluate, generator):
-    """Sets sizes of the result at path by hand and takes its figures again at every corner; the search's
+    """Sets sizes of the result at path outside the search and takes its figures again at every corner; the search's
     own sections stay as they were, and [adjusted] records what changed and why."""
     path = Path(path)
     table = _read_toml(path)
@@ -858,7 +858,7 @@ def main(argv=None):
     apply = commands.add_parser("apply", help="set cells/csa.spice to the committed result")
     apply.add_argument("--result", type=Path, default=OUTPUT / "result.toml")
     commands.add_parser("evaluate", help="figures of cells/csa.spice at every corner and crossing")
-    adjusted = commands.add_parser("adjust", help="change sizes of the committed result by hand and take its figures again")
+    adjusted = commands.add_parser("adjust", help="change sizes of the committed result outside the search and take its figures again")
     adjusted.add_argument("--set", action="append", default=[], metavar="NAME=VALUE", help="a size on the search's grid")
     adjusted.add_argument("--reason", required=True, help="why the search's choice is changed, recorded in the result")
     adjusted.add_argument("--result", type=Path, default=OUTPUT / "result.toml")

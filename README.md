@@ -20,7 +20,7 @@ Both first install the package and its test extra with pip into a virtual enviro
 | Python 3.11 or newer with venv; klayout, numpy, optuna and pytest come from PyPI into `build/venv` | the generators, post scripts, the sizing search and the tests |
 | the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | PCells, layer table, rule values, models |
 
-The input pair and the bias of the amplifier were sized by an Optuna search on its schematic, `build/venv/bin/python -m rapid_reset.sizing` (doc/sizing.rst). It takes about 20 minutes on eight idle cores, so it runs outside CI, and its committed result is in `sizing/`. After extraction the compensation was set again by hand with `build/venv/bin/python -m rapid_reset.sizing adjust`, which records the change and its reason in the same result. `make sizecheck` holds the input pair drawn in `build/gds/csa.gds` to that result, and `make picture` renders the amplifier's layout to `doc/csa_layout.png` for the datasheet (both after `make gds`).
+The input pair and the bias of the amplifier were sized by an Optuna search on its schematic, `build/venv/bin/python -m rapid_reset.sizing` (doc/sizing.rst). It takes about 20 minutes on eight idle cores, so it runs outside CI, and its committed result is in `sizing/`. After extraction the compensation was set again outside the search with `build/venv/bin/python -m rapid_reset.sizing adjust`, which records the change and its reason in the same result. `make sizecheck` holds the input pair drawn in `build/gds/csa.gds` to that result, and `make picture` renders the amplifier's layout to `doc/csa_layout.png` for the datasheet (both after `make gds`).
 
 ## Layout
 
