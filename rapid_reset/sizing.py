@@ -652,7 +652,7 @@ def read_result(path=OUTPUT / "result.toml"):
 
 def parse_changes(words):
     """NAME=VALUE words as sizes, each on the search's grid."""
-    names = {field.name: field.type for field in fields(Sizes)}
+    names = [field.name for field in fields(Sizes)]
     changes = {}
     for word in words:
         name, equals, text = word.partition("=")
