@@ -865,7 +865,7 @@ Reset sink
 
 The sink (cell ``sink``, ``cells/sink.spice``) is the constant-current half of the range booster. While RST is high it draws IRES from IN, so the charge held on the input after saturation is removed at a known rate and the width of RST measures it. IRES is set by an rppd resistor held at a ladder voltage. XMR's source S carries eight rppd units of 1/28 um in series (about 59 kOhm) to VSS, and a regulator drives XMR's gate so that S sits at VSET, 0.3/3.3 of VDD. The regulator is a pmos pair on a 1 uA tail (XRA1 on VSET, XRA2 on S) with an nmos mirror load and 250 fF on its output GR. XMR's drain current passes the nmos cascode XMC, whose gate VC comes from the long diode XMCB fed with 1 uA, to node D. Two nmos switches steer it from there: XSI into IN while RST is high, and XSD into DUMP otherwise. The regulator, XMR and the cascode therefore carry IRES at all times, every reset starts at full current, and only D's own capacitance is charged when the current changes path. RST drives two inverters inside the cell, and their outputs RSTB and RSTI drive XSD and XSI.
 
-DUMP is held at VREF by a buffer inside the cell: an nmos pair on a 1 uA tail (XDA1 on VREF, XDA2 on DUMP) with a pmos mirror load, 250 fF on its output GD, and the follower XMF from VDD with a 1 uA bleed XNBL. The steered current flows from VDD through XMF at rest, and D stays near IN's resting level. The buffer takes VREF on a gate only, so it can sit on the filtered VREF of the bias block, whose gigaohm source could not take the current. Nothing on IN is p+. IN meets only the drain of XSI, n+ in the substrate, because IN rises to 3.2 to 3.3 V in a reset (the design review, row B4).
+DUMP is held at VREF by a buffer inside the cell: an nmos pair on a 1 uA tail (XDA1 on VREF, XDA2 on DUMP) with a pmos mirror load, 250 fF on its output GD, and the follower XMF from VDD with a 1 uA bleed XNBL. The steered current flows from VDD through XMF at rest, and D stays near IN's resting level. The buffer takes VREF on a gate only, so it can sit on the filtered VREF of the bias block, whose gigaohm source could not take the current. Nothing on IN is p+. IN meets only the drain of XSI, n+ in the substrate, because IN rises to 3.2 to 3.3 V in a reset of 15 pC (the design review, row B4).
 
 IRES is 5 uA at 3.3 V and tt, not the 10 uA of the plan. The amplifier's pmos source XM6 (80 uA on the search's sizes, 110 uA now) pulls OUT up against the 5 pF load, Cc and Cf at about 10 V/us, and IRES/Cf at 10 uA is the same rate. At 10 uA the end of every reset was slew-limited, IN sagged below VREF by up to 83 mV, and the width INL on the schematic at tt was 1.0 % (the design review, row D1). IRES follows VDD and the rppd corner through VSET and RS, from 4.2 uA (ss, 85 C, wcs, 3.0 V) to 6.2 uA (ff, 85 C, bcs, 3.6 V). Only its constancy during a reset enters the width's linearity.
 
@@ -1073,7 +1073,7 @@ On the schematic at 10 uA the 2.5 pC point fell 34 ns short of the line through 
 After a reset
 ~~~~~~~~~~~~~
 
-RST falls only after the comparator's end delay, about 40 ns after OUT passes VEND on the extracted cells, and the sink removes IRES times that delay beyond the charge. OUT therefore ends above its baseline, not 50 mV under it as the plan expected, and returns with the Krummenacher's decay of about 70 us. The testbench prints OUT's highest point after RST falls and OUT 1 us later, both from the baseline, for every charge. They hardly change with the charge (within 1 mV from 2.5 to 15 pC), and the table gives the 15 pC figures. The cases with leakage are those of the design review, row B3, with 0.5 nA flowing into IN as the detector's leakage does.
+RST falls only after the comparator's end delay, when OUT is 0.2 to 0.3 V past VEND on the extracted cells, and the sink removes IRES times that delay beyond the charge. OUT therefore ends above its baseline, not 50 mV under it as the plan expected, and returns with the Krummenacher's decay of about 70 us. The testbench prints OUT's highest point after RST falls and OUT 1 us later, both from the baseline, for every charge. They hardly change with the charge (within 1 mV from 2.5 to 15 pC), and the table gives the 15 pC figures. The cases with leakage are those of the design review, row B3, with 0.5 nA flowing into IN as the detector's leakage does.
 
 .. list-table::
    :header-rows: 1
@@ -1135,7 +1135,7 @@ The recovery testbench's smooth trigger, which ends the reset within about 1 ns,
      - -8.91
      - 266.4
 
-These come from ``signoff sim signoff/frontend.toml reset_pair`` (09:10 UTC). On the schematic the second event reads 4.6, 4.4 and 4.8 % short, with OUT 121, 105 and 141 mV above its baseline (09:45 UTC). This is the Q0 term of the width, which the reference paper names as the limit of the method at high counting rates ("Design and Experimental Validation of an Integrated Multi-Channel Charge Amplifier for Solid-State Detectors with Innovative Spectroscopic Range Booster", Section III). The end delay is the comparator's, so a VEND tap lower by IRES times that delay over Cf (about 0.2 V) would end the reset near the baseline. The tap belongs to the ladder of the bias block.
+These come from ``signoff sim signoff/frontend.toml reset_pair`` (09:10 UTC). On the schematic the second event reads 4.6, 4.4 and 4.8 % short, with OUT 121, 105 and 141 mV above its baseline (09:45 UTC). This is the Q0 term of the width, which the reference paper names as the limit of the method at high counting rates ("Design and Experimental Validation of an Integrated Multi-Channel Charge Amplifier for Solid-State Detectors with Innovative Spectroscopic Range Booster", Section III). The end delay is the comparator's, so a VEND tap lower by IRES times that delay over Cf (0.2 to 0.3 V) would end the reset near the baseline. The tap belongs to the ladder of the bias block.
 
 Cases
 ~~~~~
@@ -1173,4 +1173,5 @@ Known limits
 
 - The crossings with passives against transistors (ss with bcs, ff with wcs) cannot be named with the configuration's corners and were not run on the extracted cells. The review of the sink ran all sixteen combinations of ss and ff, -40 and 85 C, 3.0 and 3.6 V and wcs and bcs on the schematic (the design review, section Review of the reset sink).
 - The bias, the ladder and VREF are ideal, so the ladder's tap mismatch and the reference's noise are not in these figures.
+- The range booster is specified from 2.5 to 15 pC, ten times the 0.1 to 1.5 pC linear range. A larger charge lifts IN above the supply and past the 3.3 V maximum drain-source voltage of the sg13_hv devices, since nothing clamps IN.
 - OUT ends 0.2 to 0.4 V above its baseline after every reset, and a second event within tens of microseconds reads low (section After a reset).

@@ -122,7 +122,7 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - After a 15 pC reset OUT overshoots the baseline in a spike 11 to 19 ns after RST falls, and then drifts above it (row A6). The review first gave 110 mV at ff, 3.6 V, 85 C, 84 mV at fast_cold and 78 mV at slow_hot with 0.5 nA leakage and the added capacitance, and 57 mV under the baseline at tt with no leakage. Those figures came from a bare ideal switch as the comparator, whose results change with the run length alone, and they are withdrawn. With a smooth trigger and sink (the recovery testbench, method below) the same cases give 121, 70 and 73 mV, with OUT still 85, 46 and 54 mV above the baseline 1 us after the reset, and at tt with no leakage 17 mV of overshoot and 2.7 mV of undershoot. Without leakage or added capacitance the spike is 15 to 22 mV at the three corners, and at ss, 3.0 V, -40 C, wcs OUT stays under the baseline, leaving the reset 12 mV low and returning in about 300 us.
      - Note
      - None in the amplifier. The datasheet gives these figures, and the reset sink's switch-off is to be designed with them in view. The recovery testbench replaces the comparator by RST = 0.5 (1 + tanh((VTH - OUT)/10 mV)), where VTH moves from VSTART to VEND as RST, fed back through a 1 ns RC, rises, and draws 10 uA from IN times RST through a second 1 ns RC. A pulse source with no load limits the time step to 0.25 ns around the end of the reset, because a longer step can jump to the trigger's released state and end the reset early. The figures come from signoff sim on the hand design's schematic of 2026-12-22 (18:45 to 18:50 UTC). On the schematic of the first sizing result the same testbench gave 73.4, 27.6 and 48.8 mV for the three cases with leakage and added capacitance, with OUT 47.6, 12.8 and 36.2 mV above the baseline 1 us after the reset, and no overshoot without them (signoff sim of 21:00 to 21:07 UTC, in the datasheet, section Large signals and resets). At twice the run length and at twice the time points they moved by 0.15 mV or less, and a run with 0.05 ns steps agreed within 0.5 mV. A bare ideal switch in place of the trigger at ss, 3.0 V, -40 C gave -157 to +16 mV 1 us after the reset and 0 to 25 mV of overshoot, changing with the run length and with how the sink was driven. It did not reproduce the RST peak of 1.36 that the second simulation saw. The reset testbench that comes with the range booster must not use a bare ideal switch for RST.
-     - The recovery testbench (benches/recovery.sp), which signoff sim runs and signoff run does not, because it has no row. The reset testbench with the real comparator and sink gives 261, 302 and 411 mV after 15 pC at slow_hot, fast_cold and ff, 3.6 V, 85 C, bcs with 0.5 nA of leakage on the extracted cells (signoff sim of 2026-12-23, 08:54 to 09:05 UTC), because RST falls about 40 ns after OUT passes VEND (row D2).
+     - The recovery testbench (benches/recovery.sp), which signoff sim runs and signoff run does not, because it has no row. The reset testbench with the real comparator and sink gives 261, 302 and 411 mV after 15 pC at slow_hot, fast_cold and ff, 3.6 V, 85 C, bcs with 0.5 nA of leakage on the extracted cells (signoff sim of 2026-12-23, 08:54 to 09:05 UTC), because RST falls when OUT is 0.2 to 0.3 V past VEND (row D2).
    * - B4
      - At 15 pC IN peaks at 3.19 V at ff, 3.0 V, 85 C, 3.30 V at ss, 27 C, bcs and 3.26 V at tt, because the input capacitance falls once the input pair turns off. A pmos or a transmission gate on IN would then conduct into its well.
      - Note
@@ -154,9 +154,9 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - IRES is 5 uA at 3.3 V and tt, from VSET at 0.3/3.3 of VDD over 59 kOhm of rppd, and 15 pC takes 3 us. The sink's budget line falls from 25 to 15 uA. The change went to a reviewer with the statement of work and the plan (rows D2 and D3).
      - The reset testbench. In the sink run the width INL is 0.029, 0.032 and 0.030 % at tt, slow_hot and fast_cold on the extracted cells, and the review found at most 0.066 % over sixteen combinations of ss and ff, -40 and 85 C, 3.0 and 3.6 V and wcs and bcs on the schematic.
    * - D2
-     - RST falls 13 to 20 ns (schematic) or about 40 ns (extracted) after OUT passes VEND, while OUT climbs at IRES/Cf, so the sink removes 0.2 to 0.4 pC beyond the charge. OUT ends 66 to 144 mV (schematic) and 215 to 275 mV (extracted) above its baseline instead of 50 mV under it, stays more than 10 mV away for 160 to 195 us, and a 2.5 pC event 2 us after a 15 pC reset reads 4.0 to 4.6 % (schematic) and 8.6 to 8.9 % (extracted) short.
+     - RST falls 13 to 20 ns after OUT passes VEND on the schematic and, on the extracted cells, when OUT is 0.2 to 0.3 V past VEND. OUT climbs at IRES/Cf meanwhile, so the sink removes 0.2 to 0.4 pC beyond the charge. OUT ends 66 to 144 mV (schematic) and 215 to 275 mV (extracted) above its baseline instead of 50 mV under it, stays more than 10 mV away for 160 to 195 us, and a 2.5 pC event 2 us after a 15 pC reset reads 4.0 to 4.6 % (schematic) and 8.6 to 8.9 % (extracted) short.
      - Erodes margin (no row; the width row takes single events)
-     - None in the sink. The datasheet gives the overshoot and the second-event error. A VEND tap lower by IRES times the end delay over Cf, about 0.2 V, or a faster end stage of the comparator would end the reset near the baseline. The tap belongs to the ladder of the bias block (pending as todo:cell:bias).
+     - None in the sink. The datasheet gives the overshoot and the second-event error. A VEND tap lower by IRES times the end delay over Cf, 0.2 to 0.3 V, or a faster end stage of the comparator would end the reset near the baseline. The tap belongs to the ladder of the bias block (pending as todo:cell:bias).
      - The reset testbench, which prints OUT after every reset at the three corners, and benches/reset_pair.sp (the datasheet, section Range booster, After a reset).
    * - D3
      - With the default tolerance the reset testbench counted a 0.2 ns runt on RST as a second pulse at 8.18 pC (ff, -40 C, 3.0 V, bcs) and stopped on a too-small step at 3.6 V with bcs and with wcs. A run that stops wrote a charge with no width rather than the refused word. Reruns of single charges at reltol=1e-4 and a 0.1 ns step gave one clean pulse.
@@ -167,7 +167,7 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
 Held in the first review
 ------------------------
 
-The first review found the stage headroom sufficient at tt, slow_hot and fast_cold. At 15 pC IN stays below 2.95 V with no junction forward biased, and charge conservation keeps the width linear across the saturation boundary. A second event arriving during a reset is handled, and power-up leaves no stuck state (the start-up of the reference and the charging of VREF are case S1). The doubled Cf shows as a gain of 0.5 mV/fC and the removed guard ring is caught by the ring rule. A pair drawn without its ring fails the ring rule, and LVS too, because the ring is its only bulk tie. Full-scale slew is near 110 V/us at slow_hot, and neither the Miller zero nor the noise of the idle sink is a concern. The offset rows of the primitives have margin, with a 3-sigma offset near 6.6 mV for the nmos pair and 4.3 mV for the pmos pair at 10/2 um. The offset testbench of 2026-12-22 gave 7.27 mV and 3.92 mV (the reference manual, section Test cells). The CI time budget was not shown to fail.
+The first review found the stage headroom sufficient at tt, slow_hot and fast_cold. At 15 pC no junction on IN is forward biased, because IN meets only n+ diffusion (row B4), and charge conservation keeps the width linear across the saturation boundary. A second event arriving during a reset is handled, and power-up leaves no stuck state (the start-up of the reference and the charging of VREF are case S1). The doubled Cf shows as a gain of 0.5 mV/fC and the removed guard ring is caught by the ring rule. A pair drawn without its ring fails the ring rule, and LVS too, because the ring is its only bulk tie. Full-scale slew is near 110 V/us at slow_hot, and neither the Miller zero nor the noise of the idle sink is a concern. The offset rows of the primitives have margin, with a 3-sigma offset near 6.6 mV for the nmos pair and 4.3 mV for the pmos pair at 10/2 um. The offset testbench of 2026-12-22 gave 7.27 mV and 3.92 mV (the reference manual, section Test cells). The CI time budget was not shown to fail.
 
 Review of the amplifier as designed
 -----------------------------------
