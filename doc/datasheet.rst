@@ -103,7 +103,7 @@ The input pair's gm is the operating-point gm of XM1 (``@n.xdut.xm1.nsg13_hv_pmo
 Figures
 ~~~~~~~
 
-The schematic figures come from ``signoff sim signoff/frontend.toml op pulse noise linearity loop bandwidth --schematic -j 8`` of 2026-12-23 at 23:40 UTC. At fast_cold the operating point of that run fell back to ngspice's transient start with OUT at VDD, so the fast_cold column of op, pulse, noise and linearity comes from the same testbenches in a scratch copy of the configuration with the shunt at 1 fS (23:42 UTC), which found the DC solution (section Methods and checks). The extracted figures come from ``signoff run signoff/frontend.toml``, started on 2026-12-23 at 21:35 UTC, which ended in SIGNOFF PASS on the three cells with VREF, VBASE, the taps and the bias currents from ideal sources. tt is 27 C, slow_hot is ss at 85 C with wcs passives and fast_cold is ff at -40 C with bcs passives. The gain follows Cf over the cap corners (0.9 and 1.1 pF). The op testbench carries the comparator and the sink, so the supply current is that of the three cells. The bandwidth testbench has no row and was run on the schematic only. In that sign-off run the pulse testbench still took the settled level of the 0.015 pC step at 351 ns, where it now takes it at 251 ns, and the ringing has died out well before either.
+The schematic figures come from ``signoff sim signoff/frontend.toml op pulse noise linearity loop bandwidth --schematic -j 8`` of 2026-12-23 at 23:40 UTC. At fast_cold the operating point of that run fell back to ngspice's transient start with OUT at VDD, so the fast_cold column of op, pulse, noise and linearity comes from the same testbenches in a scratch copy of the configuration with the shunt at 1 fS (23:42 UTC), which found the DC solution (section Methods and checks). The extracted figures come from ``signoff run signoff/frontend.toml``, started on 2026-12-25 at 07:56 UTC, which ended in SIGNOFF PASS on the three cells with VREF, VBASE, the taps and the bias currents from ideal sources. tt is 27 C, slow_hot is ss at 85 C with wcs passives and fast_cold is ff at -40 C with bcs passives. The gain follows Cf over the cap corners (0.9 and 1.1 pF). The op testbench carries the comparator and the sink, so the supply current is that of the three cells. The bandwidth testbench has no row and was run on the schematic only.
 
 Every required row of the specification was met on the extracted netlists at the three corners, and so was the project's phase-margin row. The stretch row of the 6 us ENC was missed. The bias block and the layout of the whole front end stay on the pending list, so no release is cut.
 
@@ -139,7 +139,7 @@ Every required row of the specification was met on the extracted netlists at the
      - 9.9, 14.8
      - 7.4, 13.7
      - 11.7, 17.1
-     - 8.8, 15.9
+     - 8.9, 15.9
      - 8.2, 12.8
      - 6.1, 11.8
      - 20
@@ -153,11 +153,11 @@ Every required row of the specification was met on the extracted netlists at the
      - 0.85 to 1.15
    * - overshoot at 0.015 pC (%)
      - 0.09
-     - 1.86
+     - 1.83
      - 0.06
-     - 0.61
+     - 0.60
      - 0.16
-     - 3.42
+     - 3.36
      -
    * - overshoot at 0.15 and 1.5 pC (%)
      - 0.16, 0.02
@@ -169,11 +169,11 @@ Every required row of the specification was met on the extracted netlists at the
      -
    * - INL, 0.1 to 1.5 pC in six steps (%)
      - 0.0010
-     - 0.0019
-     - 0.0023
-     - 0.0033
-     - 0.0004
      - 0.0018
+     - 0.0023
+     - 0.0034
+     - 0.0004
+     - 0.0019
      - 0.5
    * - ENC at 1 us CR-RC (e- rms)
      - 218
@@ -197,7 +197,7 @@ Every required row of the specification was met on the extracted netlists at the
      - 73.5
      - 68.0
      - 69.8
-     - 63.3
+     - 63.2
      - at least 60 (the project's row)
    * - crossover (MHz)
      - 27.1
@@ -205,11 +205,11 @@ Every required row of the specification was met on the extracted netlists at the
      - 23.1
      - 23.8
      - 32.2
-     - 33.3
+     - 33.2
      - none (printed only)
    * - gain margin (dB)
      - 40.6
-     - 24.9
+     - 25.0
      - 52.5
      - 26.6
      - 34.3
@@ -245,7 +245,7 @@ Before the compensation was set again (the study "Sizing", section Adjustment af
 Loop margins
 ~~~~~~~~~~~~
 
-The table holds the extracted amplifier at the corners and at the crossings of the architecture where the loop is least damped or fastest. The corners come from the sign-off run of 21:35 UTC. ff, 85 C, bcs comes from ``signoff sim signoff/frontend.toml op pulse loop --corner fast_cold --at temp=85 --at vdd=3.0,3.6`` (22:58 UTC), and ss, -40 C, wcs, 3.0 V from ``signoff sim signoff/frontend.toml op pulse loop --corner slow_hot --at temp=-40 --at vdd=3.0`` (pulse at 22:50 UTC, and op in a second run at 22:59 UTC, because the first fell back to the transient start). Newton's method did not find the operating point of the loop testbench there on the extractions of either run, so its margins come from the loop testbench run through ``rapid_reset.sizing.Bench`` on six fresh extractions of the same layout with the extracted comparator and sink beside it, of which three converged and gave the same figures to 0.01 degree (23:31 UTC). The loop testbench carries the comparator's schematic on OUT, which stands for the 0.1 pF of its input (115.7 fF extracted). The figures before the change come from the extracted run of 09:47 UTC at the corners, from ``signoff sim`` of the loop testbench at ff, 85 C (18:55 UTC), and from the same kind of probe at the other crossings and for the 0.015 pC step, with the extracted comparator and sink (19:39 to 19:56 UTC).
+The table holds the extracted amplifier at the corners and at the crossings of the architecture where the loop is least damped or fastest. The corners come from the sign-off run of 2026-12-25, 07:56 UTC. ff, 85 C, bcs comes from ``signoff sim signoff/frontend.toml op pulse loop --corner fast_cold --at temp=85 --at vdd=3.0,3.6`` (2026-12-25, 08:24 UTC). ss, -40 C, wcs, 3.0 V comes from one run of ``signoff sim signoff/frontend.toml op pulse loop --corner slow_hot --at temp=-40 --at vdd=3.0``, three of ``pulse loop`` and three of ``pulse`` alone with the same options (08:25 to 08:33 UTC), each on a fresh extraction of the layout. There the op testbench found its operating point, the pulse testbench in three of seven runs and the loop testbench in one of four. In the others ngspice left the amplifier with OUT near 1.08 V (the design review, row C2), or the loop testbench found no operating point and stopped, and the figures come from the runs that converged, which agree to the digits given. The loop testbench carries the comparator's schematic on OUT, which stands for the 0.1 pF of its input (115.7 fF extracted). The figures before the change come from the extracted run of 09:47 UTC at the corners, from ``signoff sim`` of the loop testbench at ff, 85 C (18:55 UTC), and from the same kind of probe at the other crossings and for the 0.015 pC step, with the extracted comparator and sink (19:39 to 19:56 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -261,54 +261,54 @@ The table holds the extracted amplifier at the corners and at the crossings of t
    * - tt
      - 65.8 (56.0)
      - 28.0 (27.5)
-     - 24.9 (24.2)
-     - 1.86 (9.81)
+     - 25.0 (24.2)
+     - 1.83 (9.81)
      - 0.10 (0.94)
      - 7.4, 13.7
    * - slow_hot
      - 68.0 (58.3)
      - 23.8 (23.1)
      - 26.6 (26.1)
-     - 0.61 (8.37)
+     - 0.60 (8.37)
      - 0.08 (0.81)
-     - 8.8, 15.9
+     - 8.9, 15.9
    * - fast_cold
-     - 63.3 (53.4)
-     - 33.3 (32.8)
+     - 63.2 (53.4)
+     - 33.2 (32.8)
      - 23.2 (22.3)
-     - 3.42 (11.39)
+     - 3.36 (11.39)
      - 0.13 (1.18)
      - 6.1, 11.8
    * - ff, 85 C, bcs, 3.0 V
-     - 62.8 (54.6)
+     - 62.7 (54.6)
      - 20.3 (19.8)
      - 31.0 (30.5)
-     - 5.81 (12.46)
-     - 1.75 (5.79)
+     - 5.83 (12.46)
+     - 1.77 (5.79)
      - 9.9, 14.5
    * - ff, 85 C, bcs, 3.6 V
      - 62.7 (54.7)
      - 20.4 (19.8)
-     - 31.1 (30.8)
-     - 5.84 (12.36)
-     - 1.79 (5.79)
-     - 9.8, 14.4
+     - 31.2 (30.8)
+     - 5.87 (12.36)
+     - 1.81 (5.79)
+     - 9.9, 14.4
    * - ss, -40 C, wcs, 3.0 V
-     - 64.3 (55.6)
-     - 39.2 (37.4)
-     - 20.1 (19.6)
+     - 64.4 (55.6)
+     - 39.3 (37.4)
+     - 20.2 (19.6)
      - 1.13 (8.52)
      - 0.11 (1.09)
      - 4.7, 13.1
 
 The figures in parentheses are those before the change. The margin is least at ff, 85 C, where the loop is slowest, and the 0.015 pC step overshoots most there. The supply does not move the loop at ff, 85 C. The gain margin is least at ss, -40 C, 3.0 V, where the crossover is highest.
 
-The overshoot falls with the size of the step, because the loop is not linear at the level of a few millivolts on IN. At tt on the extracted netlist the pulse testbench gives 2.71 % at 0.0015 pC, 2.51 % at 0.005 pC, 1.85 % at 0.015 pC and 0.11 % at 0.045 pC (copies of the sign-off run's deck with reltol at 1e-5, 22:15 to 22:42 UTC). The step response computed from the ``.ac`` response of OUT to a current into IN on the same netlist, with the comparator and the sink, overshoots 2.88 % and settles at 0.9805 mV/fC (a probe of 22:09 UTC that integrates the imaginary part of the response from 100 Hz to 10 GHz). It is the small-signal limit, and the two smallest steps approach it. The 0.015 pC figure of the testbench did not move when reltol went from 1e-3 to 1e-6 or the time step from 0.1 to 0.02 ns. What damps the larger steps has not been traced.
+The overshoot falls with the size of the step, because the loop is not linear at the level of a few millivolts on IN. At tt on the extracted netlist of the sign-off run of 2026-12-23, 21:35 UTC, whose layout had no tie row in the mirror load, the pulse testbench gives 2.71 % at 0.0015 pC, 2.51 % at 0.005 pC, 1.85 % at 0.015 pC and 0.11 % at 0.045 pC (copies of that run's deck with reltol at 1e-5, 22:15 to 22:42 UTC). The step response computed from the ``.ac`` response of OUT to a current into IN on the same netlist, with the comparator and the sink, overshoots 2.88 % and settles at 0.9805 mV/fC (a probe of 22:09 UTC that integrates the imaginary part of the response from 100 Hz to 10 GHz). It is the small-signal limit, and the two smallest steps approach it. The 0.015 pC figure of the testbench did not move when reltol went from 1e-3 to 1e-6 or the time step from 0.1 to 0.02 ns. What damps the larger steps has not been traced.
 
 Layout
 ~~~~~~
 
-The cell is drawn by ``rapid_reset.csa`` from the library's primitives (the reference manual, section Charge amplifier layout). Its blocks stand in two rows about a horizontal routing channel, inside a ptap ring on VSS. The upper row holds, from the left, the tail gate filter, the bias row, the Cf array, the two devices on IN (XMKD and XMKE) and the input pair, drawn in two rows in its own ntap ring on TAIL. The lower row holds XCK, the tail filter capacitors with XCP, the Cc array, the nulling resistor, the driver row (XM5, XMK2, XMK3, XMKC) and the mirror load, a common centroid of two 20/6 um units a device. The mirror load and the driver sit under the pair, so N1 and N2 stay short. In the bias row XMT and XM6 are each drawn as two halves that flank the reference diode XMB (16 and 16 fingers, 4 and 4), so a gradient along the row cancels to first order. This answers the design review, row C4, in part, as it is a centroid in one direction and not a common-centroid array, and LVS merges the halves.
+The cell is drawn by ``rapid_reset.csa`` from the library's primitives (the reference manual, section Charge amplifier layout). Its blocks stand in two rows about a horizontal routing channel, inside a ptap ring on VSS. The upper row holds, from the left, the tail gate filter, the bias row, the Cf array, the two devices on IN (XMKD and XMKE) and the input pair, drawn in two rows in its own ntap ring on TAIL. The lower row holds XCK, the tail filter capacitors with XCP, the Cc array, the nulling resistor, the driver row (XM5, XMK2, XMK3, XMKC) and the mirror load, a common centroid of two 20/6 um units a device with a substrate tie row across its middle (the kit's latch-up rule LU.b). The mirror load and the driver sit under the pair, so N1 and N2 stay short. In the bias row XMT and XM6 are each drawn as two halves that flank the reference diode XMB (16 and 16 fingers, 4 and 4), so a gradient along the row cancels to first order. This answers the design review, row C4, in part, as it is a centroid in one direction and not a common-centroid array, and LVS merges the halves.
 
 The channel holds one Metal4 track a net, 0.5 um wide and 2 um for VDD and VSS. From the bottom they run VSS, N1, VDD, N2, VREF, OUT, VBASE, Z, IBIAS, TAIL, PT, KP, KN, KT, KA, KB and PR1 to PR7, so N1, N2, OUT and Z each lie between quiet tracks. IN never enters the channel. One Metal4 line above the upper row joins the top-plate bar of Cf, the IN exits of the XMKD/XMKE row and the pair's gate trunk, and the layout test checks that no metal of another net lies over or under it, the rings excepted.
 
@@ -316,11 +316,11 @@ The channel holds one Metal4 track a net, 0.5 um wide and 2 um for VDD and VSS. 
    :width: 100%
    :alt: Layout of the cell csa. The upper row holds the tail gate filter, the bias row, Cf, the devices on IN and the input pair, the lower row the capacitor arrays, the nulling resistor, the driver and the mirror load, with the Metal4 channel between them and the IN line along the top.
 
-The picture is made by ``make picture`` from ``build/gds/csa.gds``. The cell measures 493.4 by 187.3 um over every drawn layer, the outer ring's Metal1 included (read from the GDS with KLayout), which is the area of 92402 um2 that the sign-off run of 21:35 UTC gives. The eighth Cc unit widened the Cc array by one column and the bias row by three second-stage fingers. DRC, LVS on device sizes and the extraction with resistance and capacitance passed in that run, and the same run caught its four planted faults (``feedback_cap_doubled``, ``input_pair_halved_layout``, ``input_pair_halved`` and ``csa_ring_removed``).
+The picture is made by ``make picture`` from ``build/gds/csa.gds``. The cell measures 493.4 by 187.3 um over every drawn layer, the outer ring's Metal1 included (read from the GDS with KLayout), which is the area of 92402 um2 that the sign-off run of 2026-12-25, 07:56 UTC gives. The eighth Cc unit widened the Cc array by one column and the bias row by three second-stage fingers. DRC, LVS on device sizes and the extraction with resistance and capacitance passed in that run, and the same run caught its four planted faults (``feedback_cap_doubled``, ``input_pair_halved_layout``, ``input_pair_halved`` and ``csa_ring_removed``).
 
 An earlier floorplan had the mirror load at the far left and the channel tracks ordered by name. Its long N1 and N2 tracks ran side by side with 25 fF between them, and its bias row took the supply through its own ring. Extracted, it gave phase margins of 52.7 to 57.5 degrees and a 0.15 pC overshoot of 3.9 % at tt (``signoff run signoff/frontend.toml`` of 22:57 UTC), and the present floorplan replaced it.
 
-The extraction moves the figures at tt as follows, from the schematic run of 23:40 UTC to the sign-off run of 21:35 UTC. The supply current is that of the amplifier, the comparator and the sink.
+The extraction moves the figures at tt as follows, from the schematic run of 23:40 UTC to the sign-off run of 2026-12-25, 07:56 UTC. The supply current is that of the amplifier, the comparator and the sink.
 
 .. list-table::
    :header-rows: 1
@@ -336,7 +336,7 @@ The extraction moves the figures at tt as follows, from the schematic run of 23:
      - -4.1 %
    * - rise time at 0.15 pC (ns)
      - 9.90
-     - 7.41
+     - 7.42
      - -25.1 %
    * - rise time at 1.5 pC (ns)
      - 14.81
@@ -357,11 +357,11 @@ The extraction moves the figures at tt as follows, from the schematic run of 23:
 
 The ENC falls because of the kit's model and not the layout. The extracted netlist holds each side of the pair as 84 one-finger instances, where the schematic holds one instance with ng=84, and the model gives the one-finger instances less noise. On the search's sizes, the schematic with the pair written finger by finger gave 207.2 e- at tt against 217.8 e- as written (pulse and spectrum at tt through ``rapid_reset.sizing.Bench``, a probe of 2026-12-22, 23:40 UTC). Against that schematic the extracted ENC is about 1 % higher, which is what the wiring adds.
 
-The phase margin falls by 6.1 degrees because of the wiring on the first stage. The C lines of the extracted netlist, summed by net (a probe of 23:44 UTC), put 247 fF on N2 and 207 fF on N1. On the search's sizes N2 carried 240 fF, of which 81 fF is to TAIL inside the pair, where the drain stripes run beside the tail stripe, and N1 carried 204 fF, and extraction took 5.3 to 6.4 degrees. The compensation was therefore set against the extracted netlist, and the schematic now keeps about 70 degrees. With less margin the small step rises faster, which puts the 0.15 pC rise 25.1 % under the schematic's. The gain margin falls from 40.6 to 24.9 dB, and the -180 degree crossing moves from 451 to 163 MHz. No probe has looked for the cause of that yet.
+The phase margin falls by 6.1 degrees because of the wiring on the first stage. The C lines of the extracted netlist, summed by net (a probe of 23:44 UTC), put 247 fF on N2 and 207 fF on N1. On the search's sizes N2 carried 240 fF, of which 81 fF is to TAIL inside the pair, where the drain stripes run beside the tail stripe, and N1 carried 204 fF, and extraction took 5.3 to 6.4 degrees. The compensation was therefore set against the extracted netlist, and the schematic now keeps about 70 degrees. With less margin the small step rises faster, which puts the 0.15 pC rise 25.1 % under the schematic's. The gain margin falls from 40.6 to 25.0 dB, and the -180 degree crossing moves from 451 to 163 MHz. No probe has looked for the cause of that yet.
 
 The charge gain falls by 1.8 % because of parasitic capacitance beside Cf and on IN, which carries 154 fF of wiring. The supply current is 0.5 % lower. On the earlier floorplan the supply drop of 33 mV at the bias row left the tail mirror 2.2 % low (``.op`` on its extracted netlist, 23:35 UTC), and it drew 0.403 mA. The sources of the bias row are now fed straight from 2 um tracks, and the remaining 0.6 % has not been traced by a probe.
 
-``tests/test_postlayout.py`` extracts the layout and holds these shifts at tt: the ENC within 0 to +6 % of the schematic written finger by finger, and the rise times within -25 to +10 % and the gains within -3 to +0.2 % of the schematic. The 0.15 pC rise time now misses its bound by 0.05 % and stands in the test as a listed miss, which does not fail the tests.
+``tests/test_postlayout.py`` extracts the layout and holds these shifts at tt: the ENC within 0 to +6 % of the schematic written finger by finger, and the rise times within -25 to +10 % and the gains within -3 to +0.2 % of the schematic. In the test's own runs (``rapid_reset.sizing.Bench``, two extractions, 2026-12-25, 08:18 to 08:30 UTC) the 0.15 pC rise is 9.897 ns on the schematic and 7.429 ns extracted, 24.93 % faster and 0.07 % inside the bound, while the sign-off figures above give 25.1 %. The two extractions moved the extracted rise by 0.0003 ns.
 
 The design review, row R8, asks for the shifts of a halved input pair. The fault ``input_pair_halved`` draws the pair with 40 fingers of 10/0.5 um a side in the schematic and the layout, the nearest count to half that two rows can hold, with the tail unchanged. It was run extracted as ``signoff sim signoff/frontend.toml pulse noise loop op -j 3`` on a copy with the fault applied (2026-12-22, 23:53 UTC), on the search's sizes before the compensation was set again, and the full pair's figures below are those of the same sizes. It has not been repeated on the present compensation.
 
@@ -447,7 +447,7 @@ The pulse testbench injects the charge as a 1 ns current pulse into IN at 50 ns,
 
 ``rapid_reset.noise`` is the second ENC method. It weights the unshaped OUT spectrum of the same run by the CR-RC response and divides by the charge gain of the same run, and it fails the run when the two methods differ by more than 5 %. In the schematic run of 23:53 UTC and the extracted run of 00:00 UTC they differed by -0.09 to -0.18 % at 1 us and by -1.6 to -2.4 % at 6 us. The testbench's figure is the larger because the Krummenacher decay lowers the shaped peak a little, which the ideal step of the second method does not have. Against the hand formula the module agrees within 0.01 % on an ideal amplifier in its unit tests, each noise source alone and together.
 
-The loop testbench breaks the wire from OUT to Cf and to the Krummenacher's gate in a copy of the netlist and takes the loop gain T from one voltage and one current injection at the break (Middlebrook's double injection), from 100 Hz to 10 GHz. The specification has no margin row, so the project holds the phase margin to at least 60 degrees at every corner in a row of its own, and prints the crossover and the gain margin without limits. A loop testbench that crashes or prints no margin fails the run. In the sign-off run of 21:35 UTC the loop gain has one 0 dB crossing at every corner. The margins at the corners and crossings are in the section Loop margins, and the design review, section Loop margins, keeps the earlier designs' probes with added capacitance. A unit test holds the method to the formula of a two-pole loop within 0.5 degrees.
+The loop testbench breaks the wire from OUT to Cf and to the Krummenacher's gate in a copy of the netlist and takes the loop gain T from one voltage and one current injection at the break (Middlebrook's double injection), from 100 Hz to 10 GHz. The specification has no margin row, so the project holds the phase margin to at least 60 degrees at every corner in a row of its own, and prints the crossover and the gain margin without limits. A loop testbench that crashes or prints no margin fails the run. In the sign-off run of 2026-12-25, 07:56 UTC the loop gain has one 0 dB crossing at every corner. The margins at the corners and crossings are in the section Loop margins, and the design review, section Loop margins, keeps the earlier designs' probes with added capacitance. A unit test holds the method to the formula of a two-pole loop within 0.5 degrees.
 
 The recovery testbench injects 15 pC and stands in for the range booster with RST = 0.5 (1 + tanh((VTH - OUT)/10 mV)), where VTH moves from VSTART (0.6/3.3 of VDD) to VEND (2.55/3.3 of VDD) as RST, fed back through a 1 ns RC, rises. RST drives a 10 uA sink on IN through a second 1 ns RC. It prints the reset width, the overshoot of OUT after the reset and the delay to its peak, OUT 1 us after the reset, the drift peak after that, and the dip of IN, and it takes the detector leakage and added capacitance on IN and on the first-stage node as parameters. It has no row, so it runs with ``signoff sim signoff/frontend.toml recovery --schematic`` and not in ``signoff run``.
 
@@ -1029,7 +1029,7 @@ Range booster
 
 The range booster is the comparator on OUT and the sink on IN, with RST from the comparator driving the sink. A charge beyond about 2.2 pC drives OUT under VSTART, RST rises and the sink draws IRES from IN. IN falls back to VREF, the amplifier leaves saturation and OUT climbs at IRES/Cf, and RST falls when OUT passes VEND. The width of RST is (Q + Q0 - Q1)/IRES with the delays of the comparator added, where Q0 is the charge left from earlier events and Q1 is constant.
 
-The figures of this section and of the sink's were taken on the search's sizes, before the compensation was set again (section Loop margins). The sign-off run of 21:35 UTC on the present amplifier gave a reset-width INL of 0.020, 0.020 and 0.039 % at tt, slow_hot and fast_cold. The reset's end, OUT after a reset and the second event have not been run again on the present amplifier.
+The figures of this section and of the sink's were taken on the search's sizes, before the compensation was set again (section Loop margins). The sign-off run of 2026-12-25, 07:56 UTC on the present amplifier gave a reset-width INL of 0.021, 0.029 and 0.041 % at tt, slow_hot and fast_cold. The reset's end, OUT after a reset and the second event have not been run again on the present amplifier.
 
 The reset testbench (``benches/reset.sp``) instantiates the amplifier, the comparator and the sink as cells, so signoff runs it on their extracted netlists, with VREF, VBASE, VSTART, VEND, VSET and the three bias currents from sources at the ladder's ratios. EN rises 20 ns after the operating point, so the latch starts cleared. For each charge from 2.5 to 15 pC (six in CI, twelve in the full form, ``--at points=12``) a 1 ns current pulse enters IN, the testbench counts RST's rising edges at VDD/2, and it writes the width of a single whole pulse, or a word in its place, which the fit refuses. ``rapid_reset.linearity`` fits a least-squares line and prints the largest residual over the 15 pC width as ``width_inl_pct``. The testbench runs gear integration at reltol=1e-4, because trapezoidal steps leave decaying false currents of nanoamperes in the switch models after an edge and the default tolerance let ff, -40 C crossings stop on a too-small step or count a 0.2 ns runt as a pulse (the design review, row D3).
 

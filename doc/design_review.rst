@@ -42,12 +42,12 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - The second pole was budgeted as gm2/CL. With about 0.9 pF on the first-stage node and Cc at 2 pF it lies near 34 MHz, which gives about 46 degrees of phase margin and 20 % overshoot at the crossover then planned. That overshoot is enough to start a reset on a full-scale step.
      - Erodes margin
      - The search requires at least 60 degrees of phase margin at slow_hot and at most 5 % overshoot of a 1.5 pC step at fast_cold, and rise time is taken from simulation rather than the single-pole rule. Note that a two-pole loop at exactly 60 degrees overshoots about 9 %, so the overshoot limit needs about 65 degrees where it applies.
-     - The project's row phase_margin in signoff/frontend.toml holds the extracted loop to at least 60 degrees at tt, slow_hot and fast_cold, and the pulse testbench prints the overshoot of 0.015, 0.15 and 1.5 pC steps. The search's result kept 53.7 to 58.6 degrees after extraction, so the second stage, Cc and the nulling resistor were set again outside the search (the study "Sizing", section Adjustment after extraction). The sign-off run of 2026-12-23, 21:35 UTC gives 65.8, 68.0 and 63.3 degrees, and the 0.015 pC step overshoots 1.86, 0.61 and 3.42 % (section Loop margins).
+     - The project's row phase_margin in signoff/frontend.toml holds the extracted loop to at least 60 degrees at tt, slow_hot and fast_cold, and the pulse testbench prints the overshoot of 0.015, 0.15 and 1.5 pC steps. The search's result kept 53.7 to 58.6 degrees after extraction, so the second stage, Cc and the nulling resistor were set again outside the search (the study "Sizing", section Adjustment after extraction). The sign-off run of 2026-12-25, 07:56 UTC gives 65.8, 68.0 and 63.2 degrees, and the 0.015 pC step overshoots 1.83, 0.60 and 3.36 % (section Loop margins).
    * - R6
      - A bias current that follows UT/R rises 1.31 times at ff, 85 C with bcs resistors and takes the supply to about 0.62 mA. No CI corner sees this, because slow_hot uses wcs resistors and fast_cold is cold.
      - Fails a row at a crossing
      - The budget is 520 uA at tt, and the search holds the supply current to 0.57 mA at ff, 85 C with bcs passives. The crossings study names that case, and ss, -40 C with wcs passives for rise time. Note that 520 uA times 1.31 is about 0.68 mA. The 0.57 mA bound allows a rise of under 10 % from tt, so the bias law must be chosen to meet it.
-     - The sizing search holds the amplifier's supply current at tt to 0.44 mA and its rise time at slow_cold (ss, -40 C, wcs passives) to 16 ns. The rerun's result (23:17 UTC) draws 0.4106 mA at tt and 0.4110 mA at ff, 85 C with bcs passives, and rises in at most 12.1 ns at slow_cold, with the ideal 10 uA IBIAS of the testbenches. After extraction it draws 0.4083 mA at tt (extracted run). The first sizing result drew 0.4304 and 0.4308 mA and rose in at most 10.9 ns at slow_cold. The supply bound at fast_hot_high and fast_hot_low depends on the bias law, so it comes with the bias block and the crossings study (pending as todo:cell:bias and todo:study:crossings). The 3.6 V case is the one to watch, because the ladder current rises with supply. The compensation set after extraction added 30 uA to the second stage, so the front end's three cells draw 0.4647 mA at tt on the schematic and 0.4623 mA extracted (schematic run of 23:40 UTC, sign-off run of 21:35 UTC), and the amplifier takes 44 uA per uA of IBIAS.
+     - The sizing search holds the amplifier's supply current at tt to 0.44 mA and its rise time at slow_cold (ss, -40 C, wcs passives) to 16 ns. The rerun's result (23:17 UTC) draws 0.4106 mA at tt and 0.4110 mA at ff, 85 C with bcs passives, and rises in at most 12.1 ns at slow_cold, with the ideal 10 uA IBIAS of the testbenches. After extraction it draws 0.4083 mA at tt (extracted run). The first sizing result drew 0.4304 and 0.4308 mA and rose in at most 10.9 ns at slow_cold. The supply bound at fast_hot_high and fast_hot_low depends on the bias law, so it comes with the bias block and the crossings study (pending as todo:cell:bias and todo:study:crossings). The 3.6 V case is the one to watch, because the ladder current rises with supply. The compensation set after extraction added 30 uA to the second stage, so the front end's three cells draw 0.4647 mA at tt on the schematic and 0.4623 mA extracted (schematic run of 23:40 UTC, sign-off run of 2026-12-25, 07:56 UTC), and the amplifier takes 44 uA per uA of IBIAS.
    * - R7
      - The wildcard pending rows frontend:* and primitives:* would turn a crashed testbench or a lost figure into SIGNOFF OPEN, so CI would stay green after a row already met is missed.
      - Blocks the gate
@@ -92,7 +92,7 @@ The amplifier's input pair, tail, second-stage current, Cc and nulling resistor 
      - The worst small-signal overshoot is at ff, 85 C with bcs passives, 6.0 % at 0.15 pC on the schematic and 7.4 % with the added capacitance, while the plan's check (1.5 pC at fast_cold) shows 0.6 %. The review also gave a phase margin over 100 degrees and a loop gain that comes back to -3.5 to -4 dB at 50 to 80 MHz near -235 degrees, with a sensitivity peak of 3.2 to 3.6 dB. None of these loop figures holds. The loop testbench (double injection between OUT and the feedback, section Loop margins below) run on this design's schematic on 2026-12-22 gave 63.9, 65.1 and 62.4 degrees at tt, slow_hot and fast_cold, with crossovers of 23.2, 19.7 and 27.7 MHz and gain margins of 47.6, 55.4 and 42.6 dB. Its loop gain falls steadily from 1 to 300 MHz, to -7.0 to -11.3 dB at 50 MHz and -13.4 to -17.8 dB at 80 MHz, and its sensitivity peak is 1.9 to 2.2 dB.
      - Erodes margin
      - The nulling resistor was lengthened from 2/14 to 2/18 um, which cut the 0.15 pC overshoot at ff, 85 C, bcs to 3.3 % (4.4 % with the added capacitance). The tail gate filter of B1 then slowed the loop by about 0.5 ns, and the resistor went back to 2/16 um. The hand design overshot 4.0 % there (5.2 % with the added capacitance), and its worst rise time was 16.5 ns (slow_hot, 1.5 pC). The sizing search holds the 0.15 pC overshoot at ff, 85 C, bcs, 3.3 V to 5 % as a constraint of its own. The first sizing result overshot 4.58 % there on the schematic and 5.12 % with 0.3 pF added on OUT, with a worst rise time of 13.2 ns. The rerun's result overshoots 4.61 % there on the schematic, with a worst rise time of 14.7 ns (slow_hot, 1.5 pC).
-     - Recorded runs of the loop and pulse testbenches on the extracted netlist at ff, 85 C, bcs, 3.0 and 3.6 V and ss, -40 C, wcs, 3.0 V (section Loop margins). With the compensation set against the extracted netlist the margin there is 62.7 and 64.3 degrees, and the 0.015 pC step overshoots 5.8 % at ff, 85 C, where it overshot 12.4 % on the search's sizes. The hand design's and the first sizing result's probes with added capacitance stay in the section Loop margins.
+     - Recorded runs of the loop and pulse testbenches on the extracted netlist at ff, 85 C, bcs, 3.0 and 3.6 V and ss, -40 C, wcs, 3.0 V (section Loop margins). With the compensation set against the extracted netlist the margin there is 62.7 and 64.4 degrees, and the 0.015 pC step overshoots 5.8 to 5.9 % at ff, 85 C, where it overshot 12.4 % on the search's sizes. The hand design's and the first sizing result's probes with added capacitance stay in the section Loop margins.
    * - A5
      - At 3.0 V the ladder places VSTART 1.818 V under VBASE. A 1.5 pC step with 0.5 nA leakage at ff, 85 C, bcs ends 86 mV above VSTART. With VSTART moved to 0.5 V as case S2 allows, a 2.5 pC charge at ss, 85 C, wcs, 3.6 V brings OUT only to 0.560 V and fires no reset, and 2.6 pC does.
      - Erodes margin; the second case is at a point inside the specification's ranges that the crossing list does not hold
@@ -346,7 +346,7 @@ The search's result (23:17 UTC) has seven Cc units (1.75 pF), 160 uA a side in t
 
 Extraction costs 5.3 to 6.4 degrees of phase margin and 10.7 to 24.3 dB of gain margin, and it moves the crossover by 0.6 MHz or less. The cause is the wiring on the first-stage node. A probe of 23:50 UTC summed the C lines of the extracted netlist to 240 fF on N2, 81 fF of it to TAIL inside the pair, where the drain stripes run beside the tail stripe, and 204 fF on N1. The loss is in line with the probes of the first sizing result above, where 0.3 pF on N2 and 0.5 pF on IN cost 5.1 to 5.7 degrees. The extracted margin lay under the search's 60 degrees at every corner, and a 0.015 pC step overshot 8.4 to 12.5 % at the corners and crossings (the datasheet, section Loop margins).
 
-The compensation was then set against the extracted netlist: eight Cc units (2 pF), 110 uA in the second stage and a 2/22 um nulling resistor, with the pair and the tail unchanged (the study "Sizing", section Adjustment after extraction). Probes that edited the extracted netlist of the search's result chose it: two more Cc units alone gave 63.4 degrees at least but a 1.5 pC rise of 19.1 ns at slow_hot, a longer resistor (2/28 um) lost 5 degrees at ss, -40 C, 3.0 V, and 110 uA with one more unit and 2/22 um kept 63.0 degrees or more at the corners and crossings with a 1.5 pC rise of at most 16.0 ns (``rapid_reset.sizing.Bench`` on the edited netlists, 19:20 to 21:20 UTC). On the drawn layout the extracted margins are below. The corners come from the sign-off run of 21:35 UTC, and the crossings from the runs that the datasheet's section Loop margins names.
+The compensation was then set against the extracted netlist: eight Cc units (2 pF), 110 uA in the second stage and a 2/22 um nulling resistor, with the pair and the tail unchanged (the study "Sizing", section Adjustment after extraction). Probes that edited the extracted netlist of the search's result chose it: two more Cc units alone gave 63.4 degrees at least but a 1.5 pC rise of 19.1 ns at slow_hot, a longer resistor (2/28 um) lost 5 degrees at ss, -40 C, 3.0 V, and 110 uA with one more unit and 2/22 um kept 63.0 degrees or more at the corners and crossings with a 1.5 pC rise of at most 16.0 ns (``rapid_reset.sizing.Bench`` on the edited netlists, 19:20 to 21:20 UTC). On the drawn layout the extracted margins are below. The corners come from the sign-off run of 2026-12-25, 07:56 UTC, and the crossings from the runs that the datasheet's section Loop margins names.
 
 .. list-table::
    :header-rows: 1
@@ -363,7 +363,7 @@ The compensation was then set against the extracted netlist: eight Cc units (2 p
    * - tt, extracted
      - 65.8
      - 28.0
-     - 24.9
+     - 25.0
    * - slow_hot, schematic
      - 73.5
      - 23.1
@@ -377,21 +377,21 @@ The compensation was then set against the extracted netlist: eight Cc units (2 p
      - 32.2
      - 34.3
    * - fast_cold, extracted
-     - 63.3
-     - 33.3
+     - 63.2
+     - 33.2
      - 23.2
    * - ff, 85 C, bcs, 3.0 V, extracted
-     - 62.8
+     - 62.7
      - 20.3
      - 31.0
    * - ff, 85 C, bcs, 3.6 V, extracted
      - 62.7
      - 20.4
-     - 31.1
+     - 31.2
    * - ss, -40 C, wcs, 3.0 V, extracted
-     - 64.3
-     - 39.2
-     - 20.1
+     - 64.4
+     - 39.3
+     - 20.2
 
 Extraction still costs about 6 degrees, and the least margin is 62.7 degrees at ff, 85 C.
 

@@ -56,7 +56,7 @@ Guard ring
      - 
      - the label of the ring
 
-An ntap ring is the only n-well tie of the pmos devices inside it, so it is held to the kit's latch-up rule LU.a, which allows at most 20 um (``LU_a``) from any P+ diffusion in an n-well to an n-well tie. Before the ring is drawn, ``guard_ring.tie_reach`` takes every P+ diffusion (Activ under pSD) inside the box and finds how far its farthest point lies from the nearest side of the box, where the ring's diffusion begins. A ring whose reach exceeds the kit's value raises ``ValueError`` naming LU.a and the reach. The measure counts this ring as the only tie, so an inner tie drawn by the caller is not credited. The mirror, the pair in one row or several and the device rows draw their ntap rings this way, and a refused ring removes the generator's cell and the PCell variants that only it used. On a 1:4 pmos mirror of 10 um fingers and a four-row pmos pair the refusal falls within one 5 nm step of the kit's DRC, which passes the largest drawn size and reports LU.a on the next one (``tests/test_mirror.py`` and ``tests/test_diff_pair.py``, with the check taken out for the second run). A ptap ring is not held to a reach. The kit's LU.b check for N+ diffusion only asks that part of each diffusion lies within 20 um of a substrate tie, and the 1:4 nmos mirror of 20/10 um units passed the kit's DRC in a probe run of 2026-12-23 (``run_drc.py`` on that cell alone), although its central units lie 28.3 um from the ring.
+An ntap ring is the only n-well tie of the pmos devices inside it, so it is held to the kit's latch-up rule LU.a, which allows at most 20 um (``LU_a``) from any P+ diffusion in an n-well to an n-well tie. Before the ring is drawn, ``guard_ring.tie_reach`` takes every P+ diffusion (Activ under pSD) inside the box and finds how far its farthest point lies from the nearest side of the box, where the ring's diffusion begins. A ring whose reach exceeds the kit's value raises ``ValueError`` naming LU.a and the reach. The measure counts this ring as the only tie, so an inner tie drawn by the caller is not credited. The mirror, the pair in one row or several and the device rows draw their ntap rings this way, and a refused ring removes the generator's cell and the PCell variants that only it used. On a 1:4 pmos mirror of 10 um fingers and a four-row pmos pair the refusal falls within one 5 nm step of the kit's DRC, which passes the largest drawn size and reports LU.a on the next one (``tests/test_mirror.py`` and ``tests/test_diff_pair.py``, with the check taken out for the second run). A ptap ring is held to the kit's latch-up rule LU.b, which allows at most 20 um (``LU_b``) from any part of an N+ diffusion outside an n-well to a substrate tie (P+ diffusion outside an n-well). Before the ring is drawn, ``guard_ring.untied`` grows every substrate tie of the cell, the ring's own sides included, by 20 um in the DRC deck's steps of 0.5 um octagons, and returns the N+ diffusion left outside. A ring that leaves any raises ``ValueError`` naming LU.b and the box around the untied diffusion. Unlike the LU.a measure, every tie in the cell counts, so the tie rows of a mirror and the rings of the blocks inside an outer ring are credited. The kit's own LU.b check passes a diffusion when some part of it lies within reach, and it passed the 1:4 nmos mirror of 20/10 um units without ties, whose central units lie 28.3 um from the ring (``run_drc.py`` on that cell alone, 2026-12-23). The unit tests hold N+ boxes 19.995 and 20.005 um from the ring, and every cell that ``rapid_reset build`` draws leaves no N+ diffusion untied.
 
 A width under the minimum raises ``ValueError`` naming ``width``. A box with a side under 0.70 um raises ``ValueError`` naming ``box`` and that smallest side. The side columns of contacts sit one contact space clear of the corner rows, so the inner side must hold one contact, two contact spaces and two diffusion enclosures (``Cnt_a + 2 (Cnt_c + Cnt_b1)`` in the kit's rules). The hole must also be no narrower than the Activ and Metal1 spaces, which are smaller in SG13G2. Rings of 0.7 um and 1.3 um a side, 0.3, 0.6 and 1.0 um wide, of both kinds, passed the kit's DRC in a probe run outside CI on 2026-12-22 (``signoff run --only drc`` on 18 ring cells). The ring cells are not in CI because a ring alone has no devices to compare in LVS.
 
@@ -147,7 +147,7 @@ Each row has its own three Metal2 stripes and its own two gate straps, drawn as 
 
 Only the G1 stubs pass under the G2 trunk, and no metal of another net crosses the G1 trunk on Metal2, Metal3 or Metal4. This matters because G1 becomes the amplifier input (``IN``). The thick oxide, the pSD of the pmos pair and the ring enclose the whole array with its trunks, and the pmos pair sits in one n-well.
 
-A pmos pair in rows is held to the latch-up reach of its ntap ring (section Guard ring), which limits how many rows of wide fingers one ring can hold. Four rows of 16 units and 1 um length are drawn up to 550.4 um a side (8.6 um fingers, 19.98 um of reach) and refused at 553.6 um (20.08 um). The amplifier's input pair reaches 11.46 um.
+A pmos pair in rows is held to the latch-up reach of its ntap ring (section Guard ring), which limits how many rows of wide fingers one ring can hold. Four rows of 16 units and 1 um length are drawn up to 550.4 um a side (8.6 um fingers, 19.98 um of reach) and refused at 553.6 um (20.08 um). The amplifier's input pair reaches 11.46 um. An nmos pair is held to LU.b by its ptap ring in the same way, and the pair draws no tie rows.
 
 ``rows`` must be 1 or an even number, and ``fingers`` must be a multiple of ``2 * rows``, so that ``k`` is even and at least 2. Any other value raises ``ValueError`` naming ``rows`` and the multiple of fingers that would fit. The single row keeps its rule of a multiple of 4 fingers, and its geometry, pins and device list are the same as before ``rows`` was added. The device list holds the same two-finger units and shorted dummies in row order, two dummies a row.
 
@@ -245,7 +245,9 @@ Every unit is placed by translation alone, so all units have the same orientatio
      - 
      - label of the ring, ``VSS`` or ``W`` by default
 
-The pmos mirror is held to the latch-up reach of its ntap ring (section Guard ring). Its rows are stacked inside one ring, so the reach grows by 1.25 um per um of ``w`` in the 1:4 mirror, whose five rows include the two dummy rows. The 1:4 pmos mirror is drawn up to ``w = 13.3`` um (19.995 um of reach) at any length, and the 1:4 of 20/10 um units, which would need 28.37 um, is refused. The generator draws no ties inside the array.
+The pmos mirror is held to the latch-up reach of its ntap ring (section Guard ring). Its rows are stacked inside one ring, so the reach grows by 1.25 um per um of ``w`` in the 1:4 mirror, whose five rows include the two dummy rows. The 1:4 pmos mirror is drawn up to ``w = 13.3`` um (19.995 um of reach) at any length, and the 1:4 of 20/10 um units, which would need 28.37 um, is refused. The pmos mirror draws no ties inside the array.
+
+An nmos mirror whose rows lie too far from the top and bottom of its ptap ring gets substrate tie rows between its rows. ``mirror.tie_gaps`` takes the fewest gaps, spread evenly and placed point-symmetrically, that bring every row within the LU.b reach in y of a tie or of the ring, so one tie goes into the middle gap of an even row count and two into the gaps about the middle row of an odd count. A tie is a 0.30 um P+ strip across the array with a row of contacts under its Metal1, clear of the gate band below it and 0.4 um of pSD space from the gates on both sides, and it widens its gap by 0.545 um in the amplifier's load. A Metal2 link ties its left end to the ring, because a Metal1 link would split the ring's strap. The plan does not count the ring's left and right sides, so a narrow tall array may get a tie it could do without. In the 2:2 mirror at ``l = 6`` um the first tie comes at ``w = 17.61`` um, and without it the ring alone still holds at 17.61 um and falls short at 17.62 um (``tests/test_mirror.py``). The amplifier's load (2:2 of 20/6 um units) has one tie and the 1:4 of 20/10 um units two, and both pass the kit's DRC.
 
 A ratio list with two or more odd counts, such as ``[1, 3]``, cannot be placed point-symmetrically and raises ``ValueError`` naming ``ratios``. Doubling every count places it. A finger outside the kit's ``minW`` and ``maxW``, or too narrow for the stripes of the busiest row (1.47 um for three stripes), raises ``ValueError`` naming ``w=``, and a length outside the PCell range names ``l=``.
 
@@ -459,7 +461,7 @@ Charge amplifier layout
      - XM5, XMK2, XMK3, XMKC
    * - ``csa_load``
      - common-centroid mirror, ptap ring on VSS
-     - XM3 and XM4 as two units each
+     - XM3 and XM4 as two units each, a substrate tie row across the middle
 
 The mirror load and the driver sit under the pair, so N1 and N2 stay short. XMT and XM6 are each drawn as two halves that flank the reference diode XMB in ``csa_bias``, so a gradient along the row cancels to first order.
 

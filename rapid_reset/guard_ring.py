@@ -16,7 +16,7 @@ def minimum_box():
     return max(kit.dbu(column), kit.dbu(kit.rule("Act_b")), kit.dbu(kit.rule("M1_b")))
 
 
-def _farthest(low, high, start, end):
+def farthest(low, high, start, end):
     """Largest distance from [start, end] to the nearer of low and high."""
     middle = (low + high) / 2
     if start <= middle <= end:
@@ -29,13 +29,13 @@ def tie_reach(cell, inner):
     layout = cell.layout()
     active = db.Region(cell.begin_shapes_rec(kit.layer(layout, "Activ.drawing")))
     implant = db.Region(cell.begin_shapes_rec(kit.layer(layout, "pSD.drawing")))
-    farthest = 0
+    reach = 0
     for polygon in (active & implant & db.Region(inner)).each():
         for piece in polygon.decompose_convex():
             box = piece.bbox()
-            farthest = max(farthest, min(_farthest(inner.left, inner.right, box.left, box.right),
-                                         _farthest(inner.bottom, inner.top, box.bottom, box.top)))
-    return int(farthest)
+            reach = max(reach, min(farthest(inner.left, inner.right, box.left, box.right),
+                                   farthest(inner.bottom, inner.top, box.bottom, box.top)))
+    return int(reach)
 
 
 def check_reach(cell, inner):
@@ -45,6 +45,44 @@ def check_reach(cell, inner):
     if reach > limit:
         raise ValueError(f"P+ diffusion lies up to {reach:g} um inside the ntap ring, beyond the {limit:g} um "
                          f"that the kit allows from P+ in an n-well to its tie (LU.a); draw fewer rows or narrower units")
+
+
+def _flat(cell, name):
+    return db.Region(cell.begin_shapes_rec(kit.layer(cell.layout(), name))).merged()
+
+
+def substrate_ties(cell):
+    """P+ diffusion outside the n-wells, as the kit's DRC derives a ptap."""
+    return (_flat(cell, "Activ.drawing") & _flat(cell, "pSD.drawing")) - _flat(cell, "NWell.drawing")
+
+
+def untied(cell, ties=None):
+    """Parts of N+ diffusion outside the n-wells that lie beyond the kit's LU.b distance from every substrate tie.
+
+    ties adds to the ties already in the cell. The distance is grown in the DRC deck's own steps of
+    0.5 um octagons, and is held for every part of a diffusion, not only for some part of it."""
+    limit = kit.drc_rule("LU_b")
+    reach = substrate_ties(cell)
+    if ties is not None:
+        reach = (reach + ties).merged()
+    step = kit.dbu(0.5)
+    grown = 0
+    while grown < kit.dbu(limit):
+        reach = reach.sized(step, 1)
+        grown += step
+    active = _flat(cell, "Activ.drawing")
+    return (active - _flat(cell, "pSD.drawing") - _flat(cell, "NWell.drawing")) - reach
+
+
+def check_substrate_reach(cell, ties=None):
+    """Refuses a cell with N+ diffusion outside the n-wells beyond the kit's latch-up reach of a substrate tie (LU.b)."""
+    far = untied(cell, ties)
+    if far.is_empty():
+        return
+    box = far.bbox()
+    where = f"x {box.left / 1000:g} to {box.right / 1000:g} um, y {box.bottom / 1000:g} to {box.top / 1000:g} um"
+    raise ValueError(f"N+ diffusion at {where} lies beyond the {kit.drc_rule('LU_b'):g} um that the kit allows from N+ "
+                     f"outside an n-well to a substrate tie (LU.b); draw fewer rows or narrower units, or tie rows between them")
 
 
 def sides(inner, width):
@@ -61,7 +99,8 @@ def draw(cell, kind, inner, width, net):
     """Draws a closed tap ring around the box inner (database units) and labels it; returns the outer box.
 
     An ntap ring is taken as the only tie of the P+ diffusion inside it, and is refused when that
-    diffusion reaches beyond the kit's latch-up distance."""
+    diffusion reaches beyond the kit's latch-up distance (LU.a). A ptap ring is refused when any N+
+    diffusion of the cell lies beyond LU.b from it and from every other substrate tie of the cell."""
     if kind not in KINDS:
         raise ValueError(f"kind must be 'p' or 'n', not {kind!r}")
     if width < minimum_width():
@@ -71,6 +110,8 @@ def draw(cell, kind, inner, width, net):
                          f"each side must be at least {minimum_box() / 1000:g} um to hold the ring's contacts")
     if kind == "n":
         check_reach(cell, inner)
+    else:
+        check_substrate_reach(cell, db.Region([db.Polygon(side) for side in sides(inner, width)]))
     outer = inner.enlarged(width, width)
     enclosure = kit.dbu(kit.rule("Cnt_c"))
     space = kit.dbu(kit.rule("Cnt_b1"))

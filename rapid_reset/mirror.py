@@ -132,6 +132,82 @@ def row_pitch(finger, endcap):
     return kit.GRID * math.ceil((poly_top + kit.dbu(kit.rule("Gat_b")) + endcap) / kit.GRID)
 
 
+def _grid_up(value):
+    return kit.GRID * math.ceil(value / kit.GRID)
+
+
+def band_top(finger):
+    """Top of the poly strap in the gate band above a row whose diffusion starts at 0."""
+    pad = route.via_size()
+    cut = kit.dbu(kit.rule("Cnt_a"))
+    return finger + kit.dbu(STRIPE_SPACE) + (pad - cut) // 2 + cut + kit.dbu(kit.rule("Cnt_d"))
+
+
+def tie_row(finger, endcap):
+    """Bottom and top of a substrate tie above a row whose diffusion starts at 0, and the pitch to the row above the tie.
+
+    The tie keeps clear of the gate band's poly and Metal1, and its pSD keeps the space to nmos gates
+    in thick oxide on both sides."""
+    pad = route.via_size()
+    gate_space = kit.dbu(kit.rule("pSD_j1")) + kit.dbu(kit.rule("pSD_c1"))
+    metal_top = finger + kit.dbu(STRIPE_SPACE) + pad
+    low = _grid_up(max(band_top(finger) + kit.dbu(kit.rule("Gat_d")), metal_top + kit.dbu(kit.rule("M1_b")), finger + gate_space))
+    high = low + _grid_up(max(guard_ring.minimum_width(), pad))
+    above = max(kit.dbu(kit.rule("Gat_d")) + endcap, gate_space, kit.dbu(kit.rule("M1_b")), kit.dbu(kit.rule("Act_b")))
+    return low, high, _grid_up(high + above)
+
+
+def symmetric_gaps(rows, count):
+    """count gaps between rows (gap k lies above row k), evenly spread and point-symmetric, or None."""
+    gaps = {round((number + 1) * rows / (count + 1)) - 1 for number in range(count)}
+    if len(gaps) != count or gaps != {rows - 2 - gap for gap in gaps}:
+        return None
+    return sorted(gaps)
+
+
+def row_bottoms(rows, pitch, tie_pitch, gaps):
+    bottoms = [0]
+    for index in range(rows - 1):
+        bottoms.append(bottoms[-1] + (tie_pitch if index in gaps else pitch))
+    return bottoms
+
+
+def tie_gaps(rows, finger, endcap, pitch):
+    """Fewest tie rows that bring every row within the kit's LU.b reach in y of a tie or of the ring's top or bottom.
+
+    The ring's left and right sides are not counted, so a narrow array may get a tie it could do without."""
+    low, high, tie_pitch = tie_row(finger, endcap)
+    limit = kit.dbu(kit.drc_rule("LU_b"))
+    margin = kit.dbu(kit.rule("TGO_c")) + kit.dbu(diff_pair.RING_CLEARANCE) + kit.GRID
+    gaps = list(range(rows - 1))
+    for count in range(rows):
+        chosen = symmetric_gaps(rows, count)
+        if chosen is None:
+            continue
+        bottoms = row_bottoms(rows, pitch, max(pitch, tie_pitch), chosen)
+        ties = [(bottoms[gap] + low, bottoms[gap] + high) for gap in chosen]
+        floor = -endcap - margin
+        ceiling = bottoms[-1] + band_top(finger) + margin
+        reach = 0
+        for bottom in bottoms:
+            below = max([floor] + [top for _, top in ties if top <= bottom])
+            above = min([ceiling] + [tie for tie, _ in ties if tie >= bottom + finger])
+            reach = max(reach, guard_ring.farthest(below, above, bottom, bottom + finger))
+        if reach <= limit:
+            return chosen
+    return gaps
+
+
+def _tie(cell, box):
+    """A ptap strip with a row of contacts under its Metal1."""
+    route.rect(cell, "Activ.drawing", box)
+    margin = kit.dbu(kit.rule("pSD_c1"))
+    route.rect(cell, "pSD.drawing", box.enlarged(margin, margin))
+    route.rect(cell, "Metal1.drawing", box)
+    enclosure = kit.dbu(kit.rule("Cnt_c"))
+    route.cut_array(cell, "Cont.drawing", box.enlarged(-enclosure, -enclosure), kit.dbu(kit.rule("Cnt_a")), kit.dbu(kit.rule("Cnt_b1")))
+
+
 class Placed(NamedTuple):
     role: str
     x: int
@@ -201,9 +277,14 @@ def mirror(layout, kind, ratios, w, l, dummies=True, name=None, ring_net=None):
         numbers[prefix] = numbers.get(prefix, 0) + 1
         devices.append(Device(f"{prefix}{numbers[prefix]}", model, ng * finger / 1000, length / 1000, ng, drain, gate, "S", bulk))
 
+    # an nmos array too tall for its ring gets substrate ties between its rows
+    gaps = tie_gaps(len(rows), finger, endcap, pitch) if kind == "n" else []
+    tie_low, tie_high, tie_pitch = tie_row(finger, endcap)
+    bottoms = row_bottoms(len(rows), pitch, max(pitch, tie_pitch), gaps)
+
     trunk_vias = {}
     for index, (role, nets, drains) in enumerate(rows):
-        y = index * pitch
+        y = bottoms[index]
         gate_net = "D1" if role == "unit" else "S"
         placed = []
         x = 0
@@ -256,6 +337,11 @@ def mirror(layout, kind, ratios, w, l, dummies=True, name=None, ring_net=None):
         right = _gate_band(cell, [member for member in placed if member.role == "unit"], y, height, band, [])
         trunk_vias.setdefault("D1", []).append(("gate", right - pad, y + band[0], y + band[1]))
 
+    active = db.Region(cell.begin_shapes_rec(kit.layer(layout, "Activ.drawing"))).bbox()
+    ties = [db.Box(active.left, bottoms[gap] + tie_low, active.right, bottoms[gap] + tie_high) for gap in gaps]
+    for tie in ties:
+        _tie(cell, tie)
+
     # Metal3 trunks beside the array, one per net, all as long as the longest
     nets = sorted((net for net in trunk_vias if net != "S"), key=lambda net: int(net[1:])) + ["S"]
     trunk_left = array_right + space
@@ -273,5 +359,15 @@ def mirror(layout, kind, ratios, w, l, dummies=True, name=None, ring_net=None):
 
     # one thick-oxide and implant region, then the ring
     inner = diff_pair.enclose(cell, kind)
-    guard_ring.draw_around(cell, "p" if kind == "n" else "n", inner, guard_ring.minimum_width() * 2, bulk)
+    width = guard_ring.minimum_width() * 2
+    outer = guard_ring.draw_around(cell, "p" if kind == "n" else "n", inner, width, bulk)
+
+    # each tie reaches the ring on Metal2, since a Metal1 link would split the ring's strap
+    ring_x = (outer.left + inner.left) // 2 // kit.GRID * kit.GRID
+    for tie in ties:
+        bottom = tie.bottom
+        top = bottom + pad
+        route.via(cell, "Metal1", db.Box(ring_x - pad // 2, bottom, ring_x + pad // 2, top))
+        route.via(cell, "Metal1", db.Box(tie.left, bottom, tie.left + pad, top))
+        route.rect(cell, "Metal2.drawing", db.Box(ring_x - pad // 2, bottom, tie.left + pad, top))
     return cell, devices

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from layout import ring_problems
-from rapid_reset import guard_ring, kit
+from rapid_reset import cells, guard_ring, kit
 
 LAYOUTS = []
 
@@ -90,9 +90,74 @@ def test_reach_just_inside_and_past_the_kit_limit(edge, refused):
         guard_ring.draw(cell, "n", inner, 600, "W")
 
 
-def test_ptap_ring_is_not_held_to_the_reach():
-    cell, inner = diffusion([(29, 29, 31, 31)])
+# substrate tie reach of N+ diffusion (LU.b)
+
+def nplus(boxes, ties=(), inner=(0, 0, 60, 60)):
+    """A cell with N+ diffusion boxes and ptap boxes (um) inside the box inner; returns (cell, inner in database units)."""
+    LAYOUTS.append(kit.new_layout())
+    cell = LAYOUTS[-1].create_cell("nplus")
+    for box in boxes:
+        cell.shapes(kit.layer(cell.layout(), "Activ.drawing")).insert(db.Box(*(kit.dbu(value) for value in box)))
+    for box in ties:
+        drawn = db.Box(*(kit.dbu(value) for value in box))
+        for name in ("Activ.drawing", "pSD.drawing"):
+            cell.shapes(kit.layer(cell.layout(), name)).insert(drawn)
+    return cell, db.Box(*(kit.dbu(value) for value in inner))
+
+
+@pytest.mark.parametrize("edge, refused", [(19.995, False), (20.005, True)])
+def test_substrate_reach_just_inside_and_past_the_kit_limit(edge, refused):
+    assert kit.drc_rule("LU_b") == 20
+    cell, inner = nplus([(18, 18, edge, edge)])
+    if refused:
+        with pytest.raises(ValueError, match=r"x 20 to 20\.005 um, y 20 to 20\.005 um lies beyond the 20 um .*\(LU\.b\)"):
+            guard_ring.draw(cell, "p", inner, 600, "VSS")
+    else:
+        guard_ring.draw(cell, "p", inner, 600, "VSS")
+
+
+@pytest.mark.parametrize("boxes", [[(5, 5, 6, 6), (29, 29, 31, 31)], [(29, 29, 31, 31), (5, 5, 6, 6)]])
+def test_substrate_reach_names_the_far_diffusion(boxes):
+    cell, inner = nplus(boxes)
+    with pytest.raises(ValueError, match=r"x 29 to 31 um, y 29 to 31 um .*\(LU\.b\)"):
+        guard_ring.draw(cell, "p", inner, 600, "VSS")
+
+
+def test_every_part_of_a_diffusion_is_held():
+    # the strip's end lies within reach of the ring, its middle does not
+    cell, inner = nplus([(1, 29, 59, 31)])
+    with pytest.raises(ValueError, match=r"\(LU\.b\)"):
+        guard_ring.draw(cell, "p", inner, 600, "VSS")
+
+
+def test_inner_substrate_tie_is_credited():
+    cell, inner = nplus([(29, 29, 31, 31)], ties=[(29, 27, 31, 28)])
     guard_ring.draw(cell, "p", inner, 600, "VSS")
+
+
+def test_ntap_is_not_held_to_the_substrate_reach():
+    cell, inner = nplus([(29, 29, 31, 31)])
+    cell.shapes(kit.layer(cell.layout(), "NWell.drawing")).insert(db.Box(28000, 28000, 32000, 32000))
+    guard_ring.draw(cell, "p", inner, 600, "VSS")
+
+
+def test_untied_without_any_tie_is_all_of_the_diffusion():
+    cell, _ = nplus([(1, 1, 2, 2), (40, 40, 41, 41)])
+    assert guard_ring.untied(cell).area() == 2_000_000
+
+
+def test_missing_substrate_reach_rule_is_a_kit_error(monkeypatch):
+    monkeypatch.setattr(kit, "drc_rules", lambda kit=None: {"LU_a": 20.0})
+    cell, inner = nplus([(29, 29, 31, 31)])
+    with pytest.raises(kit.KitError, match="LU_b"):
+        guard_ring.draw(cell, "p", inner, 600, "VSS")
+
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_every_layout_ties_all_its_n_diffusion(name):
+    LAYOUTS.append(kit.new_layout())
+    cell, _ = cells.generate(LAYOUTS[-1], name)
+    assert guard_ring.untied(cell).is_empty()
 
 
 def test_missing_reach_rule_is_a_kit_error(monkeypatch):

@@ -56,6 +56,8 @@ def turned(cell):
     ("p", [2, 6], 4.0),
     ("n", [6, 2], 4.0),
     ("n", [3, 4, 6], 6.0),
+    ("n", [2, 2], 20.0),
+    ("n", [1, 4], 20.0),
 ])
 def test_group_centroids_coincide(kind, ratios, w):
     cell, _ = draw(kind, ratios, w=w)
@@ -320,5 +322,71 @@ def test_mirror_just_past_the_reach_fails_kit_drc(tmp_path, monkeypatch):
     assert code != 0 and set(items) == {"LU.a"}
 
 
-def test_nmos_mirror_is_not_held_to_the_reach():
-    draw("n", w=20.0, l=10.0)
+# substrate ties of an nmos mirror too tall for its ring (LU.b)
+
+def tie_rows(cell):
+    """Diffusion strips drawn in the mirror's own cell, the ring left out."""
+    return [polygon.bbox() for polygon in region(cell, "Activ.drawing", recursive=False).each() if polygon.holes() == 0]
+
+
+@pytest.mark.parametrize("rows, count, gaps", [(4, 0, []), (4, 1, [1]), (5, 1, None), (5, 2, [1, 2]), (7, 2, [1, 4]),
+                                               (6, 5, [0, 1, 2, 3, 4])])
+def test_tie_gaps_are_point_symmetric(rows, count, gaps):
+    assert mirror.symmetric_gaps(rows, count) == gaps
+
+
+@pytest.mark.parametrize("ratios, w, l, count", [([2, 2], 20.0, 6.0, 1), ([1, 4], 20.0, 10.0, 2)])
+def test_tall_nmos_mirror_gets_ties_about_its_centre(ratios, w, l, count):
+    cell, _ = draw("n", ratios, w=w, l=l)
+    ties = tie_rows(cell)
+    assert len(ties) == count
+    # a tie sits a little above the middle of its gap, because each row's gate band lies above it
+    (_, middle_y), _ = centroid(gates(cell))
+    assert abs(sum(tie.center().y for tie in ties) / count - middle_y) < 500
+    assert guard_ring.untied(cell).is_empty()
+    assert ring_problems(cell, "VSS") == []
+
+
+def test_ties_reach_the_ring_on_metal2():
+    cell, _ = draw("n", [2, 2], w=20.0, l=6.0)
+    (tie,) = tie_rows(cell)
+    metal = region(cell, "Metal1.drawing", recursive=False)
+    ring_metal = db.Region([polygon for polygon in metal.each() if polygon.holes()])
+    tie_metal = metal.interacting(db.Region(tie)) - ring_metal
+    cuts = region(cell, "Via1.drawing")
+    links = region(cell, "Metal2.drawing").interacting(cuts & tie_metal)
+    assert not links.is_empty()
+    assert not links.interacting(cuts & ring_metal).is_empty()
+
+
+@pytest.mark.parametrize("ratios, w, l", [([2, 2], 20.0, 6.0), ([1, 4], 20.0, 10.0)])
+def test_ties_between_rows_pass_kit_drc(ratios, w, l, tmp_path):
+    cell, _ = draw("n", ratios, w=w, l=l, name="mirror_n_tied")
+    assert cell_drc_items(cell, tmp_path) == (0, {})
+
+
+# the plan counts only the ring's top and bottom, so the tie comes one 0.01 um step of w before the ring falls short
+@pytest.mark.parametrize("w, count", [(17.60, 0), (17.61, 1)])
+def test_tie_comes_just_before_the_ring_falls_short(w, count):
+    cell, _ = draw("n", [2, 2], w=w, l=6.0)
+    assert len(tie_rows(cell)) == count
+
+
+def test_ring_alone_holds_one_step_further(monkeypatch):
+    monkeypatch.setattr(mirror, "tie_gaps", lambda *sizes: [])
+    cell, _ = draw("n", [2, 2], w=17.61, l=6.0)
+    assert guard_ring.untied(cell).is_empty()
+
+
+@pytest.mark.parametrize("w", [17.62, 20.0])
+def test_mirror_without_its_ties_is_refused_by_name(w, monkeypatch):
+    monkeypatch.setattr(mirror, "tie_gaps", lambda *sizes: [])
+    LAYOUTS.append(kit.new_layout())
+    with pytest.raises(ValueError, match=r"N\+ diffusion at .* lies beyond the 20 um .*\(LU\.b\)"):
+        mirror.mirror(LAYOUTS[-1], "n", [2, 2], w, 6.0, name="mirror_n_far")
+    assert list(LAYOUTS[-1].each_cell()) == []
+
+
+def test_pmos_mirror_draws_no_ties():
+    cell, _ = draw("p", w=13.3, l=10.0)
+    assert tie_rows(cell) == []

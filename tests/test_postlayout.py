@@ -77,15 +77,11 @@ def test_wiring_adds_a_little_noise(figures):
     assert 0 <= shift(figures, "enc_e", "fingers") <= 0.06
 
 
-# a listed miss: since the compensation was set on the extracted netlist, the schematic keeps about
-# 72 degrees at tt and its 0.15 pC step rises in 9.90 ns, and the extracted one in 7.42 ns, 25.05 %
-# faster, just past the bound
-SMALL_STEP_MISS = pytest.mark.xfail(reason="extracted 0.15 pC rise 25.05 % under the schematic's, past -25 %", strict=False)
-
-
-@pytest.mark.parametrize("name", [pytest.param("rise_small_ns", marks=SMALL_STEP_MISS), "rise_large_ns"])
+@pytest.mark.parametrize("name", ["rise_small_ns", "rise_large_ns"])
 def test_rise_time_moves_little(figures, name):
-    # the wiring on the first-stage node costs phase margin, which sharpens the small step
+    # the wiring on the first-stage node costs phase margin, which sharpens the small step. The
+    # compensation was set on the extracted netlist, so the schematic keeps about 72 degrees at tt
+    # and its 0.15 pC step rises in 9.90 ns against 7.43 ns extracted, 24.93 % faster, close to the bound
     assert -0.25 <= shift(figures, name) <= 0.10
 
 
