@@ -51,18 +51,16 @@ def _flat(cell, name):
     return db.Region(cell.begin_shapes_rec(kit.layer(cell.layout(), name))).merged()
 
 
-def substrate_ties(cell):
-    """P+ diffusion outside the n-wells, as the kit's DRC derives a ptap."""
-    return (_flat(cell, "Activ.drawing") & _flat(cell, "pSD.drawing")) - _flat(cell, "NWell.drawing")
-
-
 def untied(cell, ties=None):
     """Parts of N+ diffusion outside the n-wells that lie beyond the kit's LU.b distance from every substrate tie.
 
     ties adds to the ties already in the cell. The distance is grown in the DRC deck's own steps of
     0.5 um octagons, and is held for every part of a diffusion, not only for some part of it."""
     limit = kit.drc_rule("LU_b")
-    reach = substrate_ties(cell)
+    active = _flat(cell, "Activ.drawing")
+    implant = _flat(cell, "pSD.drawing")
+    well = _flat(cell, "NWell.drawing")
+    reach = (active & implant) - well
     if ties is not None:
         reach = (reach + ties).merged()
     step = kit.dbu(0.5)
@@ -70,8 +68,7 @@ def untied(cell, ties=None):
     while grown < kit.dbu(limit):
         reach = reach.sized(step, 1)
         grown += step
-    active = _flat(cell, "Activ.drawing")
-    return (active - _flat(cell, "pSD.drawing") - _flat(cell, "NWell.drawing")) - reach
+    return active - implant - well - reach
 
 
 def check_substrate_reach(cell, ties=None):
@@ -83,6 +80,15 @@ def check_substrate_reach(cell, ties=None):
     where = f"x {box.left / 1000:g} to {box.right / 1000:g} um, y {box.bottom / 1000:g} to {box.top / 1000:g} um"
     raise ValueError(f"N+ diffusion at {where} lies beyond the {kit.drc_rule('LU_b'):g} um that the kit allows from N+ "
                      f"outside an n-well to a substrate tie (LU.b); draw fewer rows or narrower units, or tie rows between them")
+
+
+def strip(cell, box, clear=0):
+    """Tap diffusion and Metal1 over box with contacts between them, kept clear in y of the strip's ends."""
+    route.rect(cell, "Activ.drawing", box)
+    route.rect(cell, "Metal1.drawing", box)
+    enclosure = kit.dbu(kit.rule("Cnt_c"))
+    area = box.enlarged(-enclosure, -enclosure - clear)
+    route.cut_array(cell, "Cont.drawing", area, kit.dbu(kit.rule("Cnt_a")), kit.dbu(kit.rule("Cnt_b1")))
 
 
 def sides(inner, width):
@@ -113,16 +119,9 @@ def draw(cell, kind, inner, width, net):
     else:
         check_substrate_reach(cell, db.Region([db.Polygon(side) for side in sides(inner, width)]))
     outer = inner.enlarged(width, width)
-    enclosure = kit.dbu(kit.rule("Cnt_c"))
-    space = kit.dbu(kit.rule("Cnt_b1"))
+    # keep the side columns one contact space clear of the corner rows
     for number, side in enumerate(sides(inner, width)):
-        route.rect(cell, "Activ.drawing", side)
-        route.rect(cell, "Metal1.drawing", side)
-        area = side.enlarged(-enclosure, -enclosure)
-        # keep the side columns one contact space clear of the corner rows
-        if number >= 2:
-            area = area.enlarged(0, -space)
-        route.cut_array(cell, "Cont.drawing", area, kit.dbu(kit.rule("Cnt_a")), space)
+        strip(cell, side, kit.dbu(kit.rule("Cnt_b1")) if number >= 2 else 0)
 
     if kind == "p":
         margin = kit.dbu(kit.rule("pSD_c1"))

@@ -123,15 +123,6 @@ def _pitches(kind, finger, length):
     return columns[-1].left - columns[0].left, -gates[0].bottom
 
 
-def row_pitch(finger, endcap):
-    """Row height with the gate band above: Metal1 band, poly strap, poly space, next row's endcap."""
-    pad = route.via_size()
-    cut = kit.dbu(kit.rule("Cnt_a"))
-    band = finger + kit.dbu(STRIPE_SPACE)
-    poly_top = band + (pad + cut) // 2 + kit.dbu(kit.rule("Cnt_d"))
-    return kit.GRID * math.ceil((poly_top + kit.dbu(kit.rule("Gat_b")) + endcap) / kit.GRID)
-
-
 def _grid_up(value):
     return kit.GRID * math.ceil(value / kit.GRID)
 
@@ -143,8 +134,14 @@ def band_top(finger):
     return finger + kit.dbu(STRIPE_SPACE) + (pad - cut) // 2 + cut + kit.dbu(kit.rule("Cnt_d"))
 
 
-def tie_row(finger, endcap):
-    """Bottom and top of a substrate tie above a row whose diffusion starts at 0, and the pitch to the row above the tie.
+def row_pitch(finger, endcap):
+    """Row height with the gate band above: Metal1 band, poly strap, poly space, next row's endcap."""
+    return _grid_up(band_top(finger) + kit.dbu(kit.rule("Gat_b")) + endcap)
+
+
+def tie_row(finger, endcap, pitch):
+    """Bottom and top of a substrate tie above a row whose diffusion starts at 0, and the pitch to the row above the tie,
+    at least pitch.
 
     The tie keeps clear of the gate band's poly and Metal1, and its pSD keeps the space to nmos gates
     in thick oxide on both sides."""
@@ -154,7 +151,7 @@ def tie_row(finger, endcap):
     low = _grid_up(max(band_top(finger) + kit.dbu(kit.rule("Gat_d")), metal_top + kit.dbu(kit.rule("M1_b")), finger + gate_space))
     high = low + _grid_up(max(guard_ring.minimum_width(), pad))
     above = max(kit.dbu(kit.rule("Gat_d")) + endcap, gate_space, kit.dbu(kit.rule("M1_b")), kit.dbu(kit.rule("Act_b")))
-    return low, high, _grid_up(high + above)
+    return low, high, max(pitch, _grid_up(high + above))
 
 
 def symmetric_gaps(rows, count):
@@ -176,7 +173,7 @@ def tie_gaps(rows, finger, endcap, pitch):
     """Fewest tie rows that bring every row within the kit's LU.b reach in y of a tie or of the ring's top or bottom.
 
     The ring's left and right sides are not counted, so a narrow array may get a tie it could do without."""
-    low, high, tie_pitch = tie_row(finger, endcap)
+    low, high, tie_pitch = tie_row(finger, endcap, pitch)
     limit = kit.dbu(kit.drc_rule("LU_b"))
     margin = kit.dbu(kit.rule("TGO_c")) + kit.dbu(diff_pair.RING_CLEARANCE) + kit.GRID
     gaps = list(range(rows - 1))
@@ -184,7 +181,7 @@ def tie_gaps(rows, finger, endcap, pitch):
         chosen = symmetric_gaps(rows, count)
         if chosen is None:
             continue
-        bottoms = row_bottoms(rows, pitch, max(pitch, tie_pitch), chosen)
+        bottoms = row_bottoms(rows, pitch, tie_pitch, chosen)
         ties = [(bottoms[gap] + low, bottoms[gap] + high) for gap in chosen]
         floor = -endcap - margin
         ceiling = bottoms[-1] + band_top(finger) + margin
@@ -196,16 +193,6 @@ def tie_gaps(rows, finger, endcap, pitch):
         if reach <= limit:
             return chosen
     return gaps
-
-
-def _tie(cell, box):
-    """A ptap strip with a row of contacts under its Metal1."""
-    route.rect(cell, "Activ.drawing", box)
-    margin = kit.dbu(kit.rule("pSD_c1"))
-    route.rect(cell, "pSD.drawing", box.enlarged(margin, margin))
-    route.rect(cell, "Metal1.drawing", box)
-    enclosure = kit.dbu(kit.rule("Cnt_c"))
-    route.cut_array(cell, "Cont.drawing", box.enlarged(-enclosure, -enclosure), kit.dbu(kit.rule("Cnt_a")), kit.dbu(kit.rule("Cnt_b1")))
 
 
 class Placed(NamedTuple):
@@ -279,8 +266,8 @@ def mirror(layout, kind, ratios, w, l, dummies=True, name=None, ring_net=None):
 
     # an nmos array too tall for its ring gets substrate ties between its rows
     gaps = tie_gaps(len(rows), finger, endcap, pitch) if kind == "n" else []
-    tie_low, tie_high, tie_pitch = tie_row(finger, endcap)
-    bottoms = row_bottoms(len(rows), pitch, max(pitch, tie_pitch), gaps)
+    tie_low, tie_high, tie_pitch = tie_row(finger, endcap, pitch)
+    bottoms = row_bottoms(len(rows), pitch, tie_pitch, gaps)
 
     trunk_vias = {}
     for index, (role, nets, drains) in enumerate(rows):
@@ -339,8 +326,10 @@ def mirror(layout, kind, ratios, w, l, dummies=True, name=None, ring_net=None):
 
     active = db.Region(cell.begin_shapes_rec(kit.layer(layout, "Activ.drawing"))).bbox()
     ties = [db.Box(active.left, bottoms[gap] + tie_low, active.right, bottoms[gap] + tie_high) for gap in gaps]
+    margin = kit.dbu(kit.rule("pSD_c1"))
     for tie in ties:
-        _tie(cell, tie)
+        guard_ring.strip(cell, tie)
+        route.rect(cell, "pSD.drawing", tie.enlarged(margin, margin))
 
     # Metal3 trunks beside the array, one per net, all as long as the longest
     nets = sorted((net for net in trunk_vias if net != "S"), key=lambda net: int(net[1:])) + ["S"]
